@@ -1,0 +1,131 @@
+namespace eval heimap {
+    variable usage "usage: heimap tables ?-into DIR? ?CORNER ...?
+       heimap size ?-into DIR? ?SPEC?
+       heimap netlist ?-into DIR? ?-sizes FILE?
+       heimap layout ?-into DIR? ?-sizes FILE?"
+}
+
+proc heimap::options {arguments defaults} {
+    set options $defaults
+    set rest {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {[string match -* $word] && [dict exists $defaults [string range $word 1 end]]} {
+            if {![llength $arguments]} { fail "option $word needs a value" }
+            set arguments [lassign $arguments value]
+            dict set options [string range $word 1 end] $value
+        } elseif {[string match -* $word]} {
+            fail "unknown option $word"
+        } else {
+            lappend rest $word
+        }
+    }
+    list $options $rest
+}
+
+proc heimap::command_tables {arguments} {
+    lassign [options $arguments [list into [file join $heimap::root tables]]] options corners
+    if {![llength $corners]} { set corners [corners::names] }
+    foreach corner $corners { corners::get $corner }
+    foreach corner $corners {
+        set spent [tables::generate $corner [dict get $options into]]
+        say "tables $corner written to [relative [file join [dict get $options into] $corner]] in [format %.1f [expr {$spent / 1000.0}]] s"
+    }
+}
+
+proc heimap::main {arguments} {
+    variable usage
+    set arguments [lassign $arguments command]
+    set status [catch {
+        switch -- $command {
+            tables  { command_tables $arguments }
+            size    { command_size $arguments }
+            netlist { command_netlist $arguments }
+            layout  { command_layout $arguments }
+            default { fail $usage }
+        }
+    } message options]
+    if {!$status} { return 0 }
+    switch -- [lindex [dict get $options -errorcode] 1] {
+        REFUSED   { puts stderr "heimap: $message"; return 1 }
+        INVARIANT { puts stderr $message; return 3 }
+        default   { puts stderr "heimap: internal error: [dict get $options -errorinfo]"; return 2 }
+    }
+}
+
+# SIZE
+
+proc heimap::check_against_tables {spec path} {
+    if {abs([dict get $spec vdd] - $corners::nominal_vdd) > 1e-9} {
+        fail "specification $path: vdd [dict get $spec vdd] differs from the $corners::nominal_vdd V that the tables' corners are built around"
+    }
+    lassign [dict get $spec gate_range] bottom top
+    set ceiling [expr {$tables::top}]
+    if {$bottom < 0 || $top > $ceiling} {
+        fail "specification $path: gate_range {$bottom $top} lies outside the tables (0 to $ceiling V)"
+    }
+    foreach corner [corners::names] {
+        foreach device $tables::devices { tables::load $corner $device }
+    }
+}
+
+proc heimap::json_value {value} {
+    if {[string is list $value] && [llength $value] > 1 && [llength $value] % 2 == 0 && ![is_number [lindex $value 0]]} {
+        set fields {}
+        dict for {key inner} $value { lappend fields $key [json_value $inner] }
+        return [json::write object {*}$fields]
+    }
+    if {[is_number $value]} { return [format %.6g $value] }
+    json::write string $value
+}
+
+proc heimap::command_size {arguments} {
+    package require json::write
+    lassign [options $arguments [list into $heimap::output]] options rest
+    set path [expr {[llength $rest] ? [lindex $rest 0] : [file join $heimap::root specs cscg_5mhz.tcl]}]
+    if {[llength $rest] > 1} { fail "size takes one specification" }
+    set spec [spec::read $path]
+    check_against_tables $spec $path
+
+    set sizes [dict create cscg_sampler [sampler::size $spec]]
+    set predicted [dict create]
+    foreach corner [corners::names] {
+        dict set predicted $corner [sampler::figures $spec [dict get $sizes cscg_sampler] $corner]
+    }
+
+    # REPORT
+    say "sampler sized for [relative $path]: source W [dict get $sizes cscg_sampler source w] um, S1 and steering [dict get $sizes cscg_sampler s1_n w] um, S2 [dict get $sizes cscg_sampler s2_n w] um, C2 [dict get $sizes cscg_sampler c2 w] um square"
+    say [format "%-8s %7s %7s %8s %8s %8s %9s %8s %8s %8s" corner reach dt_ns peak_ua drop_mv vdssat margin_mv s1_lsb s2_lsb steer_lsb]
+    dict for {corner figures} $predicted {
+        set crossing [expr {[corners::get $corner signed] ? "" : "  (crossing)"}]
+        say [format "%-8s %7.3f %7.2f %8.2f %8.1f %8.3f %9.1f %8.2f %8.2f %8.2f%s" $corner \
+            [dict get $figures reach] [dict get $figures dt_ns] [dict get $figures peak_ua] \
+            [expr {[dict get $figures drop_s1_mv] + [dict get $figures drop_steer_mv]}] [dict get $figures vdssat] \
+            [dict get $figures sat_margin_mv] {*}[lmap name {s1 s2 steer} {dict get $figures injection_lsb $name}] $crossing]
+    }
+
+    set lines [sampler::violations $spec [dict get $sizes cscg_sampler]]
+    if {[llength $lines]} { violated $lines }
+
+    # OUTPUT
+    set into [dict get $options into]
+    set stamp "# generated by heimap size (lib/heimap/sampler.tcl) from [relative $path]"
+    write_file [file join $into sizes.tcl] "$stamp\n$sizes\n"
+    set fields {}
+    dict for {corner figures} $predicted { lappend fields $corner [json_value $figures] }
+    write_file [file join $into predicted.json] [json::write object specification [json::write string [relative $path]] corners [json::write object {*}$fields]]\n
+    say "wrote [relative [file join $into sizes.tcl]] and [relative [file join $into predicted.json]]"
+}
+
+# NETLIST
+
+proc heimap::command_netlist {arguments} {
+    lassign [options $arguments [list into [file join $heimap::root cells] sizes [file join $heimap::output sizes.tcl]]] options rest
+    if {[llength $rest]} { fail "netlist takes no arguments but options" }
+    set sizes [netlist::read_sizes [dict get $options sizes]]
+    dict for {cell devices} $sizes {
+        set path [file join [dict get $options into] $cell.spice]
+        netlist::write $cell $devices $path [relative [dict get $options sizes]]
+        say "wrote [relative $path]"
+    }
+}

@@ -1,0 +1,244 @@
+namespace eval heimap::sampler {
+    variable source_length   1.0
+    variable switch_length   0.13
+    variable inverter        {wn 1.0 wp 2.0}
+    variable reach_target    1.2
+    variable headroom        0.05
+    variable lsb_bits        6
+    variable injection_limit 1.0
+    variable width_step      0.1
+    variable finger_limit    2.0
+    # PL's wiring and C2's top-plate parasitic, before extraction
+    variable wiring          3e-15
+    # PM while it floats behind C1 at SW_STT, as S2 sees it through C2
+    variable floating_pm     40e-15
+    # S2 settles PL between SW_STT (22 ns) and SW_COMP (25 ns), to a quarter
+    # LSB in a quarter of that interval
+    variable settle_time     0.75e-9
+    variable boltzmann       1.380649e-23
+}
+
+# DEVICE FIGURES
+
+# Conductance per um of a transmission gate whose two ends sit at v
+proc heimap::sampler::tg_conductance {corner vdd v} {
+    variable switch_length
+    set gn [heimap::tables::lookup $corner sg13_lv_nmos gds_w [expr {$vdd - $v}] 0 $switch_length $v]
+    set gp [heimap::tables::lookup $corner sg13_lv_pmos gds_w $v 0 $switch_length [expr {$vdd - $v}]]
+    expr {$gn + $gp}
+}
+
+# Channel charge per um of each half of a transmission gate at v, in C
+proc heimap::sampler::tg_charge {corner vdd v} {
+    variable switch_length
+    set vgs [expr {$vdd - $v}]
+    set qn [expr {[heimap::tables::lookup $corner sg13_lv_nmos cgg_w $vgs 0 $switch_length $v] *
+                  max(0.0, $vgs - [heimap::tables::lookup $corner sg13_lv_nmos vth $vgs 0 $switch_length $v])}]
+    set qp [expr {[heimap::tables::lookup $corner sg13_lv_pmos cgg_w $v 0 $switch_length $vgs] *
+                  max(0.0, $v - [heimap::tables::lookup $corner sg13_lv_pmos vth $v 0 $switch_length $vgs])}]
+    list $qn $qp
+}
+
+proc heimap::sampler::junction {corner v} {
+    variable switch_length
+    expr {[heimap::tables::lookup $corner sg13_lv_nmos cjd_w 0 $v $switch_length 0] +
+          [heimap::tables::lookup $corner sg13_lv_pmos cjd_w 0 0.5 $switch_length 0]}
+}
+
+proc heimap::sampler::source_current {corner spec w vgs vds} {
+    variable source_length
+    expr {$w * [heimap::tables::lookup $corner sg13_lv_nmos id_w $vgs $vds $source_length 0]}
+}
+
+proc heimap::sampler::window {corner spec} {
+    expr {[dict get $spec window_ns] * 1e-9 * [heimap::tables::inverter_delay $corner] / [heimap::tables::inverter_delay tt]}
+}
+
+# C2's side for the specified capacitance at tt, on Magic's 5 nm grid
+proc heimap::sampler::plate_side {spec} {
+    set area [heimap::tables::scalar tt cap_cmim carea_f_per_um2]
+    set edge [heimap::tables::scalar tt cap_cmim cperi_f_per_um]
+    set target [expr {[dict get $spec c2_pf] * 1e-12}]
+    set side [expr {(-4.0 * $edge + sqrt(16.0 * $edge * $edge + 4.0 * $area * $target)) / (2.0 * $area)}]
+    expr {round($side / 0.005) * 0.005}
+}
+
+# FIGURES AT ONE CORNER
+
+proc heimap::sampler::figures {spec sizes corner} {
+    variable headroom
+    variable lsb_bits
+    variable source_length
+    variable wiring
+    variable floating_pm
+    variable boltzmann
+    set vdd [heimap::corners::get $corner vdd]
+    set vref [dict get $spec vref]
+    set swing [dict get $spec swing]
+    lassign [dict get $spec gate_range] bottom top
+    set source [dict get $sizes source w]
+    set steer [dict get $sizes steer_n w]
+    set first [dict get $sizes s1_n w]
+    set second [dict get $sizes s2_n w]
+    set side [dict get $sizes c2 w]
+    set low [expr {$vref - $swing}]
+
+    set c2 [heimap::tables::mim $corner $side $side]
+    set cpl [expr {($steer + $second) * [junction $corner $low] + $wiring}]
+    set dt [window $corner $spec]
+
+    # Peak current and the drops of S1 and the steering switch at the lowest PL
+    set peak [source_current $corner $spec $source $top $vref]
+    set drop_first [expr {$peak / ($first * [tg_conductance $corner $vdd $vref])}]
+    set drop_steer [expr {$peak / ($steer * [tg_conductance $corner $vdd [expr {max(0.0, $low - $drop_first)}]])}]
+    set vds_low [expr {$low - $drop_first - $drop_steer}]
+    set vdssat [heimap::tables::lookup $corner sg13_lv_nmos vdss $top [expr {max(0.0, $vds_low)}] $source_length 0]
+    set margin [expr {$vds_low - $vdssat}]
+
+    # Reach on charge, with the current at the lowest PL
+    set current_low [source_current $corner $spec $source $top [expr {max(0.0, $vds_low)}]]
+    set reach [expr {$current_low * $dt / (($c2 + $cpl) * $swing)}]
+
+    # Sample current at both ends of the gate range through the dump path
+    set drop_dump [expr {$peak / ($steer * [tg_conductance $corner $vdd $vref])}]
+    set current_bottom [source_current $corner $spec $source $bottom $vref]
+    set current_top [source_current $corner $spec $source $top [expr {max(0.0, $vref - $drop_dump)}]]
+
+    # Half the channel charge of each switch that opens onto PL or PM
+    set lsb [expr {$swing / (1 << $lsb_bits)}]
+    set releases {}
+    foreach {name width level} [list s1 $first $vref s2 $second $vref steer $steer [expr {$vref - $swing}]] {
+        lassign [tg_charge $corner $vdd $level] qn qp
+        dict set releases $name [expr {$width * max($qn, $qp) / 2.0 / $c2 / $lsb}]
+    }
+    set settle [expr {($cpl + $floating_pm) / ($second * [tg_conductance $corner $vdd $vref]) * log($swing / ($lsb / 4.0))}]
+
+    dict create corner $corner c2_ff [expr {$c2 * 1e15}] cpl_ff [expr {$cpl * 1e15}] dt_ns [expr {$dt * 1e9}] \
+        peak_ua [expr {$peak * 1e6}] drop_s1_mv [expr {$drop_first * 1e3}] drop_steer_mv [expr {$drop_steer * 1e3}] \
+        vds_low [expr {$vds_low}] vdssat $vdssat sat_margin_mv [expr {$margin * 1e3}] reach $reach \
+        isrc_bottom_ua [expr {$current_bottom * 1e6}] isrc_top_ua [expr {$current_top * 1e6}] \
+        injection_lsb $releases settle_ns [expr {$settle * 1e9}] \
+        ktc_uv [expr {sqrt($boltzmann * [heimap::corners::kelvin $corner] / $c2) * 1e6}]
+}
+
+# SIZING
+
+proc heimap::sampler::ceiling {value step} {
+    expr {ceil($value / $step - 1e-9) * $step}
+}
+
+# Fingers stay on the 10 nm grid, so the total width is rounded up to a whole
+# number of equal fingers.
+proc heimap::sampler::device {model w l} {
+    variable finger_limit
+    set fingers [expr {max(1, int(ceil($w / $finger_limit - 1e-9)))}]
+    set finger [ceiling [expr {$w / $fingers}] 0.01]
+    dict create model $model w [format %.2f [expr {$finger * $fingers}]] l [format %.2f $l] nf $fingers
+}
+
+proc heimap::sampler::layout_sizes {source switch second side} {
+    variable source_length
+    variable switch_length
+    variable inverter
+    set sizes [dict create]
+    dict set sizes source [device sg13_lv_nmos $source $source_length]
+    foreach name {steer dump s1} width [list $switch $switch $switch] {
+        dict set sizes ${name}_n [device sg13_lv_nmos $width $switch_length]
+        dict set sizes ${name}_p [device sg13_lv_pmos $width $switch_length]
+    }
+    dict set sizes s2_n [device sg13_lv_nmos $second $switch_length]
+    dict set sizes s2_p [device sg13_lv_pmos $second $switch_length]
+    foreach name {ppm_inverter s1_inverter s2_inverter} {
+        dict set sizes ${name}_n [device sg13_lv_nmos [dict get $inverter wn] $switch_length]
+        dict set sizes ${name}_p [device sg13_lv_pmos [dict get $inverter wp] $switch_length]
+    }
+    dict set sizes c2 [dict create model cap_cmim w [format %.3f $side] l [format %.3f $side]]
+    return $sizes
+}
+
+proc heimap::sampler::meets_headroom {spec sizes} {
+    variable headroom
+    foreach corner [heimap::corners::names] {
+        set floor [expr {[heimap::corners::get $corner signed] ? $headroom : 0.0}]
+        if {[dict get [figures $spec $sizes $corner] sat_margin_mv] < $floor * 1e3} { return 0 }
+    }
+    return 1
+}
+
+proc heimap::sampler::releases_within {spec sizes} {
+    variable injection_limit
+    foreach corner [heimap::corners::names] {
+        dict for {name value} [dict get [figures $spec $sizes $corner] injection_lsb] {
+            if {$value > $injection_limit} { return 0 }
+        }
+    }
+    return 1
+}
+
+# The source is sized on charge for the least reach over every corner of the
+# tables. S1 and the steering switch take the smallest width that keeps the
+# headroom rule, and stop growing where their release would pass one LSB.
+proc heimap::sampler::size {spec} {
+    variable reach_target
+    variable width_step
+    variable settle_time
+    set side [plate_side $spec]
+    set source 1.0
+    set switch 1.0
+    set second 1.0
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set before [list $source $switch $second]
+
+        set reaches {}
+        foreach corner [heimap::corners::names] {
+            set figures [figures $spec [layout_sizes $source $switch $second $side] $corner]
+            dict set reaches $corner [expr {[dict get $figures reach] / $source}]
+        }
+        set source [ceiling [expr {$reach_target / [lindex [heimap::least $reaches] 1]}] 0.01]
+
+        for {set switch $width_step} {$switch < 20.0} {set switch [expr {$switch + $width_step}]} {
+            set trial [layout_sizes $source $switch $second $side]
+            if {[meets_headroom $spec $trial]} break
+            set wider [layout_sizes $source [expr {$switch + $width_step}] $second $side]
+            if {![releases_within $spec $wider]} break
+        }
+
+        set slowest {}
+        foreach corner [heimap::corners::names] {
+            dict set slowest $corner [dict get [figures $spec [layout_sizes $source $switch 1.0 $side] $corner] settle_ns]
+        }
+        set second [ceiling [expr {max($width_step, [lindex [heimap::greatest $slowest] 1] / ($settle_time * 1e9))}] $width_step]
+
+        if {$before eq [list $source $switch $second]} break
+    }
+    layout_sizes $source $switch $second $side
+}
+
+# INVARIANTS
+
+proc heimap::sampler::violations {spec sizes} {
+    variable reach_target
+    variable headroom
+    variable injection_limit
+    set lines {}
+    foreach corner [heimap::corners::names] {
+        set figures [figures $spec $sizes $corner]
+        set signed [heimap::corners::get $corner signed]
+        set floor [expr {$signed ? $headroom * 1e3 : 0.0}]
+        set margin [dict get $figures sat_margin_mv]
+        if {$margin < $floor} {
+            lappend lines [format "invariant saturation violated at %s: the source keeps %.1f mV above VDSsat at the lowest PL, under the %.0f mV %s" \
+                $corner $margin $floor [expr {$signed ? "headroom rule" : "floor of the crossing"}]]
+        }
+        set reach [dict get $figures reach]
+        if {$reach < $reach_target - 1e-6} {
+            lappend lines [format "invariant saturation violated at %s: the reach is %.3f of full scale, under %.2f" $corner $reach $reach_target]
+        }
+        dict for {name value} [dict get $figures injection_lsb] {
+            if {$value > $injection_limit} {
+                lappend lines [format "invariant injection violated at %s: %s releases %.2f LSB onto C2, over %.0f" $corner $name $value $injection_limit]
+            }
+        }
+    }
+    return $lines
+}
