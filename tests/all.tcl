@@ -4,7 +4,7 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 configure -testdir $here -tmpdir [file join [file dirname $here] build tests] -singleproc 1 -verbose e
-file mkdir [configuration -tmpdir]
+file mkdir [configure -tmpdir]
 
 # Each file reports through tcltest's counters, and the closing line sums them.
 set passed 0

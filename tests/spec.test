@@ -18,3 +18,4 @@ proc spec_with {changes} {
 test spec-1 {the default specification reads} -body {
     dict get [heimap::spec::read $default] swing
 } -result 0.2
+cleanupTests
