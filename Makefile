@@ -1,7 +1,7 @@
 SPEC ?= specs/cscg_5mhz.tcl
 HEIMAP = bin/heimap
 
-.PHONY: all size netlist layout tables test signoff clean
+.PHONY: all size netlist layout views tables test signoff clean
 
 all: layout
 
@@ -13,6 +13,11 @@ netlist: size
 
 layout: netlist
 	$(HEIMAP) layout
+
+# Committed netlists are refreshed from the build by hand, and signoff's
+# rebuilt check holds them equal to what CI builds.
+views: netlist
+	cp build/cells/*.spice cells/
 
 tables:
 	$(HEIMAP) tables

@@ -120,7 +120,7 @@ proc heimap::command_size {arguments} {
 # NETLIST
 
 proc heimap::command_netlist {arguments} {
-    lassign [options $arguments [list into [file join $heimap::root cells] sizes [file join $heimap::output sizes.tcl]]] options rest
+    lassign [options $arguments [list into [file join $heimap::root build cells] sizes [file join $heimap::output sizes.tcl]]] options rest
     if {[llength $rest]} { fail "netlist takes no arguments but options" }
     set sizes [netlist::read_sizes [dict get $options sizes]]
     dict for {cell devices} $sizes {

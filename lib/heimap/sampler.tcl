@@ -113,7 +113,7 @@ proc heimap::sampler::figures {spec sizes corner} {
     }
     set settle [expr {($cpl + $floating_pm) / ($second * [tg_conductance $corner $vdd $vref]) * log($swing / ($lsb / 4.0))}]
 
-    dict create corner $corner c2_ff [expr {$c2 * 1e15}] cpl_ff [expr {$cpl * 1e15}] dt_ns [expr {$dt * 1e9}] \
+    dict create corner $corner process [heimap::corners::get $corner process] vdd $vdd temp [heimap::corners::get $corner temp] c2_ff [expr {$c2 * 1e15}] cpl_ff [expr {$cpl * 1e15}] dt_ns [expr {$dt * 1e9}] \
         peak_ua [expr {$peak * 1e6}] drop_s1_mv [expr {$drop_first * 1e3}] drop_steer_mv [expr {$drop_steer * 1e3}] \
         vds_low [expr {$vds_low}] vdssat $vdssat sat_margin_mv [expr {$margin * 1e3}] reach $reach \
         isrc_bottom_ua [expr {$current_bottom * 1e6}] isrc_top_ua [expr {$current_top * 1e6}] \
@@ -217,12 +217,20 @@ proc heimap::sampler::size {spec} {
 # INVARIANTS
 
 proc heimap::sampler::violations {spec sizes} {
+    set all [dict create]
+    foreach corner [heimap::corners::names] {
+        dict set all $corner [figures $spec $sizes $corner]
+    }
+    judge $all
+}
+
+# One line for each invariant violated at each corner
+proc heimap::sampler::judge {all} {
     variable reach_target
     variable headroom
     variable injection_limit
     set lines {}
-    foreach corner [heimap::corners::names] {
-        set figures [figures $spec $sizes $corner]
+    dict for {corner figures} $all {
         set signed [heimap::corners::get $corner signed]
         set floor [expr {$signed ? $headroom * 1e3 : 0.0}]
         set margin [dict get $figures sat_margin_mv]
@@ -231,7 +239,7 @@ proc heimap::sampler::violations {spec sizes} {
                 $corner $margin $floor [expr {$signed ? "headroom rule" : "floor of the crossing"}]]
         }
         set reach [dict get $figures reach]
-        if {$reach < $reach_target - 1e-6} {
+        if {$reach < $reach_target - 1e-9} {
             lappend lines [format "invariant saturation violated at %s: the reach is %.3f of full scale, under %.2f" $corner $reach $reach_target]
         }
         dict for {name value} [dict get $figures injection_lsb] {

@@ -238,7 +238,10 @@ proc heimap::tables::bracket {axis x what} {
 }
 
 # Drain current follows the gate voltage exponentially below threshold, so it
-# is interpolated in its logarithm along VGS and VSB wherever both ends are positive.
+# is interpolated in its logarithm along VGS and VSB wherever both ends are
+# positive. Along VDS the same holds from 0.2 V up, where DIBL is exponential
+# below threshold and the current is nearly flat above it. Nearer zero the
+# channel is a resistor and stays linear.
 proc heimap::tables::blend {y0 y1 t logarithmic} {
     if {$logarithmic && $y0 > 1e-30 && $y1 > 1e-30} {
         return [expr {exp(log($y0) + $t * (log($y1) - log($y0)))}]
@@ -266,6 +269,7 @@ proc heimap::tables::lookup {corner device quantity vgs vds l {vsb 0}} {
     lassign [bracket $bodies $vsb "$device VSB"] ib tb
     set count [llength $gates]
     set logarithmic [expr {$quantity eq "id_w"}]
+    set saturated [expr {$logarithmic && [lindex $drains $id] >= 0.2 - 1e-9}]
     set byl {}
     foreach li [list $il [expr {$il + 1}]] {
         set byb {}
@@ -278,7 +282,7 @@ proc heimap::tables::lookup {corner device quantity vgs vds l {vsb 0}} {
                 set y1 [lindex $values [expr {$di * $count + $ig + 1}]]
                 lappend byd [blend $y0 $y1 $tg $logarithmic]
             }
-            lappend byb [blend {*}$byd $td 0]
+            lappend byb [blend {*}$byd $td $saturated]
         }
         lappend byl [blend {*}$byb $tb $logarithmic]
     }
@@ -301,4 +305,12 @@ proc heimap::tables::mim {corner w l} {
 
 proc heimap::tables::inverter_delay {corner} {
     scalar $corner inverter delay_ns
+}
+
+# Drops every loaded table, so that the next lookup reads the folder again
+proc heimap::tables::forget {} {
+    variable loaded
+    variable grid
+    set loaded [dict create]
+    array unset grid
 }

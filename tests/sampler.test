@@ -1,0 +1,152 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+proc figures_at {corner} {
+    lassign [default_sizing] spec sizes
+    heimap::sampler::figures $spec $sizes $corner
+}
+
+# One corner's figures with some replaced, all others comfortably inside
+proc judged {corner changes} {
+    set all {}
+    foreach name [heimap::corners::names] {
+        dict set all $name {sat_margin_mv 120 reach 1.5 injection_lsb {s1 0.3 s2 0.3 steer 0.3}}
+    }
+    dict for {key value} $changes {
+        dict set all $corner $key $value
+    }
+    heimap::sampler::judge $all
+}
+
+# DEFAULT SPECIFICATION
+test sampler-1 {the default specification passes every invariant and prints the reach at every corner} -body {
+    set into [fresh_folder default_size]
+    lassign [run_heimap size -into $into] status output errors
+    set corners [lmap line [split $output \n] {lindex $line 0}]
+    list $status [expr {[lsearch -all -inline -regexp $corners {^(tt|ss|ff|ss_cold|ff_hot)$}] eq [heimap::corners::names]}] \
+        [file exists [file join $into sizes.tcl]] [file exists [file join $into predicted.json]]
+} -result {0 1 1 1}
+
+# INVARIANTS AT THEIR LIMITS
+set limits {
+    headroom_inside    ss     {sat_margin_mv 50.1}                   0
+    headroom_past      ss     {sat_margin_mv 49.9}                   1
+    crossing_inside    ff_hot {sat_margin_mv 0.1}                    0
+    crossing_past      ff_hot {sat_margin_mv -0.1}                   1
+    crossing_headroom  ff_hot {sat_margin_mv 30}                     0
+    reach_inside       ss_cold {reach 1.2001}                        0
+    reach_past         ss_cold {reach 1.1999}                        1
+    release_inside     ff     {injection_lsb {s1 0.999 s2 0.3 steer 0.3}} 0
+    release_past       ff     {injection_lsb {s1 0.3 s2 0.3 steer 1.001}} 1
+}
+foreach {name corner changes count} $limits {
+    test sampler-limit-$name "the invariant check at $name" -body {
+        llength [judged $corner $changes]
+    } -result $count
+}
+
+test sampler-2 {a violation names its invariant and corner} -body {
+    concat [judged ss {sat_margin_mv 49.9}] [judged ff {injection_lsb {s1 1.5 s2 0 steer 0}}]
+} -match glob -result {{invariant saturation violated at ss:*headroom rule} {invariant injection violated at ff: s1 releases 1.50 LSB*}}
+
+test sampler-3 {S1 and the steering switch one step narrower than sized fall just past the headroom rule} -body {
+    lassign [default_sizing] spec sizes
+    set narrower $sizes
+    set width [expr {[dict get $sizes s1_n w] - 0.1}]
+    foreach name {s1_n s1_p steer_n steer_p dump_n dump_p} {
+        dict set narrower $name [heimap::sampler::device [dict get $sizes $name model] $width 0.13]
+    }
+    set past [heimap::sampler::violations $spec $narrower]
+    list [llength [heimap::sampler::violations $spec $sizes]] [expr {[llength $past] > 0}] \
+        [llength [lsearch -all -inline -not -glob $past {invariant saturation violated at *headroom rule}]]
+} -result {0 1 0}
+
+test sampler-4 {a specification past the headroom rule stops the tool with status 3} -body {
+    set into [fresh_folder wide_swing]
+    lassign [run_heimap size -into $into [spec_with wide_swing.tcl {swing 0.32}]] status output errors
+    list $status [string match "invariant saturation violated at *" [lindex [split $errors \n] 0]] [file exists [file join $into sizes.tcl]]
+} -result {3 1 0}
+
+# PICKS
+test sampler-5 {the least and greatest picks in both orders} -body {
+    list [heimap::least {a 1.3 b 1.2}] [heimap::least {a 1.2 b 1.3}] \
+         [heimap::greatest {a 1.3 b 1.2}] [heimap::greatest {a 1.2 b 1.3}]
+} -result {{b 1.2} {a 1.2} {a 1.3} {b 1.3}}
+
+test sampler-6 {the source width gives a least reach of 1.2 over the corners, within its 10 nm step} -body {
+    set reaches {}
+    foreach corner [heimap::corners::names] {
+        dict set reaches $corner [dict get [figures_at $corner] reach]
+    }
+    lassign [heimap::least $reaches] corner least
+    lassign [default_sizing] spec sizes
+    set step [expr {1.2 * 0.01 / [dict get $sizes source w]}]
+    list $corner [expr {$least >= 1.2 && $least < 1.2 + $step}]
+} -result {ss_cold 1}
+
+# AGAINST HAND CALCULATIONS AND SECOND SIMULATIONS
+test sampler-7 {kT/C on C2 at tt against the hand figure} -body {
+    set c2 [expr {1.5e-15 * 18.205 * 18.205 + 40e-18 * 4 * 18.205}]
+    set hand [expr {sqrt(1.380649e-23 * 300.15 / $c2) * 1e6}]
+    list [format %.1f $hand] [within [dict get [figures_at tt] ktc_uv] $hand 0.002]
+} -result {91.0 1}
+
+test sampler-8 {S1's release at ff against half the channel charge from a direct operating point} -body {
+    lassign [default_sizing] spec sizes
+    set figures [figures_at ff]
+    set vdd 1.32
+    set vref [dict get $spec vref]
+    set nmos [direct_op ff sg13_lv_nmos [expr {$vdd - $vref}] 0 0.13 $vref]
+    set pmos [direct_op ff sg13_lv_pmos $vref 0 0.13 [expr {$vdd - $vref}]]
+    set qn [expr {[dict get $nmos cgg] * ([expr {$vdd - $vref}] - [dict get $nmos vth])}]
+    set qp [expr {[dict get $pmos cgg] * ($vref - [dict get $pmos vth])}]
+    set width [dict get $sizes s1_n w]
+    set hand [expr {$width * max($qn, $qp) / 2.0 / ([dict get $figures c2_ff] * 1e-15) / (0.2 / 64)}]
+    within [dict get $figures injection_lsb s1] $hand 0.05
+} -result 1
+
+test sampler-9 {the peak current at ss against a direct operating point} -body {
+    lassign [default_sizing] spec sizes
+    set direct [direct_op ss sg13_lv_nmos 0.70 0.75 1.0 0]
+    within [dict get [figures_at ss] peak_ua] [expr {[dict get $direct ids] * [dict get $sizes source w] * 1e6}] 0.03
+} -result 1
+
+# The tool takes each switch's conductance at zero VDS, so it overstates the
+# drop a little. A schematic transient of the sized cell must agree within 30%.
+test sampler-10 {drop and margin at ss against a transient of the schematic} -body {
+    lassign [default_sizing] spec sizes
+    set folder [heimap::spice_folder [file join $project build scratch sampler_transient]]
+    heimap::netlist::write cscg_sampler $sizes [file join $folder cell.spice] test
+    heimap::write_file [file join $folder run.sp] "sampler at the lowest PL
+.lib cornerMOSlv.lib mos_ss
+.lib cornerCAP.lib cap_wcs
+.temp 125
+.include cell.spice
+VDD vdd 0 1.08
+VREF vref 0 0.75
+VNON vnon 0 0.70
+VS1 s1 0 1.08
+VS2 s2 0 pwl(0 1.08 2n 1.08 2.1n 0)
+VPPM ppm 0 pwl(0 0 3n 0 3.1n 1.08)
+X1 vnon ppm s1 s2 pl pm vref vdd 0 cscg_sampler
+.save v(pl) v(pm) v(x1.sd) @n.x1.xsource.nsg13_lv_nmos\[vdss\]
+.control
+tran 10p 30n
+let state = v(pm) - v(pl)
+meas tran sd find v(x1.sd) when state=0.2
+meas tran saturation find @n.x1.xsource.nsg13_lv_nmos\[vdss\] when state=0.2
+.endc
+.end
+"
+    set log [heimap::run_spice $folder [file join $folder run.sp]]
+    foreach name {sd saturation} {
+        regexp -line "^$name\\s*=\\s*(\\S+)" $log -> $name
+    }
+    set figures [figures_at ss]
+    # the drop of S1 is VREF - V(PM) and the steering's is V(PL) - V(sd)
+    set simulated_drop [expr {0.75 - $sd - 0.2}]
+    set simulated_margin [expr {($sd - $saturation) * 1e3}]
+    list [within [expr {[dict get $figures drop_s1_mv] + [dict get $figures drop_steer_mv]}] [expr {$simulated_drop * 1e3}] 0.3] \
+         [within [dict get $figures sat_margin_mv] $simulated_margin 0.3]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,103 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# AGAINST DIRECT OPERATING POINTS
+test tables-1 {a grid point of the source agrees with a direct ngspice operating point within 1%} -body {
+    set direct [direct_op tt sg13_lv_nmos 0.70 0.50 1.0 0]
+    list [within [heimap::tables::lookup tt sg13_lv_nmos id_w 0.70 0.50 1.0 0] [dict get $direct ids] 0.01] \
+         [within [heimap::tables::lookup tt sg13_lv_nmos vdss 0.70 0.50 1.0 0] [dict get $direct vdss] 0.01] \
+         [within [expr {[heimap::tables::lookup tt sg13_lv_nmos gm_id 0.70 0.50 1.0 0] * [dict get $direct ids]}] [dict get $direct gm] 0.01] \
+         [within [heimap::tables::lookup tt sg13_lv_nmos gds_w 0.70 0.50 1.0 0] [dict get $direct gds] 0.01]
+} -result {1 1 1 1}
+
+test tables-2 {between grid points the source's current stays within 1% in strong inversion} -body {
+    set direct [direct_op ss sg13_lv_nmos 0.675 0.45 1.0 0]
+    within [heimap::tables::lookup ss sg13_lv_nmos id_w 0.675 0.45 1.0 0] [dict get $direct ids] 0.01
+} -result 1
+
+# Below threshold the current bends between the 50 mV gate steps, and the
+# logarithmic blend leaves about 1.6% there.
+test tables-3 {between grid points below threshold the current stays within 2%} -body {
+    set direct [direct_op tt sg13_lv_nmos 0.175 0.75 1.0 0]
+    within [heimap::tables::lookup tt sg13_lv_nmos id_w 0.175 0.75 1.0 0] [dict get $direct ids] 0.02
+} -result 1
+
+test tables-4 {a switch PMOS with body bias agrees on conductance within 1%} -body {
+    set direct [direct_op ff sg13_lv_pmos 0.75 0 0.13 0.45]
+    within [heimap::tables::lookup ff sg13_lv_pmos gds_w 0.75 0 0.13 0.45] [dict get $direct gds] 0.01
+} -result 1
+
+# OUTSIDE THE GRID
+foreach {name arguments} {
+    gate_high  {1.40 0.5 1.0 0}
+    drain_low  {0.5 -0.01 1.0 0}
+    short      {0.5 0.5 0.10 0}
+    long       {0.5 0.5 2.5 0}
+    body_high  {0.5 0.5 1.0 1.4}
+} {
+    test tables-outside-$name "a lookup outside the grid ($name) is an error" -body {
+        heimap::tables::lookup tt sg13_lv_nmos id_w {*}$arguments
+    } -returnCodes error -match glob -result {*lies outside the tables*}
+}
+
+test tables-5 {an unknown corner is an error} -body {
+    heimap::tables::lookup nokit sg13_lv_nmos id_w 0.5 0.5 1.0 0
+} -returnCodes error -match glob -result {unknown corner nokit*}
+
+# DAMAGED TABLES
+proc damaged_tables {name edit} {
+    set folder [fresh_folder damaged_$name]
+    file mkdir $folder
+    file copy [file join $::project tables tt] $folder
+    set path [file join $folder tt sg13_lv_nmos.tsv]
+    heimap::write_file $path [apply [list text $edit] [heimap::read_file $path]]
+    set heimap::tables::folder $folder
+    heimap::tables::forget
+}
+
+proc restore_tables {} {
+    set heimap::tables::folder [file join $::project tables]
+    heimap::tables::forget
+}
+
+test tables-6 {a table with a garbled number is refused} -setup {
+    damaged_tables garbled {regsub {\t3\.\d+e-05\t} $text "\tthree\t"}
+} -body {
+    heimap::tables::lookup tt sg13_lv_nmos id_w 0.5 0.5 1.0 0
+} -cleanup restore_tables -returnCodes error -match glob -result {*'three' is not a number*}
+
+test tables-7 {a table with rows missing is refused} -setup {
+    damaged_tables truncated {join [lrange [split $text \n] 0 end-40] \n}
+} -body {
+    heimap::tables::lookup tt sg13_lv_nmos id_w 0.5 0.5 1.0 0
+} -cleanup restore_tables -returnCodes error -match glob -result {*not a whole grid*}
+
+test tables-8 {a missing table is refused} -setup {
+    damaged_tables absent {set text}
+    file delete [file join $heimap::tables::folder tt sg13_lv_nmos.tsv]
+} -body {
+    heimap::tables::lookup tt sg13_lv_nmos id_w 0.5 0.5 1.0 0
+} -cleanup restore_tables -returnCodes error -match glob -result {*not found; run heimap tables*}
+
+# PASSIVES
+test tables-9 {C2 at tt agrees with the kit's area and edge terms by hand} -body {
+    # 1.5 fF/um2 times 18.2 um squared, plus 0.04 fF/um around the edge
+    set hand [expr {1.5e-15 * 18.2 * 18.2 + 40e-18 * 4 * 18.2}]
+    within [heimap::tables::mim tt 18.2 18.2] $hand 0.001
+} -result 1
+
+test tables-10 {the worst-case capacitor corner is 10% above typical} -body {
+    format %.3f [expr {[heimap::tables::scalar ss cap_cmim carea_f_per_um2] / [heimap::tables::scalar tt cap_cmim carea_f_per_um2]}]
+} -result 1.100
+
+# REGENERATION
+test tables-11 {the tt tables regenerate equal to the committed ones} -body {
+    set into [fresh_folder regenerated]
+    lassign [run_heimap tables -into $into tt] status output errors
+    set same 1
+    foreach file [glob -directory [file join $project tables tt] *.tsv] {
+        if {[heimap::read_file $file] ne [heimap::read_file [file join $into tt [file tail $file]]]} { set same 0 }
+    }
+    list $status $same
+} -result {0 1}
+
+cleanupTests
