@@ -1,0 +1,116 @@
+Design review findings
+======================
+
+The plan of the CSCG was reviewed once before any design work, and a second set of cases was later found by reading the plan and the specification. This note keeps each finding with its failing case, its severity, the fix taken into the design, and the test or run that covers it. A finding is marked *covered* only where that test or run exists in this repository and passes, and *later* where the part that it concerns is not built yet. The open parts are also rows of ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 28 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - With the gate at 0.85 V the source's VDSsat is near 0.5 V, while PL could fall to 0.30 V, so the source was in triode at the default specification.
+     - VREF 0.75 V, swing 0.2 V and a gate range of 0.15 V to 0.70 V. The headroom rule counts the drops of S1 and the steering switch and is checked at every corner of the tables. The margin at ff and 125 C is printed by ``heimap size``.
+     - *Covered.* Tests sampler-1 (the default passes), sampler-3 (one width step narrower falls just past the rule), sampler-4 (a wide swing stops the tool with status 3) and the limit cases sampler-limit-headroom. The row saturation after extraction.
+   * - R2
+     - serious
+     - After the sample S1 returns PR to the trip point while SW_COMP is still high, so the comparator can fire again and add a second sample.
+     - A PWM latch set by SW_COMP, reset at the first crossing and blocked until SW_RST. It drives S2, the ramp enable and the PPM generator.
+     - *Later*, with the whole cell: a bench case that forces a small positive step onto PM after the window and expects one pulse.
+   * - R3
+     - serious
+     - Iramp was sized from the whole PM capacitance, which gave a full-scale width of 69 ns instead of 100 ns.
+     - Iramp = C2 swing / Tfs, and the sample is Isrc dt / (C2 + Cpl).
+     - *Later*, with the ramp: a tool test against a hand calculation with C1 present, and the row ramp_prediction. The sample half of the fix is in the reach of the sampler sizing now.
+   * - R4
+     - serious
+     - The NMOS source draws from VREF, so I(VDD) alone read about 37% under the plan's total.
+     - The supply figure is the mean current of VDD plus that of VREF plus IBIAS.
+     - *Later*, with the whole cell: rows supply_current and supply_prediction. The sampler bench already measures the source current as the current that VREF delivers.
+   * - R5
+     - serious
+     - Sigma from 500 binary decisions scatters 6% to 7%, so a 10% row would fail about one run in ten.
+     - The RMS spread of the crossing time over at least 1000 cycles, referred to PR through the ramp slope.
+     - *Later*, with the comparator: the row comparator_noise_prediction and an estimator test on synthetic data.
+   * - R6
+     - serious
+     - The precision fault shared the saturation fault's patch in the sizing code, so the build stopped and nothing was caught.
+     - Two faults. The saturation fault halves the width in the sizing code. The precision fault halves it where the netlist and layout are written.
+     - *Covered* for the saturation fault, half_source_width_saturation, which ``heimap size`` catches. *Later* for half_source_width_precision, which needs the map bench.
+   * - R7
+     - serious
+     - The reserve was sized from the tt window, so a halved source still reached the tent's peak at tt and ff.
+     - The source is sized on charge at every corner for a least reach of 1.2, and the reach is printed at every corner.
+     - *Covered* for the sizing: test sampler-6 and the printed reach. With half the width the reach falls to between 0.61 and 0.91. *Later* for the precision faults.
+   * - R8
+     - serious
+     - Evenly spread calibration levels asked for samples of up to 1.9 of full scale at ss, driving PL toward VSS.
+     - A search per die for the level that gives x = 1.05, and a plain failure when it lies outside the gate range.
+     - *Later*, with the calibration.
+   * - R9
+     - serious
+     - S1 carried the whole sample current, and its drop was in no budget. A 1 um gate took PL near 0 V at ss.
+     - S1 and S2 sit in the sampler cell. S1 and the steering switch are sized for drop and release together, and the headroom rule counts both drops.
+     - *Covered.* The sampler bench measures the margin at the peak sample with S1 and the steering switch carrying the current, after extraction. Test sampler-10 holds the tool's drop and margin against a transient of the schematic.
+   * - R10
+     - serious
+     - 160 runs of 82 cycles of an 80-device circuit would take 79 CPU minutes.
+     - Calibration and map in one session, 8 levels and 32 measured pairs in CI, one thread per run, counts instead of time-outs.
+     - *Later*, with the whole cell. CI prints the CPU time of every bench run and of the table generation now.
+   * - M1
+     - minor
+     - signoff renumbers devices, so the source can't be probed by name after extraction.
+     - The bench finds the source by its connections, as the device whose gate is on VNON.
+     - *Covered* by the sampler bench on the extracted netlist and its tests.
+   * - M2
+     - minor
+     - A pedestal measured at zero input may give no pulse.
+     - T0 is the intercept of two small steps.
+     - *Later*, with the calibration.
+   * - M3
+     - minor
+     - The update rate had no slack at 5 MHz.
+     - The rate is the clock rate times the share of valid cycles.
+     - *Later*, with the map bench.
+   * - M4
+     - minor
+     - The 10 MHz tent precision falls near 5.9 bits at ss because the window averages the peak.
+     - The row stays a printed stretch row.
+     - *Later*. See also case S3 below.
+   * - M5
+     - minor
+     - The source's floor current at ff and 125 C put tent outputs below 0.12 out of reach.
+     - The gate range starts at 0.15 V.
+     - Partly covered. The tables hold the ff, 125 C, 1.08 V crossing and the tool prints its margin. The crossings run comes later.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - State
+   * - S1
+     - A sample at the bottom of the gate range leaves C2 near zero. The next cycle starts the comparator at its trip point and may give no pulse, so no PPM pulse follows and C2 keeps its zero until SW_INIT. The sign of the comparator offset decides, so it would show in some mismatch samples only.
+     - The comparator is given an offset so that a zero sample still gives a PWM pulse longer than dt at every corner and mismatch sample, and a bench holds the recovery from VNON at 0.15 V without SW_INIT.
+     - Not built yet. The rule is in the comparator's pending row, and the case has its own pending row.
+   * - S2
+     - The reach was sized over tt, ss and ff only. At ss, -40 C and 1.32 V the threshold stays high while the window shortens, so the calibration to x = 1.05 fails.
+     - The sizing takes the reach over every corner of the tables, which now include ss at -40 C and 1.32 V with worst-case capacitors. That crossing sets the source width.
+     - Fixed. Sized over tt, ss and ff only, the source was 0.85 um and a transient of the schematic at the crossing gave a reach of 0.97. Sized with the crossing it is 1.03 um and the same transient gives 1.19. Test sampler-6 shows that the crossing binds. The whole-cell calibration at the crossing is a pending row of the crossings run.
+   * - S3
+     - At 10 MHz Tfs halves to 50 ns but dt only has to stay under 10 ns. At ss dt near 8 ns gives dt/Tfs near 0.16, and the smoothing of the tent's peak alone takes the error past what 6 bits allow.
+     - Set dt from the 10 MHz precision row, near 6 ns or less at ss, before the source and switches are sized, or predistort VNON.
+     - Still open and listed. The unit-inverter delay of the tables puts dt at ss at 7.97 ns when it is 5 ns at tt. The PPM generator is not built yet.

@@ -1,0 +1,76 @@
+# heimap
+
+heimap sizes, draws and verifies a current-sampling chaos generator (CSCG) on IHP SG13G2 with its 1.2 V core devices. The circuit is the one of "A Current-Sampling-Mode CMOS Arbitrary Chaos Generator Circuit Using Pulse Modulation Approach" (Section 4), moved from 0.25 um and 3.3 V to sg13_lv_nmos, sg13_lv_pmos and cap_cmim.
+
+The state of the map is the voltage on the sampling capacitor C2. In each update cycle an inverter comparator turns that voltage into a pulse width, a PPM generator turns the end of the pulse into a short sampling window, and an NMOS sampling source, whose gate follows the nonlinear waveform VNON, puts a new charge on C2 during that window.
+
+## Design
+
+The tool is written in Tcl. It reads a short specification, looks up its own gm/ID tables made with ngspice, sizes the cells, writes their SPICE subcircuits and the Magic Tcl that draws them, and checks its invariants on every run.
+
+| cell | state | contents |
+|---|---|---|
+| cscg_sampler | sized, netlisted, drawn | NMOS sampling source, steering pair into PL or the dump node at VREF, C2, and the transmission gates S1 and S2 |
+| cscg_comparator | not built yet | inverter I1 with auto-zero switch S0, restoring stage, SW_INV hold |
+| cscg_ramp | not built yet | ramp current sink mirrored from IBIAS, C1 |
+| cscg_ppm | not built yet | two delay stages, an inverter and a NOR |
+| cscg | not built yet | the whole cell |
+
+The list of what is not met or not built yet is `signoff/pending`.
+
+### Sampler sizing
+
+- C2 is one cap_cmim plate sized for `c2_pf` at tt.
+- The sampling source (L = 1 um) is sized on charge. Its reach, Isrc(top of the gate range) times the sampling window over (C2 + Cpl) times the swing, must be at least 1.2 at every corner of the tables. The crossing of slow devices at -40 C and 1.32 V sets the width.
+- S1 and the steering switch carry the whole sample current, so their drops come off the source's VDS. They take the smallest width that leaves the source 50 mV above VDSsat at the lowest PL at tt, ss and ff, and above zero at the two crossings.
+- S2 settles PL to a quarter LSB in 0.75 ns.
+- The sampling window at each corner is taken from the unit-inverter delay of the tables until the PPM generator is built.
+
+### Invariants
+
+`heimap size` stops with status 3 and one line per violated invariant.
+
+| invariant | limit |
+|---|---|
+| saturation | source at least 50 mV above VDSsat at the lowest PL at tt, ss, ff, above 0 V at the crossings, and reach at least 1.2 at every corner |
+| injection | half the channel charge of S1, S2 and the steering switch over C2 under one LSB at 6 bits at every corner |
+
+## Use
+
+Two commands set up and check everything on a fresh machine.
+
+| command | does |
+|---|---|
+| `make` | sizes the default specification `specs/cscg_5mhz.tcl`, writes the netlists to build/cells/ and the layouts to build/gds/ |
+| `make test` | runs the tcltest suites in tests/ and ends with a line `N passed, N failed` |
+
+Other targets are `make tables` (regenerates tables/ from the kit's models), `make views` (copies the built netlists into cells/ for committing) and `make signoff`.
+
+The tool's commands are these.
+
+| command | reads | writes |
+|---|---|---|
+| `bin/heimap tables ?CORNER ...?` | the kit's PSP and MIM models | tables/CORNER/*.tsv |
+| `bin/heimap size ?SPEC?` | specification, tables | build/heimap/sizes.tcl, build/heimap/predicted.json |
+| `bin/heimap netlist` | sizes | build/cells/CELL.spice |
+| `bin/heimap layout` | sizes | build/layout/CELL.tcl, build/gds/CELL.gds |
+
+A bad specification (a missing or unknown key, a garbled dict, a value of the wrong kind, a gate range outside the tables, or a kit other than ihp-sg13g2) stops the tool with one line before anything is written.
+
+## Sign-off
+
+The project is signed off by `signoff`, the machine's sign-off command, which must be installed for `make signoff` and CI. `signoff run signoff/cscg.toml` checks DRC, LVS and extraction of every drawn cell, runs the benches of bench/ on the extracted netlists at tt, ss and ff, compares the locked limits of `signoff/cscg.limits.toml`, and plants the faults of tests/faults/. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Tools and packages
+
+| tool or package | used for |
+|---|---|
+| signoff | sign-off: DRC, LVS, extraction, benches, faults, locked limits |
+| Tcl 8.6 (tclsh) with tcltest | the tool and its tests |
+| tcllib (json::write) | predicted.json |
+| ngspice 45 | tables, benches, tests |
+| IHP SG13G2 PDK 0.3.0 under PDK_ROOT | PSP models, OSDI libraries, Magic technology and device generators |
+| Magic 8.3 | layout from the kit's device generators |
+| Netgen, KLayout | run by signoff for LVS and DRC |
+
+The plan names pytest for Python tests. No Python is used yet, so there is no pytest suite. The PDK must lie under PDK_ROOT (default /opt/pdk), and ngspice needs PDK=ihp-sg13g2, which the tool sets itself.
