@@ -50,11 +50,8 @@ test sampler-2 {a violation names its invariant and corner} -body {
 
 test sampler-3 {S1 and the steering switch one step narrower than sized fall just past the headroom rule} -body {
     lassign [default_sizing] spec sizes
-    set narrower $sizes
-    set width [expr {[dict get $sizes s1_n w] - 0.1}]
-    foreach name {s1_n s1_p steer_n steer_p dump_n dump_p} {
-        dict set narrower $name [heimap::sampler::device [dict get $sizes $name model] $width 0.13]
-    }
+    set narrower [heimap::sampler::layout_sizes [dict get $sizes source w] [expr {[dict get $sizes s1_n w] - 0.1}] \
+        [dict get $sizes s2_n w] [dict get $sizes c2 w]]
     set past [heimap::sampler::violations $spec $narrower]
     list [llength [heimap::sampler::violations $spec $sizes]] [expr {[llength $past] > 0}] \
         [llength [lsearch -all -inline -not -glob $past {invariant saturation violated at *headroom rule}]]

@@ -8,6 +8,11 @@ namespace eval heimap::sampler {
     variable injection_limit 1.0
     variable width_step      0.1
     variable finger_limit    2.0
+    # The steering PMOS is drawn 1.6 times as wide as its NMOS, so that the
+    # overlap charge of its rising gate cancels that of the falling NMOS gate.
+    # Equal widths left 1.15 LSB on C2 at ff in a release transient, this
+    # ratio 0.4 LSB or less at all five corners.
+    variable steering_balance 1.6
     # PL's wiring and C2's top-plate parasitic, before extraction
     variable wiring          3e-15
     # PM while it floats behind C1 at SW_STT, as S2 sees it through C2
@@ -20,12 +25,12 @@ namespace eval heimap::sampler {
 
 # DEVICE FIGURES
 
-# Conductance per um of a transmission gate whose two ends sit at v
-proc heimap::sampler::tg_conductance {corner vdd v} {
+# Conductance of a transmission gate whose two ends sit at v
+proc heimap::sampler::tg_conductance {corner vdd v wn wp} {
     variable switch_length
     set gn [heimap::tables::lookup $corner sg13_lv_nmos gds_w [expr {$vdd - $v}] 0 $switch_length $v]
     set gp [heimap::tables::lookup $corner sg13_lv_pmos gds_w $v 0 $switch_length [expr {$vdd - $v}]]
-    expr {$gn + $gp}
+    expr {$wn * $gn + $wp * $gp}
 }
 
 # Channel charge per um of each half of a transmission gate at v, in C
@@ -39,10 +44,11 @@ proc heimap::sampler::tg_charge {corner vdd v} {
     list $qn $qp
 }
 
-proc heimap::sampler::junction {corner v} {
+# Drain junctions of a transmission gate on a node at v
+proc heimap::sampler::junction {corner v wn wp} {
     variable switch_length
-    expr {[heimap::tables::lookup $corner sg13_lv_nmos cjd_w 0 $v $switch_length 0] +
-          [heimap::tables::lookup $corner sg13_lv_pmos cjd_w 0 0.5 $switch_length 0]}
+    expr {$wn * [heimap::tables::lookup $corner sg13_lv_nmos cjd_w 0 $v $switch_length 0] +
+          $wp * [heimap::tables::lookup $corner sg13_lv_pmos cjd_w 0 0.5 $switch_length 0]}
 }
 
 proc heimap::sampler::source_current {corner spec w vgs vds} {
@@ -76,21 +82,20 @@ proc heimap::sampler::figures {spec sizes corner} {
     set vref [dict get $spec vref]
     set swing [dict get $spec swing]
     lassign [dict get $spec gate_range] bottom top
-    set source [dict get $sizes source w]
-    set steer [dict get $sizes steer_n w]
-    set first [dict get $sizes s1_n w]
-    set second [dict get $sizes s2_n w]
-    set side [dict get $sizes c2 w]
+    foreach name {source steer_n steer_p dump_n dump_p s1_n s1_p s2_n s2_p c2} {
+        set $name [dict get $sizes $name w]
+    }
+    set side $c2
     set low [expr {$vref - $swing}]
 
     set c2 [heimap::tables::mim $corner $side $side]
-    set cpl [expr {($steer + $second) * [junction $corner $low] + $wiring}]
+    set cpl [expr {[junction $corner $low $steer_n $steer_p] + [junction $corner $low $s2_n $s2_p] + $wiring}]
     set dt [window $corner $spec]
 
     # Peak current and the drops of S1 and the steering switch at the lowest PL
     set peak [source_current $corner $spec $source $top $vref]
-    set drop_first [expr {$peak / ($first * [tg_conductance $corner $vdd $vref])}]
-    set drop_steer [expr {$peak / ($steer * [tg_conductance $corner $vdd [expr {max(0.0, $low - $drop_first)}]])}]
+    set drop_first [expr {$peak / [tg_conductance $corner $vdd $vref $s1_n $s1_p]}]
+    set drop_steer [expr {$peak / [tg_conductance $corner $vdd [expr {max(0.0, $low - $drop_first)}] $steer_n $steer_p]}]
     set vds_low [expr {$low - $drop_first - $drop_steer}]
     set vdssat [heimap::tables::lookup $corner sg13_lv_nmos vdss $top [expr {max(0.0, $vds_low)}] $source_length 0]
     set margin [expr {$vds_low - $vdssat}]
@@ -100,18 +105,18 @@ proc heimap::sampler::figures {spec sizes corner} {
     set reach [expr {$current_low * $dt / (($c2 + $cpl) * $swing)}]
 
     # Sample current at both ends of the gate range through the dump path
-    set drop_dump [expr {$peak / ($steer * [tg_conductance $corner $vdd $vref])}]
+    set drop_dump [expr {$peak / [tg_conductance $corner $vdd $vref $dump_n $dump_p]}]
     set current_bottom [source_current $corner $spec $source $bottom $vref]
     set current_top [source_current $corner $spec $source $top [expr {max(0.0, $vref - $drop_dump)}]]
 
     # Half the channel charge of each switch that opens onto PL or PM
     set lsb [expr {$swing / (1 << $lsb_bits)}]
     set releases {}
-    foreach {name width level} [list s1 $first $vref s2 $second $vref steer $steer [expr {$vref - $swing}]] {
+    foreach {name level} [list s1 $vref s2 $vref steer [expr {$vref - $swing}]] {
         lassign [tg_charge $corner $vdd $level] qn qp
-        dict set releases $name [expr {$width * max($qn, $qp) / 2.0 / $c2 / $lsb}]
+        dict set releases $name [expr {max([set ${name}_n] * $qn, [set ${name}_p] * $qp) / 2.0 / $c2 / $lsb}]
     }
-    set settle [expr {($cpl + $floating_pm) / ($second * [tg_conductance $corner $vdd $vref]) * log($swing / ($lsb / 4.0))}]
+    set settle [expr {($cpl + $floating_pm) / [tg_conductance $corner $vdd $vref $s2_n $s2_p] * log($swing / ($lsb / 4.0))}]
 
     dict create corner $corner process [heimap::corners::get $corner process] vdd $vdd temp [heimap::corners::get $corner temp] c2_ff [expr {$c2 * 1e15}] cpl_ff [expr {$cpl * 1e15}] dt_ns [expr {$dt * 1e9}] \
         peak_ua [expr {$peak * 1e6}] drop_s1_mv [expr {$drop_first * 1e3}] drop_steer_mv [expr {$drop_steer * 1e3}] \
@@ -142,9 +147,10 @@ proc heimap::sampler::layout_sizes {source switch second side} {
     variable inverter
     set sizes [dict create]
     dict set sizes source [device sg13_lv_nmos $source $source_length]
-    foreach name {steer dump s1} width [list $switch $switch $switch] {
-        dict set sizes ${name}_n [device sg13_lv_nmos $width $switch_length]
-        dict set sizes ${name}_p [device sg13_lv_pmos $width $switch_length]
+    variable steering_balance
+    foreach name {steer dump s1} balance [list $steering_balance 1.0 1.0] {
+        dict set sizes ${name}_n [device sg13_lv_nmos $switch $switch_length]
+        dict set sizes ${name}_p [device sg13_lv_pmos [expr {$switch * $balance}] $switch_length]
     }
     dict set sizes s2_n [device sg13_lv_nmos $second $switch_length]
     dict set sizes s2_p [device sg13_lv_pmos $second $switch_length]
