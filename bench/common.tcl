@@ -1,0 +1,284 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require heimap
+package require json
+
+namespace eval bench {
+    variable root $heimap::root
+    variable predicted [file join $heimap::output predicted.json]
+    variable cpu 0.0
+    # Lines of an ngspice log that void its results
+    variable broken {^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^\s*Undefined parameter|Unable to open input file|could not find a valid modelname|failed!|no such vector|Warning from checkvalid|^\s*Too (few|many) parameters for subcircuit}
+}
+
+# RUN SETTINGS
+
+# What signoff passes to a command bench, as a dict keyed by the lower-case
+# name without its SIGNOFF_ prefix
+proc bench::settings {} {
+    set found [dict create]
+    foreach name {corner dir header netlist vdd temp} {
+        set key SIGNOFF_[string toupper $name]
+        if {![info exists ::env($key)] || $::env($key) eq ""} {
+            heimap::fail "$key is not set; run this bench through signoff"
+        }
+        dict set found $name $::env($key)
+    }
+    foreach name {header netlist} {
+        if {![file isfile [dict get $found $name]]} {
+            heimap::fail "[string toupper $name] file [dict get $found $name] not found"
+        }
+    }
+    if {![file isdirectory [dict get $found dir]]} {
+        heimap::fail "run folder [dict get $found dir] not found"
+    }
+    foreach name {vdd temp} {
+        if {![heimap::is_number [dict get $found $name]]} {
+            heimap::fail "SIGNOFF_[string toupper $name] is '[dict get $found $name]', not a number"
+        }
+    }
+    return $found
+}
+
+# PREDICTION
+
+# One corner's figures from predicted.json, with the keys that the bench needs
+proc bench::prediction {path corner keys} {
+    if {![file isfile $path]} {
+        heimap::fail "prediction [heimap::relative $path] not found; run heimap size"
+    }
+    if {[catch {json::json2dict [heimap::read_file $path]} whole]} {
+        heimap::fail "prediction [heimap::relative $path] is not JSON: [lindex [split $whole \n] 0]"
+    }
+    if {[catch {dict exists $whole corners $corner} present] || !$present} {
+        heimap::fail "prediction [heimap::relative $path] holds no corner $corner"
+    }
+    set figures [dict get $whole corners $corner]
+    foreach key $keys {
+        if {[catch {dict get $figures $key} value] || ![heimap::is_number $value]} {
+            heimap::fail "prediction [heimap::relative $path] gives no number $key at $corner"
+        }
+    }
+    return $figures
+}
+
+# The specification that predicted.json was sized from
+proc bench::specification {path} {
+    if {![file isfile $path]} {
+        heimap::fail "prediction [heimap::relative $path] not found; run heimap size"
+    }
+    if {[catch {dict get [json::json2dict [heimap::read_file $path]] specification} name]} {
+        heimap::fail "prediction [heimap::relative $path] names no specification"
+    }
+    variable root
+    heimap::spec::read [file join $root $name]
+}
+
+# |measured / predicted - 1| in percent
+proc bench::error_pct {measured predicted} {
+    foreach value [list $measured $predicted] {
+        if {![heimap::is_number $value]} { heimap::fail "cannot compare '$measured' with '$predicted'" }
+    }
+    if {$predicted == 0} { heimap::fail "the prediction is zero, so no relative error exists" }
+    expr {abs($measured / double($predicted) - 1.0) * 100.0}
+}
+
+# NETLIST
+
+# Cards of one subcircuit, continuation lines joined and comments dropped
+proc bench::subcircuit {text cell} {
+    set text [regsub -all {\n\+} [string map {\r ""} $text] " "]
+    set inside 0
+    set found 0
+    set cards {}
+    foreach line [split $text \n] {
+        set line [string trim [regsub {(\s\$|;).*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {[string equal -nocase [lindex $words 1] $cell]} {
+                set inside 1
+                incr found
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {$inside} { lappend cards $words }
+    }
+    if {$found != 1} {
+        heimap::fail "the netlist defines subcircuit $cell $found times, not once"
+    }
+    return $cards
+}
+
+# The one kit MOS instance of the cell whose gate is on the port, or on a
+# piece of its net (PORT__n after an "rc" extraction), as {instance model}
+proc bench::gate_device {text cell port} {
+    set found {}
+    foreach words [subcircuit $text $cell] {
+        if {![string match -nocase x* [lindex $words 0]]} continue
+        set plain [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        set model [lindex $plain end]
+        if {![regexp -nocase {^sg13_(lv|hv)_[np]mos$} $model]} continue
+        set gate [lindex $plain 1]
+        if {[regexp -nocase "^[regsub -all {\W} $port {\\&}](__\\S+)?\$" $gate]} {
+            lappend found [list [lindex $words 0] [string tolower $model]]
+        }
+    }
+    if {![llength $found]} {
+        heimap::fail "found no MOS device with the gate on $port in $cell, where one was expected"
+    }
+    if {[llength $found] > 1} {
+        set names [lmap device $found {lindex $device 0}]
+        heimap::fail "found [llength $found] MOS devices with the gate on $port in $cell ([join $names {, }]), where one was expected"
+    }
+    lindex $found 0
+}
+
+# ngspice's path to the model instance inside a kit device of xdut
+proc bench::model_path {device} {
+    lassign $device instance model
+    return "n.xdut.[string tolower $instance].n$model"
+}
+
+# NGSPICE
+
+proc bench::deck {settings title lines} {
+    set head [list "* $title" \
+        ".include \"[dict get $settings header]\"" \
+        ".include \"[dict get $settings netlist]\""]
+    return [join [concat $head $lines [list .end]] \n]\n
+}
+
+# Lines of a log that make the run worthless
+proc bench::log_errors {text} {
+    variable broken
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp $broken $line]} { lappend lines [string trim $line] }
+    }
+    return $lines
+}
+
+# Writes the deck into the folder and runs it there. ngspice's own rusage
+# reports elapsed time in this build, so the CPU time is taken from the
+# shell's account of its child instead.
+proc bench::run_spice {folder name text} {
+    variable cpu
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set account [file join $folder $name.cpu]
+    heimap::write_file $deck $text
+    file delete $log $account
+    set script {cd "$1" || exit 97; ngspice -b "$2" > "$3" 2>&1; status=$?; times > "$4"; exit $status}
+    set status [catch {exec bash -c $script bench $folder [file tail $deck] $log $account} message]
+    if {![file isfile $log]} {
+        heimap::fail "ngspice wrote no log for [heimap::relative $deck]: [lindex [split $message \n] 0]"
+    }
+    set output [heimap::read_file $log]
+    set errors [log_errors $output]
+    if {[llength $errors]} {
+        heimap::fail "ngspice failed on [heimap::relative $deck]: [lindex $errors 0]"
+    }
+    if {$status} {
+        heimap::fail "ngspice stopped on [heimap::relative $deck]: [lindex [split [string trim $message] \n] 0]"
+    }
+    set seconds [child_seconds $account]
+    set cpu [expr {$cpu + $seconds}]
+    return $output
+}
+
+# CPU time of the children from the shell's times report
+proc bench::child_seconds {path} {
+    if {![file isfile $path]} { heimap::fail "no CPU account [heimap::relative $path]" }
+    set lines [split [string trim [heimap::read_file $path]] \n]
+    if {[llength $lines] != 2 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines 1] -> um us sm ss]} {
+        heimap::fail "cannot read the CPU account [heimap::relative $path]"
+    }
+    expr {60 * $um + $us + 60 * $sm + $ss}
+}
+
+# The last value of each named 'name = number' line of a log
+proc bench::values {text names} {
+    set found [dict create]
+    foreach name $names {
+        set pattern "^\\s*[regsub -all {\W} $name {\\&}]\\s*=\\s*(\\S+)\\s*$"
+        set lines [regexp -all -inline -line -nocase $pattern $text]
+        if {![llength $lines]} { heimap::fail "ngspice printed no $name" }
+        set value [lindex $lines end]
+        if {![heimap::is_number $value]} { heimap::fail "ngspice printed $name = $value, not a number" }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Rows of a file from wrdata with wr_singlescale and wr_vecnames: the header
+# must name the vectors asked for, and every row must hold numbers only
+proc bench::read_columns {path names} {
+    if {![file isfile $path]} { heimap::fail "ngspice wrote no [heimap::relative $path]" }
+    set lines [split [string trim [heimap::read_file $path]] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[string tolower $header] ne [string tolower [concat time $names]]} {
+        heimap::fail "[heimap::relative $path] holds the columns '$header', not time $names"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set row [regexp -all -inline {\S+} $line]
+        set good [expr {[llength $row] == [llength $header]}]
+        foreach value $row {
+            if {![heimap::is_number $value]} { set good 0 }
+        }
+        if {!$good} {
+            heimap::fail "[heimap::relative $path] has a row that is not [llength $header] numbers: '[string range $line 0 80]'"
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} { heimap::fail "[heimap::relative $path] holds fewer than two rows" }
+    return $rows
+}
+
+# Column value at a time, interpolated between the rows around it
+proc bench::value_at {rows column time} {
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {$time < $first || $time > $last} {
+        heimap::fail "time $time lies outside the run ($first to $last)"
+    }
+    set before [lindex $rows 0]
+    foreach row $rows {
+        if {[lindex $row 0] >= $time} {
+            set span [expr {[lindex $row 0] - [lindex $before 0]}]
+            if {$span <= 0} { return [lindex $row $column] }
+            set share [expr {($time - [lindex $before 0]) / $span}]
+            return [expr {[lindex $before $column] + $share * ([lindex $row $column] - [lindex $before $column])}]
+        }
+        set before $row
+    }
+}
+
+# OUTPUT
+
+proc bench::figure {name value} {
+    if {[heimap::is_number $value]} { set value [format %.6g $value] }
+    puts stdout "$name = $value"
+    flush stdout
+}
+
+# Runs a driver's body. A refusal prints one line, anything else its trace,
+# and either way the exit status is 1.
+proc bench::main {body} {
+    variable cpu
+    if {![catch {uplevel 1 $body} message options]} {
+        figure cpu_seconds $cpu
+        return 0
+    }
+    if {[lindex [dict get $options -errorcode] 1] eq "REFUSED"} {
+        puts stderr "error: $message"
+    } else {
+        puts stderr "error: [dict get $options -errorinfo]"
+    }
+    return 1
+}

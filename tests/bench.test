@@ -1,0 +1,221 @@
+package require tcltest
+namespace import tcltest::*
+
+set project [file dirname [file dirname [file normalize [info script]]]]
+source [file join $project bench sampler.tcl]
+source [file join $project bench ktc.tcl]
+
+# FIXTURES
+set cases [file join $project tests cases]
+
+proc case {name} {
+    file join $::cases $name
+}
+
+proc case_text {name} {
+    heimap::read_file [case $name]
+}
+
+proc refusal {script} {
+    list [catch {uplevel 1 $script} message options] [lindex [dict get $options -errorcode] 1]
+}
+
+set lsb [expr {0.2 / 64}]
+
+# FINDING THE SOURCE
+test bench-1.1 {the source is found in the schematic} -body {
+    bench::gate_device [case_text schematic.spice] cscg_sampler VNON
+} -result {XSOURCE sg13_lv_nmos}
+
+test bench-1.2 {the source is found with its gate on a piece of VNON after extraction} -body {
+    bench::gate_device [case_text extracted_rc.spice] cscg_sampler VNON
+} -result {X2 sg13_lv_nmos}
+
+test bench-1.3 {the probe path names the model instance inside the kit device} -body {
+    bench::model_path [bench::gate_device [case_text extracted_rc.spice] cscg_sampler VNON]
+} -result n.xdut.x2.nsg13_lv_nmos
+
+test bench-1.4 {a netlist with no device gated by VNON fails} -body {
+    bench::gate_device [case_text no_source.spice] cscg_sampler VNON
+} -returnCodes error -result {found no MOS device with the gate on VNON in cscg_sampler, where one was expected}
+
+test bench-1.5 {a netlist with two devices gated by VNON fails} -body {
+    bench::gate_device [case_text two_sources.spice] cscg_sampler VNON
+} -returnCodes error -result {found 2 MOS devices with the gate on VNON in cscg_sampler (X2, X6), where one was expected}
+
+test bench-1.6 {a netlist without the cell fails} -body {
+    bench::gate_device [case_text extracted_rc.spice] cscg_ramp VNON
+} -returnCodes error -result {the netlist defines subcircuit cscg_ramp 0 times, not once}
+
+# PICKING THE WORST CASE
+test bench-2.1 {the least margin is picked, rising order} -body {
+    sampler::least_margin {0.15 0.636 0.4 0.31 0.7 0.112}
+} -result {0.7 0.112}
+
+test bench-2.2 {the least margin is picked, falling order} -body {
+    sampler::least_margin {0.7 0.112 0.4 0.31 0.15 0.636}
+} -result {0.7 0.112}
+
+test bench-2.3 {a negative margin is the least} -body {
+    sampler::least_margin {0.15 0.2 0.7 -0.004}
+} -result {0.7 -0.004}
+
+test bench-2.4 {the largest step is picked by size, rising order} -body {
+    sampler::largest_step {s2 -0.33 s1 0.47 steer_vref 0.86}
+} -result {steer_vref 0.86}
+
+test bench-2.5 {the largest step is picked by size, falling order} -body {
+    sampler::largest_step {steer_vref 0.86 s1 0.47 s2 -0.33}
+} -result {steer_vref 0.86}
+
+test bench-2.6 {a negative step can be the largest} -body {
+    sampler::largest_step {s1 0.47 s2 -1.2}
+} -result {s2 -1.2}
+
+test bench-2.7 {no margins fail} -body {
+    sampler::least_margin {}
+} -returnCodes error -result {no saturation margin was measured}
+
+# SATURATION AND INJECTION FROM WAVEFORMS
+test bench-3.1 {the margin is read where the state crosses the swing} -body {
+    set rows [bench::read_columns [case saturation.txt] {state margin}]
+    lmap value [sampler::margin_at_swing $rows 0.2] {format %.4g $value}
+} -result {0.12 2.5e-09 1}
+
+test bench-3.2 {the margin is read at the end of a run that never reaches the swing} -body {
+    set rows [bench::read_columns [case saturation.txt] {state margin}]
+    lmap value [sampler::margin_at_swing $rows 0.3] {format %.4g $value}
+} -result {0.06 4e-09 0}
+
+test bench-3.3 {a settled release step is read in LSB} -body {
+    set rows [bench::read_columns [case injection.txt] {state}]
+    format %.4f [sampler::release_step $rows s1 2e-9 5e-9 $lsb]
+} -result 0.3200
+
+test bench-3.4 {a release read while the state still moves fails} -body {
+    set rows [bench::read_columns [case injection.txt] {state}]
+    sampler::release_step $rows s1 5e-9 9e-9 $lsb
+} -returnCodes error -result {the state moves 0.160 LSB in the 0.5 ns after the s1 release, so its step is not settled}
+
+test bench-3.5 {a time outside the run fails} -body {
+    bench::value_at [bench::read_columns [case injection.txt] {state}] 1 1e-8
+} -returnCodes error -result {time 1e-8 lies outside the run (0.0000000000e+00 to 9.0000000000e-09)}
+
+test bench-3.6 {the gate levels span the range with both ends} -body {
+    sampler::gate_levels {gate_range {0.15 0.70}}
+} -result {0.15 0.26 0.37 0.48 0.59 0.7}
+
+# PREDICTION ERROR
+test bench-4.1 {an error just inside 10% passes} -body {
+    set error [sampler::current_error {bottom 0.028125 top 33.553} {bottom 0.02557 top 33.553}]
+    list [format %.3f $error] [expr {$error <= 10}]
+} -result {9.992 1}
+
+test bench-4.2 {an error just past 10% fails} -body {
+    set error [sampler::current_error {bottom 0.02557 top 30.19} {bottom 0.02557 top 33.553}]
+    list [format %.3f $error] [expr {$error <= 10}]
+} -result {10.023 0}
+
+test bench-4.3 {the error is the same on either side of the prediction} -body {
+    format %.3f [bench::error_pct 91.0 100.0]
+} -result 9.000
+
+test bench-4.4 {a zero prediction fails} -body {
+    bench::error_pct 1.0 0
+} -returnCodes error -result {the prediction is zero, so no relative error exists}
+
+# READING PREDICTIONS
+test bench-5.1 {a corner's prediction is read} -body {
+    dict get [bench::prediction [case predicted.json] tt {isrc_bottom_ua isrc_top_ua ktc_uv}] ktc_uv
+} -result 91.0345
+
+test bench-5.2 {a missing predicted.json fails} -body {
+    refusal { bench::prediction [case absent.json] tt {ktc_uv} }
+} -result {1 REFUSED}
+
+test bench-5.3 {a garbled predicted.json fails} -body {
+    refusal { bench::prediction [case predicted_garbled.json] tt {ktc_uv} }
+} -result {1 REFUSED}
+
+test bench-5.4 {a missing corner fails} -body {
+    bench::prediction [case predicted.json] ff {ktc_uv}
+} -returnCodes error -match glob -result {*holds no corner ff}
+
+test bench-5.5 {a figure that is no number fails} -body {
+    bench::prediction [case predicted.json] ss {isrc_bottom_ua isrc_top_ua}
+} -returnCodes error -match glob -result {*gives no number isrc_top_ua at ss}
+
+test bench-5.6 {the specification named by the prediction is read} -body {
+    dict get [bench::specification [case predicted.json]] swing
+} -result 0.2
+
+# READING NGSPICE OUTPUT
+test bench-6.1 {printed currents are read} -body {
+    bench::values [case_text current.out] {current_bottom current_top}
+} -result {current_bottom 2.570177463e-08 current_top 3.355571616e-05}
+
+test bench-6.2 {a printed nan fails} -body {
+    bench::values [case_text current_garbled.out] {current_bottom current_top}
+} -returnCodes error -result {ngspice printed current_top = nan, not a number}
+
+test bench-6.3 {a missing print fails} -body {
+    bench::values [case_text current.out] {current_bottom noise_total}
+} -returnCodes error -result {ngspice printed no noise_total}
+
+test bench-6.4 {an error in the log is found} -body {
+    bench::log_errors [case_text failed.out]
+} -result {{Error: no such vector @n.xdut.x9.nsg13_lv_nmos[vds]}}
+
+test bench-6.5 {a clean log has no errors} -body {
+    bench::log_errors [case_text current.out]
+} -result {}
+
+test bench-6.6 {a garbled row of waveform data fails} -body {
+    bench::read_columns [case injection_garbled.txt] {state}
+} -returnCodes error -match glob -result {*has a row that is not 2 numbers*}
+
+test bench-6.7 {waveform data with other columns fails} -body {
+    bench::read_columns [case saturation.txt] {state}
+} -returnCodes error -match glob -result {*holds the columns 'time state margin', not time state}
+
+test bench-6.8 {missing waveform data fails} -body {
+    refusal { bench::read_columns [case absent.txt] {state} }
+} -result {1 REFUSED}
+
+test bench-6.9 {the CPU time of the children is read} -body {
+    bench::child_seconds [case cpu.txt]
+} -result 62.75
+
+test bench-6.10 {a CPU account without the children's line fails} -body {
+    refusal { bench::child_seconds [case cpu_garbled.txt] }
+} -result {1 REFUSED}
+
+# NGSPICE RUNS
+set folder [file join $project build tests bench]
+file delete -force $folder
+file mkdir $folder
+heimap::write_file [file join $folder .spiceinit] "set num_threads=1\n"
+set saved [expr {[info exists env(SPICE_USERINIT_DIR)] ? $env(SPICE_USERINIT_DIR) : ""}]
+set env(SPICE_USERINIT_DIR) $folder
+set settings [dict create header [case rc_header.spice] netlist [case rc_cells.spice]]
+
+test bench-7.1 {the noise integration gives kT/C on one resistor and one capacitor} -body {
+    set lines [concat {"vin in 0 dc 0 ac 1" "r1 in out 10k" "c1 out 0 2p"} [ktc::noise_lines "v(out)" vin]]
+    set noise [ktc::integrated [bench::run_spice $folder rc [bench::deck $settings "kT/C of an RC" $lines]]]
+    set theory [expr {sqrt(1.380649e-23 * (27 + 273.15) / 2e-12)}]
+    expr {abs($noise / $theory - 1) < 0.01}
+} -result 1
+
+test bench-7.2 {an ngspice error voids the run} -body {
+    refusal { bench::run_spice $folder broken [bench::deck $settings "broken" {"r1 a 0 1k" ".control" "print v(nowhere)" ".endc"}] }
+} -result {1 REFUSED}
+
+test bench-7.3 {each run adds its CPU time} -body {
+    set before $bench::cpu
+    bench::run_spice $folder quiet [bench::deck $settings "quiet" {"r1 a 0 1k" "v1 a 0 1" ".control" "op" ".endc"}]
+    expr {abs($bench::cpu - $before - [bench::child_seconds [file join $folder quiet.cpu]]) < 1e-9}
+} -result 1
+
+if {$saved eq ""} { unset env(SPICE_USERINIT_DIR) } else { set env(SPICE_USERINIT_DIR) $saved }
+
+cleanupTests

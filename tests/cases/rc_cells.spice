@@ -1,0 +1,1 @@
+* no cells: the deck holds its own resistor and capacitor
