@@ -16,7 +16,7 @@ namespace eval bench {
 # name without its SIGNOFF_ prefix
 proc bench::settings {} {
     set found [dict create]
-    foreach name {corner dir header netlist vdd temp} {
+    foreach name {corner process dir header netlist vdd temp} {
         set key SIGNOFF_[string toupper $name]
         if {![info exists ::env($key)] || $::env($key) eq ""} {
             heimap::fail "$key is not set; run this bench through signoff"
@@ -59,6 +59,33 @@ proc bench::prediction {path corner keys} {
         }
     }
     return $figures
+}
+
+# The corner of predicted.json that has the run's process, temperature and
+# supply. A row's own conditions move a signed corner onto a crossing, whose
+# prediction is held under the crossing's name.
+proc bench::predicted_corner {path settings} {
+    if {![file isfile $path]} {
+        heimap::fail "prediction [heimap::relative $path] not found; run heimap size"
+    }
+    if {[catch {dict get [json::json2dict [heimap::read_file $path]] corners} corners]} {
+        heimap::fail "prediction [heimap::relative $path] holds no corners"
+    }
+    set found {}
+    dict for {name figures} $corners {
+        if {[catch {
+            set same [expr {[dict get $figures process] eq [dict get $settings process] &&
+                            abs([dict get $figures temp] - [dict get $settings temp]) < 1e-6 &&
+                            abs([dict get $figures vdd] - [dict get $settings vdd]) < 1e-6}]
+        }]} {
+            heimap::fail "prediction [heimap::relative $path] gives corner $name no process, temp and vdd"
+        }
+        if {$same} { lappend found $name }
+    }
+    if {[llength $found] != 1} {
+        heimap::fail "prediction [heimap::relative $path] has [llength $found] corners at [dict get $settings process], [dict get $settings temp] C and [dict get $settings vdd] V, not one"
+    }
+    lindex $found 0
 }
 
 # The specification that predicted.json was sized from

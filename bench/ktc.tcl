@@ -53,7 +53,7 @@ proc ktc::run {} {
     set settings [bench::settings]
     set folder [dict get $settings dir]
     set spec [bench::specification $bench::predicted]
-    set predicted [bench::prediction $bench::predicted [dict get $settings corner] {ktc_uv}]
+    set predicted [bench::prediction $bench::predicted [bench::predicted_corner $bench::predicted $settings] {ktc_uv}]
 
     set lines [concat [circuit_lines $spec] [noise_lines "v(pl,pm)" vref]]
     set output [bench::run_spice $folder ktc [bench::deck $settings "kT/C on C2 of $cell" $lines]]

@@ -200,9 +200,9 @@ proc sampler::run {} {
     variable start
     set settings [bench::settings]
     set folder [dict get $settings dir]
-    set corner [dict get $settings corner]
+    set corner [bench::predicted_corner $bench::predicted $settings]
     set spec [bench::specification $bench::predicted]
-    set predicted [bench::prediction $bench::predicted $corner {isrc_bottom_ua isrc_top_ua}]
+    set predicted [bench::prediction $bench::predicted $corner {isrc_bottom_ua isrc_top_ua dt_ns}]
     set device [bench::gate_device [heimap::read_file [dict get $settings netlist]] $cell VNON]
     set path [bench::model_path $device]
     puts stdout "sampling source: [lindex $device 0], [lindex $device 1]"
@@ -249,6 +249,7 @@ proc sampler::run {} {
     bench::figure sat_margin_mv [expr {$margin * 1e3}]
     bench::figure sat_level_v $level
     bench::figure reach_ns [expr {$reach * 1e9}]
+    bench::figure reach [expr {[dict get $predicted dt_ns] / ($reach * 1e9)}]
     dict for {name step} $steps { bench::figure injection_${name}_lsb $step }
     bench::figure injection_lsb [expr {abs([lindex $largest 1])}]
     bench::figure current_bottom_ua [dict get $measured bottom]

@@ -145,6 +145,19 @@ test bench-5.5 {a figure that is no number fails} -body {
     bench::prediction [case predicted.json] ss {isrc_bottom_ua isrc_top_ua}
 } -returnCodes error -match glob -result {*gives no number isrc_top_ua at ss}
 
+test bench-5.7 {the predicted corner is the one with the run's process, temperature and supply} -body {
+    list [bench::predicted_corner [case predicted.json] {process ss temp 125 vdd 1.08}] \
+         [bench::predicted_corner [case predicted.json] {process ss temp -40 vdd 1.32}]
+} -result {ss ss_cold}
+
+test bench-5.8 {a run with no predicted corner fails} -body {
+    bench::predicted_corner [case predicted.json] {process tt temp 125 vdd 1.2}
+} -returnCodes error -match glob -result {*has 0 corners at tt, 125 C and 1.2 V, not one}
+
+test bench-5.9 {a predicted corner without its conditions fails} -body {
+    bench::predicted_corner [case predicted_bare.json] {process ff temp -40 vdd 1.32}
+} -returnCodes error -match glob -result {*gives corner ff no process, temp and vdd}
+
 test bench-5.6 {the specification named by the prediction is read} -body {
     dict get [bench::specification [case predicted.json]] swing
 } -result 0.2
