@@ -421,7 +421,7 @@ proc heimap::layout::draw_channel {columns tracks} {
     variable cut_reach
     set track_y [dict create]
     dict for {net track} $tracks {
-        dict set track_y $net [snap [expr {$gate_via + [lindex $track 0] * $pitch}]]
+        dict set track_y $net [snap [at n [expr {$gate_via + [lindex $track 0] * $pitch}]]]
     }
     set risen [dict create]
     foreach entry $columns {
@@ -474,7 +474,7 @@ proc heimap::layout::draw_channel {columns tracks} {
 }
 
 # Rails on Metal1 over a row of substrate or well ties. Returns the well's top.
-proc heimap::layout::draw_supplies {rails width top_row} {
+proc heimap::layout::draw_supplies {rails width well_bottom} {
     set near [dict get $rails n]
     rect m1 0 [at n $near] $width [at n [expr {$near - 0.28}]] VSS 0
     rect psd 0.3 [at n [expr {$near + 0.01}]] [expr {$width - 0.3}] [at n [expr {$near - 0.29}]]
@@ -485,7 +485,7 @@ proc heimap::layout::draw_supplies {rails width top_row} {
     rect nsd 0.3 [at p [expr {$near + 0.01}]] [expr {$width - 0.3}] [at p [expr {$near - 0.29}]]
     rect nsc 0.4 [at p [expr {$near - 0.06}]] [expr {$width - 0.4}] [at p [expr {$near - 0.22}]]
     set well_top [at p [expr {$near - 0.59}]]
-    rect nwell 0 [expr {$top_row / 2.0}] $width $well_top
+    rect nwell 0 $well_bottom $width $well_top
     return $well_top
 }
 
@@ -562,11 +562,13 @@ proc heimap::layout::script {cell sizes} {
     set columns [place_columns $columns [snap [expr {($width - $row_width) / 2.0}]]]
     set tracks [tracks $columns]
 
-    # The NMOS actives end at y = 0 and the PMOS actives start at top_row.
-    set count [llength [lsort -unique [lmap track [dict values $tracks] { lindex $track 0 }]]]
-    set top_row [snap [expr {max(2.0 * $gate_via + ($count - 1) * $pitch, 1.2)}]]
-    set rows [dict create n [list 0.0 1] p [list $top_row -1]]
+    # The NMOS actives end at bottom_row and the PMOS actives start at
+    # top_row. The pSD around the substrate tie ends at y = 0.
     lassign [bars $columns] columns rails
+    set count [llength [lsort -unique [lmap track [dict values $tracks] { lindex $track 0 }]]]
+    set bottom_row [snap [expr {0.32 - [dict get $rails n]}]]
+    set top_row [snap [expr {$bottom_row + max(2.0 * $gate_via + ($count - 1) * $pitch, 1.2)}]]
+    set rows [dict create n [list $bottom_row 1] p [list $top_row -1]]
 
     # DRAWING
     foreach entry $columns {
@@ -575,7 +577,7 @@ proc heimap::layout::script {cell sizes} {
         }
     }
     set risen [draw_channel $columns $tracks]
-    set well_top [draw_supplies $rails $width $top_row]
+    set well_top [draw_supplies $rails $width [expr {($bottom_row + $top_row) / 2.0}]]
     set floor [expr {max($well_top, [at p [expr {[dict get $rails p] - 0.28}]])}]
     draw_plate $cell $plate $sizes $nodes $risen $width $floor
 
