@@ -151,7 +151,7 @@ proc bench::gate_device {text cell port} {
         set model [lindex $plain end]
         if {![regexp -nocase {^sg13_(lv|hv)_[np]mos$} $model]} continue
         set gate [lindex $plain 1]
-        if {[regexp -nocase "^[regsub -all {\W} $port {\\&}](__\\S+)?\$" $gate]} {
+        if {[on_net $gate $port]} {
             lappend found [list [lindex $words 0] [string tolower $model]]
         }
     }
@@ -163,6 +163,39 @@ proc bench::gate_device {text cell port} {
         heimap::fail "found [llength $found] MOS devices with the gate on $port in $cell ([join $names {, }]), where one was expected"
     }
     lindex $found 0
+}
+
+# Whether a node is the port's net or a piece of it after an "rc" extraction
+proc bench::on_net {node port} {
+    regexp -nocase "^[regsub -all {\W} $port {\\&}](__\\S+)?\$" $node
+}
+
+# The one MIM capacitor of the cell with its top plate on one net and its
+# bottom plate on the other, as {instance top bottom}
+proc bench::plate_device {text cell top bottom} {
+    set found {}
+    foreach words [subcircuit $text $cell] {
+        if {![string match -nocase x* [lindex $words 0]]} continue
+        set plain [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        if {[llength $plain] != 3 || ![string equal -nocase [lindex $plain end] cap_cmim]} continue
+        if {[on_net [lindex $plain 0] $top] && [on_net [lindex $plain 1] $bottom]} {
+            lappend found [list [lindex $words 0] {*}[lrange $plain 0 1]]
+        }
+    }
+    if {[llength $found] != 1} {
+        heimap::fail "found [llength $found] MIM capacitors from $top to $bottom in $cell, where one was expected"
+    }
+    lindex $found 0
+}
+
+# The voltage across the dielectric of a kit MIM of xdut. The kit's cap_cmim
+# puts its series resistor between PLUS and its inner node 1. A plate node
+# that is the port itself is named as the fixture's outer node.
+proc bench::plate_voltage {device outer} {
+    lassign $device instance top bottom
+    set minus [expr {[dict exists $outer [string tolower $bottom]] ?
+        [dict get $outer [string tolower $bottom]] : "xdut.[string tolower $bottom]"}]
+    return "v(xdut.[string tolower $instance].1,$minus)"
 }
 
 # ngspice's path to the model instance inside a kit device of xdut

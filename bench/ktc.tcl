@@ -55,7 +55,13 @@ proc ktc::run {} {
     set spec [bench::specification $bench::predicted]
     set predicted [bench::prediction $bench::predicted [bench::predicted_corner $bench::predicted $settings] {ktc_uv}]
 
-    set lines [concat [circuit_lines $spec] [noise_lines "v(pl,pm)" vref]]
+    # The noise is read across C2's dielectric, not at the ports. Between a
+    # port and its plate the extracted wiring adds tens of ohms, whose white
+    # noise puts no charge on C2 but reads some 300 uV at PL up to 100 GHz.
+    set plate [bench::plate_device [heimap::read_file [dict get $settings netlist]] $cell PL PM]
+    set across [bench::plate_voltage $plate {pl pl pm pm}]
+    puts stdout "C2: [lindex $plate 0], read as $across"
+    set lines [concat [circuit_lines $spec] [noise_lines $across vref]]
     set output [bench::run_spice $folder ktc [bench::deck $settings "kT/C on C2 of $cell" $lines]]
     set noise_uv [expr {[integrated $output] * 1e6}]
 

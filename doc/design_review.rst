@@ -109,7 +109,7 @@ Second review
    * - S2
      - The reach was sized over tt, ss and ff only. At ss, -40 C and 1.32 V the threshold stays high while the window shortens, so the calibration to x = 1.05 fails.
      - The sizing takes the reach over every corner of the tables, which now include ss at -40 C and 1.32 V with worst-case capacitors. That crossing sets the source width.
-     - Fixed. Sized over tt, ss and ff only, the source was 0.85 um and a transient of the schematic at the crossing gave a reach of 0.97. Sized with the crossing it is 1.03 um and the same transient gives 1.19. Test sampler-6 shows that the crossing binds. The whole-cell calibration at the crossing is a pending row of the crossings run.
+     - Fixed. Sized over tt, ss and ff only, the source was 0.85 um and a transient of the schematic at the crossing gave a reach of 0.97. Sized with the crossing it is 1.04 um, and the sampler bench measures a reach of 1.18 there after extraction. The own row source_reach_cold holds it at 1.05 or more, and test sampler-6 shows that the crossing binds. The whole-cell calibration at the crossing is a pending row of the crossings run.
    * - S3
      - At 10 MHz Tfs halves to 50 ns but dt only has to stay under 10 ns. At ss dt near 8 ns gives dt/Tfs near 0.16, and the smoothing of the tent's peak alone takes the error past what 6 bits allow.
      - Set dt from the 10 MHz precision row, near 6 ns or less at ss, before the source and switches are sized, or predistort VNON.

@@ -12,7 +12,8 @@ file mkdir [configure -tmpdir]
 set listed {}
 foreach line [split [string trim [tcltest::viewFile misses.txt $here]] \n] {
     if {[string trim $line] ne "" && ![string match #* $line]} {
-        dict set listed [lindex $line 0] [lrange $line 1 end]
+        regexp {^(\S+)\s+(.*)$} $line -> name reason
+        dict set listed $name $reason
     }
 }
 

@@ -43,6 +43,27 @@ test bench-1.5 {a netlist with two devices gated by VNON fails} -body {
     bench::gate_device [case_text two_sources.spice] cscg_sampler VNON
 } -returnCodes error -result {found 2 MOS devices with the gate on VNON in cscg_sampler (X2, X6), where one was expected}
 
+test bench-1.7 {C2 is found by its plates in the schematic and read across its dielectric} -body {
+    set plate [bench::plate_device [case_text schematic.spice] cscg_sampler PL PM]
+    list $plate [bench::plate_voltage $plate {pl pl pm pm}]
+} -result {{XC2 PL PM} v(xdut.xc2.1,pm)}
+
+test bench-1.8 {C2 is found on pieces of PL and PM after extraction} -body {
+    bench::plate_voltage [bench::plate_device [case_text extracted_rc.spice] cscg_sampler PL PM] {pl pl pm pm}
+} -result v(xdut.x5.1,xdut.pm__label1xt2)
+
+test bench-1.9 {a netlist without C2 fails} -body {
+    bench::plate_device [case_text no_plate.spice] cscg_sampler PL PM
+} -returnCodes error -result {found 0 MIM capacitors from PL to PM in cscg_sampler, where one was expected}
+
+test bench-1.10 {a netlist with two capacitors from PL to PM fails} -body {
+    bench::plate_device [case_text two_plates.spice] cscg_sampler PL PM
+} -returnCodes error -result {found 2 MIM capacitors from PL to PM in cscg_sampler, where one was expected}
+
+test bench-1.11 {plates the other way round are not C2} -body {
+    bench::plate_device [case_text schematic.spice] cscg_sampler PM PL
+} -returnCodes error -result {found 0 MIM capacitors from PM to PL in cscg_sampler, where one was expected}
+
 test bench-1.6 {a netlist without the cell fails} -body {
     bench::gate_device [case_text extracted_rc.spice] cscg_ramp VNON
 } -returnCodes error -result {the netlist defines subcircuit cscg_ramp 0 times, not once}

@@ -82,10 +82,10 @@ test sampler-6 {the source width gives a least reach of 1.2 over the corners, wi
 
 # AGAINST HAND CALCULATIONS AND SECOND SIMULATIONS
 test sampler-7 {kT/C on C2 at tt against the hand figure} -body {
-    set c2 [expr {1.5e-15 * 18.205 * 18.205 + 40e-18 * 4 * 18.205}]
+    set c2 [expr {1.5e-15 * 18.2 * 18.2 + 40e-18 * 4 * 18.2}]
     set hand [expr {sqrt(1.380649e-23 * 300.15 / $c2) * 1e6}]
-    list [format %.1f $hand] [within [dict get [figures_at tt] ktc_uv] $hand 0.002]
-} -result {91.0 1}
+    list [format %.2f $hand] [within [dict get [figures_at tt] ktc_uv] $hand 0.002]
+} -result {91.06 1}
 
 test sampler-8 {S1's release at ff against half the channel charge from a direct operating point} -body {
     lassign [default_sizing] spec sizes
@@ -145,5 +145,41 @@ meas tran saturation find @n.x1.xsource.nsg13_lv_nmos\[vdss\] when state=0.2
     list [within [expr {[dict get $figures drop_s1_mv] + [dict get $figures drop_steer_mv]}] [expr {$simulated_drop * 1e3}] 0.3] \
          [within [dict get $figures sat_margin_mv] $simulated_margin 0.3]
 } -result {1 1}
+
+# The tool counts half the channel charge, as the invariant is written. The
+# gate overlap of both halves of the gate, and the delay of the cell's own
+# inverter between them, are left out, so the schematic releases more.
+test sampler-11 {S1's release estimate at tt lies within a factor of 2 of a transient of the schematic} -body {
+    lassign [default_sizing] spec sizes
+    set folder [heimap::spice_folder [file join $project build scratch sampler_release]]
+    heimap::netlist::write cscg_sampler $sizes [file join $folder cell.spice] test
+    heimap::write_file [file join $folder run.sp] "S1 opening while S2 holds PL at VREF
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.temp 27
+.include cell.spice
+VDD vdd 0 1.2
+VREF vref 0 0.75
+VNON vnon 0 0.15
+VPPM ppm 0 0
+VS2 s2 0 1.2
+VS1 s1 0 pwl(0 1.2 4n 1.2 4.1n 0)
+X1 vnon ppm s1 s2 pl pm vref vdd 0 cscg_sampler
+.save v(pl) v(pm)
+.control
+tran 5p 8n
+let state = v(pm) - v(pl)
+meas tran before find state at=3.9n
+meas tran after find state at=7.9n
+.endc
+.end
+"
+    set log [heimap::run_spice $folder [file join $folder run.sp]]
+    regexp -line {^before\s*=\s*(\S+)} $log -> before
+    regexp -line {^after\s*=\s*(\S+)} $log -> after
+    set simulated [expr {abs($after - $before) / (0.2 / 64)}]
+    set estimate [dict get [figures_at tt] injection_lsb s1]
+    list [format %.2f $estimate] [format %.2f $simulated] [expr {$simulated < 2 * $estimate && $estimate < 2 * $simulated}]
+} -match glob -result {* * 1}
 
 cleanupTests

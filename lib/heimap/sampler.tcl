@@ -8,13 +8,16 @@ namespace eval heimap::sampler {
     variable injection_limit 1.0
     variable width_step      0.1
     variable finger_limit    2.0
-    # The steering PMOS is drawn 1.6 times as wide as its NMOS, so that the
-    # overlap charge of its rising gate cancels that of the falling NMOS gate.
-    # Equal widths left 1.15 LSB on C2 at ff in a release transient, this
-    # ratio 0.4 LSB or less at all five corners.
-    variable steering_balance 1.6
-    # PL's wiring and C2's top-plate parasitic, before extraction
-    variable wiring          3e-15
+    # The steering PMOS is drawn wider than its NMOS, so that the overlap
+    # charge of its rising gate cancels that of the falling NMOS gate. Equal
+    # widths left 1.15 LSB on C2 at ff in a release transient of the
+    # schematic. The extracted layout adds some 0.5 LSB of coupling from the
+    # gate lines and sd, and 1.8 centres the steps taken with PL at VREF and
+    # at its lowest level.
+    variable steering_balance 1.8
+    # PL's wiring and plate parasitic to ground, VREF and sd, as extracted
+    # from the first layout of the cell
+    variable wiring          8e-15
     # PM while it floats behind C1 at SW_STT, as S2 sees it through C2
     variable floating_pm     40e-15
     # S2 settles PL between SW_STT (22 ns) and SW_COMP (25 ns), to a quarter
@@ -60,13 +63,14 @@ proc heimap::sampler::window {corner spec} {
     expr {[dict get $spec window_ns] * 1e-9 * [heimap::tables::inverter_delay $corner] / [heimap::tables::inverter_delay tt]}
 }
 
-# C2's side for the specified capacitance at tt, on Magic's 5 nm grid
+# C2's side for the specified capacitance at tt, on a 10 nm grid, because
+# Magic centres the plate and a 5 nm half-side would snap
 proc heimap::sampler::plate_side {spec} {
     set area [heimap::tables::scalar tt cap_cmim carea_f_per_um2]
     set edge [heimap::tables::scalar tt cap_cmim cperi_f_per_um]
     set target [expr {[dict get $spec c2_pf] * 1e-12}]
     set side [expr {(-4.0 * $edge + sqrt(16.0 * $edge * $edge + 4.0 * $area * $target)) / (2.0 * $area)}]
-    expr {round($side / 0.005) * 0.005}
+    expr {round($side / 0.01) * 0.01}
 }
 
 # FIGURES AT ONE CORNER

@@ -23,8 +23,11 @@ The list of what is not met or not built yet is `signoff/pending`.
 - C2 is one cap_cmim plate sized for `c2_pf` at tt.
 - The sampling source (L = 1 um) is sized on charge. Its reach, Isrc(top of the gate range) times the sampling window over (C2 + Cpl) times the swing, must be at least 1.2 at every corner of the tables. The crossing of slow devices at -40 C and 1.32 V sets the width.
 - S1 and the steering switch carry the whole sample current, so their drops come off the source's VDS. They take the smallest width that leaves the source 50 mV above VDSsat at the lowest PL at tt, ss and ff, and above zero at the two crossings.
+- The steering PMOS is drawn 1.8 times as wide as its NMOS, so that the overlap charge of the two gates cancels on release.
 - S2 settles PL to a quarter LSB in 0.75 ns.
 - The sampling window at each corner is taken from the unit-inverter delay of the tables until the PPM generator is built.
+
+The sampler's devices, figures and known weaknesses are in doc/sampler.md, and the review findings with the tests that cover them in doc/design_review.rst.
 
 ### Invariants
 
@@ -43,6 +46,8 @@ Two commands set up and check everything on a fresh machine.
 |---|---|
 | `make` | sizes the default specification `specs/cscg_5mhz.tcl`, writes the netlists to build/cells/ and the layouts to build/gds/ |
 | `make test` | runs the tcltest suites in tests/ and ends with a line `N passed, N failed` |
+
+A test that fails and is listed with its reason in tests/misses.txt is printed as a listed miss and does not fail `make test`.
 
 Other targets are `make tables` (regenerates tables/ from the kit's models), `make views` (copies the built netlists into cells/ for committing) and `make signoff`.
 
