@@ -14,7 +14,7 @@ netlist: size
 layout: netlist
 	$(HEIMAP) layout
 
-# Committed netlists are refreshed from the build by hand, and signoff's
+# Committed netlists are refreshed from the build with make views, and signoff's
 # rebuilt check holds them equal to what CI builds.
 views: netlist
 	cp build/cells/*.spice cells/

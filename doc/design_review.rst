@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the CSCG was reviewed once before any design work, and a second set of cases was later found by reading the plan and the specification. This note keeps each finding with its failing case, its severity, the fix taken into the design, and the test or run that covers it. A finding is marked *covered* only where that test or run exists in this repository and passes, and *later* where the part that it concerns is not built yet. The open parts are also rows of ``signoff/pending``.
+This note keeps the findings on the plan of the CSCG: those of the design review made before any design work, and a second set of cases found by reading the plan and the specification. It keeps each finding with its failing case, its severity, the fix taken into the design, and the test or run that covers it. A finding is marked *covered* only where that test or run exists in this repository and passes, and *later* where the part that it concerns is not built yet. The open parts are also rows of ``signoff/pending``.
 
 First review
 ------------

@@ -48,4 +48,18 @@ test netlist-5 {sizes without a device of the cell are refused} -body {
     heimap::netlist::write cscg_sampler [dict remove $sizes s2_p] [file join [fresh_folder netlist_short] cscg_sampler.spice] test
 } -returnCodes error -result {sizes of cscg_sampler hold no device s2_p}
 
+# LAYOUT REFUSALS
+test layout-1 {layout with missing sizes is refused before Magic runs} -body {
+    set into [fresh_folder layout_missing]
+    lassign [run_heimap layout -sizes [file join $into sizes.tcl] -into $into] status output errors
+    list $status [string match "*not found; run heimap size*" $errors] [file exists $into]
+} -result {1 1 0}
+
+test layout-2 {a finger too narrow for its straps is refused with one line} -body {
+    lassign [default_sizing] spec sizes
+    dict set sizes s2_n w 0.49
+    dict set sizes s2_n nf 1
+    heimap::layout::script cscg_sampler $sizes
+} -returnCodes error -match glob -result {layout of s2_n: a finger of 0.49 um is under the 0.5 um*}
+
 cleanupTests

@@ -79,7 +79,7 @@ test tables-8 {a missing table is refused} -setup {
 } -cleanup restore_tables -returnCodes error -match glob -result {*not found; run heimap tables*}
 
 # PASSIVES
-test tables-9 {C2 at tt agrees with the kit's area and edge terms by hand} -body {
+test tables-9 {C2 at tt agrees with a hand calculation from the kit's area and edge terms} -body {
     # 1.5 fF/um2 times 18.2 um squared, plus 0.04 fF/um around the edge
     set hand [expr {1.5e-15 * 18.2 * 18.2 + 40e-18 * 4 * 18.2}]
     within [heimap::tables::mim tt 18.2 18.2] $hand 0.001
