@@ -6,8 +6,6 @@ namespace eval bench {
     variable root $heimap::root
     variable predicted [file join $heimap::output predicted.json]
     variable cpu 0.0
-    # Lines of an ngspice log that void its results
-    variable broken {^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^\s*Undefined parameter|Unable to open input file|could not find a valid modelname|failed!|no such vector|Warning from checkvalid|^\s*Too (few|many) parameters for subcircuit}
 }
 
 # RUN SETTINGS
@@ -213,52 +211,13 @@ proc bench::deck {settings title lines} {
     return [join [concat $head $lines [list .end]] \n]\n
 }
 
-# Lines of a log that make the run worthless
-proc bench::log_errors {text} {
-    variable broken
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp $broken $line]} { lappend lines [string trim $line] }
-    }
-    return $lines
-}
-
-# Writes the deck into the folder and runs it there. ngspice's own rusage
-# reports elapsed time in this build, so the CPU time is taken from the
-# shell's account of its child instead.
 proc bench::run_spice {folder name text} {
     variable cpu
     set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    set account [file join $folder $name.cpu]
     heimap::write_file $deck $text
-    file delete $log $account
-    set script {cd "$1" || exit 97; ngspice -b "$2" > "$3" 2>&1; status=$?; times > "$4"; exit $status}
-    set status [catch {exec bash -c $script bench $folder [file tail $deck] $log $account} message]
-    if {![file isfile $log]} {
-        heimap::fail "ngspice wrote no log for [heimap::relative $deck]: [lindex [split $message \n] 0]"
-    }
-    set output [heimap::read_file $log]
-    set errors [log_errors $output]
-    if {[llength $errors]} {
-        heimap::fail "ngspice failed on [heimap::relative $deck]: [lindex $errors 0]"
-    }
-    if {$status} {
-        heimap::fail "ngspice stopped on [heimap::relative $deck]: [lindex [split [string trim $message] \n] 0]"
-    }
-    set seconds [child_seconds $account]
-    set cpu [expr {$cpu + $seconds}]
+    set output [heimap::run_spice $folder $deck]
+    set cpu [expr {$cpu + $heimap::spice_seconds}]
     return $output
-}
-
-# CPU time of the children from the shell's times report
-proc bench::child_seconds {path} {
-    if {![file isfile $path]} { heimap::fail "no CPU account [heimap::relative $path]" }
-    set lines [split [string trim [heimap::read_file $path]] \n]
-    if {[llength $lines] != 2 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines 1] -> um us sm ss]} {
-        heimap::fail "cannot read the CPU account [heimap::relative $path]"
-    }
-    expr {60 * $um + $us + 60 * $sm + $ss}
 }
 
 # The last value of each named 'name = number' line of a log

@@ -197,11 +197,11 @@ test bench-6.3 {a missing print fails} -body {
 } -returnCodes error -result {ngspice printed no noise_total}
 
 test bench-6.4 {an error in the log is found} -body {
-    bench::log_errors [case_text failed.out]
+    heimap::spice_errors [case_text failed.out]
 } -result {{Error: no such vector @n.xdut.x9.nsg13_lv_nmos[vds]}}
 
 test bench-6.5 {a clean log has no errors} -body {
-    bench::log_errors [case_text current.out]
+    heimap::spice_errors [case_text current.out]
 } -result {}
 
 test bench-6.6 {a garbled row of waveform data fails} -body {
@@ -217,11 +217,11 @@ test bench-6.8 {missing waveform data fails} -body {
 } -result {1 REFUSED}
 
 test bench-6.9 {the CPU time of the children is read} -body {
-    bench::child_seconds [case cpu.txt]
+    heimap::child_seconds [case cpu.txt]
 } -result 62.75
 
 test bench-6.10 {a CPU account without the children's line fails} -body {
-    refusal { bench::child_seconds [case cpu_garbled.txt] }
+    refusal { heimap::child_seconds [case cpu_garbled.txt] }
 } -result {1 REFUSED}
 
 # NGSPICE RUNS
@@ -247,7 +247,7 @@ test bench-7.2 {an ngspice error voids the run} -body {
 test bench-7.3 {each run adds its CPU time} -body {
     set before $bench::cpu
     bench::run_spice $folder quiet [bench::deck $settings "quiet" {"r1 a 0 1k" "v1 a 0 1" ".control" "op" ".endc"}]
-    expr {abs($bench::cpu - $before - [bench::child_seconds [file join $folder quiet.cpu]]) < 1e-9}
+    expr {abs($bench::cpu - $before - [heimap::child_seconds [file join $folder quiet.cpu]]) < 1e-9}
 } -result 1
 
 if {$saved eq ""} { unset env(SPICE_USERINIT_DIR) } else { set env(SPICE_USERINIT_DIR) $saved }

@@ -1,6 +1,11 @@
 namespace eval heimap {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable output [file join $root build heimap]
+    # Lines of an ngspice log that void its results
+    variable spice_broken {^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^\s*Undefined parameter|Unable to open input file|could not find a valid modelname|failed!|no such vector|Warning from checkvalid|^\s*Too (few|many) parameters for subcircuit}
+    # CPU seconds of the last ngspice run and of all runs in this process
+    variable spice_seconds 0.0
+    variable spice_total 0.0
 }
 
 # ERRORS
@@ -94,17 +99,50 @@ proc heimap::spice_folder {folder} {
     return $folder
 }
 
-proc heimap::run_spice {folder deck} {
-    set ::env(PDK) ihp-sg13g2
-    set log [file join $folder [file rootname [file tail $deck]].log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
-    cd $here
-    set text [read_file $log]
-    if {$status || [regexp -line {^(Error|ERROR|Fatal).*$|Timestep too small.*$|simulation\(s\) aborted} $text line]} {
-        if {![info exists line]} { set line [lindex [split [string trim $message] \n] 0] }
-        fail "ngspice failed on [relative $deck]: $line"
+proc heimap::spice_errors {text} {
+    variable spice_broken
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp $spice_broken $line]} { lappend lines [string trim $line] }
     }
+    return $lines
+}
+
+# CPU time of the children from the shell's times report
+proc heimap::child_seconds {path} {
+    if {![file isfile $path]} { fail "no CPU account [relative $path]" }
+    set lines [split [string trim [read_file $path]] \n]
+    if {[llength $lines] != 2 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines 1] -> um us sm ss]} {
+        fail "cannot read the CPU account [relative $path]"
+    }
+    expr {60 * $um + $us + 60 * $sm + $ss}
+}
+
+# Runs a deck from its own folder and returns the log. ngspice's own rusage
+# reports elapsed time in this build, so the CPU time is taken from the
+# shell's account of its child instead.
+proc heimap::run_spice {folder deck} {
+    variable spice_seconds
+    variable spice_total
+    set ::env(PDK) ihp-sg13g2
+    set name [file rootname [file tail $deck]]
+    set log [file join $folder $name.log]
+    set account [file join $folder $name.cpu]
+    file delete $log $account
+    set script {cd "$1" || exit 97; ngspice -b "$2" > "$3" 2>&1; status=$?; times > "$4"; exit $status}
+    set status [catch {exec bash -c $script heimap $folder [file tail $deck] $log $account} message]
+    if {![file isfile $log]} {
+        fail "ngspice wrote no log for [relative $deck]: [lindex [split $message \n] 0]"
+    }
+    set text [read_file $log]
+    set errors [spice_errors $text]
+    if {[llength $errors]} {
+        fail "ngspice failed on [relative $deck]: [lindex $errors 0]"
+    }
+    if {$status} {
+        fail "ngspice stopped on [relative $deck]: [lindex [split [string trim $message] \n] 0]"
+    }
+    set spice_seconds [child_seconds $account]
+    set spice_total [expr {$spice_total + $spice_seconds}]
     return $text
 }

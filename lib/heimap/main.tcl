@@ -29,7 +29,7 @@ proc heimap::command_tables {arguments} {
     foreach corner $corners { corners::get $corner }
     foreach corner $corners {
         set spent [tables::generate $corner [dict get $options into]]
-        say "tables $corner written to [relative [file join [dict get $options into] $corner]] in [format %.1f [expr {$spent / 1000.0}]] s"
+        say "tables $corner written to [relative [file join [dict get $options into] $corner]], ngspice [format %.1f $spent] s of CPU"
     }
 }
 
