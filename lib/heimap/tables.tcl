@@ -191,6 +191,15 @@ proc heimap::tables::read_tsv {path} {
     list $header $rows
 }
 
+# The VGS axis of the device tables
+proc heimap::tables::gates {} {
+    variable step
+    variable top
+    set axis {}
+    for {set g 0} {$g * $step <= $top + 1e-9} {incr g} { lappend axis [expr {$g * $step}] }
+    return $axis
+}
+
 proc heimap::tables::load {corner device} {
     variable loaded
     variable grid
@@ -198,16 +207,13 @@ proc heimap::tables::load {corner device} {
     variable lengths
     variable bodies
     variable drains
-    variable step
-    variable top
     if {[dict exists $loaded $corner $device]} return
     heimap::corners::get $corner
     lassign [read_tsv [path $corner $device]] header rows
     if {$header ne $columns} {
         heimap::fail "table [heimap::relative [path $corner $device]] has columns '$header', not '$columns'"
     }
-    set gates [expr {int(round($top / $step)) + 1}]
-    if {[llength $rows] != [llength $lengths] * [llength $bodies] * [llength $drains] * $gates} {
+    if {[llength $rows] != [llength $lengths] * [llength $bodies] * [llength $drains] * [llength [gates]]} {
         heimap::fail "table [heimap::relative [path $corner $device]] has [llength $rows] rows, not a whole grid"
     }
     foreach row $rows {
@@ -254,14 +260,11 @@ proc heimap::tables::lookup {corner device quantity vgs vds l {vsb 0}} {
     variable lengths
     variable bodies
     variable drains
-    variable step
-    variable top
     if {$quantity ni [lrange $columns 4 end]} {
         heimap::fail "the tables hold no quantity $quantity"
     }
     load $corner $device
-    set gates {}
-    for {set g 0} {$g * $step <= $top + 1e-9} {incr g} { lappend gates [expr {$g * $step}] }
+    set gates [gates]
     lassign [bracket $gates $vgs "$device VGS"] ig tg
     lassign [bracket $drains $vds "$device VDS"] id td
     lassign [bracket $lengths $l "$device L"] il tl
