@@ -39,14 +39,20 @@ proc bench::settings {} {
 
 # PREDICTION
 
-# One corner's figures from predicted.json, with the keys that the bench needs
-proc bench::prediction {path corner keys} {
+# The whole of predicted.json as a dict
+proc bench::read_prediction {path} {
     if {![file isfile $path]} {
         heimap::fail "prediction [heimap::relative $path] not found; run heimap size"
     }
     if {[catch {json::json2dict [heimap::read_file $path]} whole]} {
         heimap::fail "prediction [heimap::relative $path] is not JSON: [lindex [split $whole \n] 0]"
     }
+    return $whole
+}
+
+# One corner's figures from predicted.json, with the keys that the bench needs
+proc bench::prediction {path corner keys} {
+    set whole [read_prediction $path]
     if {[catch {dict exists $whole corners $corner} present] || !$present} {
         heimap::fail "prediction [heimap::relative $path] holds no corner $corner"
     }
@@ -63,10 +69,8 @@ proc bench::prediction {path corner keys} {
 # supply. A row's own conditions move a signed corner onto a crossing, whose
 # prediction is held under the crossing's name.
 proc bench::predicted_corner {path settings} {
-    if {![file isfile $path]} {
-        heimap::fail "prediction [heimap::relative $path] not found; run heimap size"
-    }
-    if {[catch {dict get [json::json2dict [heimap::read_file $path]] corners} corners]} {
+    set whole [read_prediction $path]
+    if {[catch {dict get $whole corners} corners]} {
         heimap::fail "prediction [heimap::relative $path] holds no corners"
     }
     set found {}
@@ -88,10 +92,8 @@ proc bench::predicted_corner {path settings} {
 
 # The specification that predicted.json was sized from
 proc bench::specification {path} {
-    if {![file isfile $path]} {
-        heimap::fail "prediction [heimap::relative $path] not found; run heimap size"
-    }
-    if {[catch {dict get [json::json2dict [heimap::read_file $path]] specification} name]} {
+    set whole [read_prediction $path]
+    if {[catch {dict get $whole specification} name]} {
         heimap::fail "prediction [heimap::relative $path] names no specification"
     }
     variable root

@@ -88,10 +88,7 @@ proc heimap::command_size {arguments} {
     check_against_tables $spec $path
 
     set sizes [dict create cscg_sampler [sampler::size $spec]]
-    set predicted [dict create]
-    foreach corner [corners::names] {
-        dict set predicted $corner [sampler::figures $spec [dict get $sizes cscg_sampler] $corner]
-    }
+    set predicted [sampler::all_figures $spec [dict get $sizes cscg_sampler]]
 
     # REPORT
     say "sampler sized for [relative $path]: source W [dict get $sizes cscg_sampler source w] um, S1 and steering [dict get $sizes cscg_sampler s1_n w] um, S2 [dict get $sizes cscg_sampler s2_n w] um, C2 [dict get $sizes cscg_sampler c2 w] um square"
@@ -104,7 +101,7 @@ proc heimap::command_size {arguments} {
             [dict get $figures sat_margin_mv] {*}[lmap name {s1 s2 steer} {dict get $figures injection_lsb $name}] $crossing]
     }
 
-    set lines [sampler::violations $spec [dict get $sizes cscg_sampler]]
+    set lines [sampler::judge $predicted]
     if {[llength $lines]} { violated $lines }
 
     # OUTPUT

@@ -76,7 +76,6 @@ proc heimap::sampler::plate_side {spec} {
 # FIGURES AT ONE CORNER
 
 proc heimap::sampler::figures {spec sizes corner} {
-    variable headroom
     variable lsb_bits
     variable source_length
     variable wiring
@@ -166,11 +165,15 @@ proc heimap::sampler::layout_sizes {source switch second side} {
     return $sizes
 }
 
-proc heimap::sampler::meets_headroom {spec sizes} {
+# The least margin that the headroom rule allows at a corner, in mV
+proc heimap::sampler::headroom_floor {corner} {
     variable headroom
+    expr {[heimap::corners::get $corner signed] ? $headroom * 1e3 : 0.0}
+}
+
+proc heimap::sampler::meets_headroom {spec sizes} {
     foreach corner [heimap::corners::names] {
-        set floor [expr {[heimap::corners::get $corner signed] ? $headroom : 0.0}]
-        if {[dict get [figures $spec $sizes $corner] sat_margin_mv] < $floor * 1e3} { return 0 }
+        if {[dict get [figures $spec $sizes $corner] sat_margin_mv] < [headroom_floor $corner]} { return 0 }
     }
     return 1
 }
@@ -226,23 +229,27 @@ proc heimap::sampler::size {spec} {
 
 # INVARIANTS
 
-proc heimap::sampler::violations {spec sizes} {
+# The figures at every corner of the tables
+proc heimap::sampler::all_figures {spec sizes} {
     set all [dict create]
     foreach corner [heimap::corners::names] {
         dict set all $corner [figures $spec $sizes $corner]
     }
-    judge $all
+    return $all
+}
+
+proc heimap::sampler::violations {spec sizes} {
+    judge [all_figures $spec $sizes]
 }
 
 # One line for each invariant violated at each corner
 proc heimap::sampler::judge {all} {
     variable reach_target
-    variable headroom
     variable injection_limit
     set lines {}
     dict for {corner figures} $all {
         set signed [heimap::corners::get $corner signed]
-        set floor [expr {$signed ? $headroom * 1e3 : 0.0}]
+        set floor [headroom_floor $corner]
         set margin [dict get $figures sat_margin_mv]
         if {$margin < $floor} {
             lappend lines [format "invariant saturation violated at %s: the source keeps %.1f mV above VDSsat at the lowest PL, under the %.0f mV %s" \
