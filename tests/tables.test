@@ -31,7 +31,7 @@ foreach {name arguments} {
     gate_high  {1.40 0.5 1.0 0}
     drain_low  {0.5 -0.01 1.0 0}
     short      {0.5 0.5 0.10 0}
-    long       {0.5 0.5 2.5 0}
+    long       {0.5 0.5 4.5 0}
     body_high  {0.5 0.5 1.0 1.4}
 } {
     test tables-outside-$name "a lookup outside the grid ($name) is an error" -body {

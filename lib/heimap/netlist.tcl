@@ -21,6 +21,36 @@ namespace eval heimap::netlist {
                 "C2, top plate on PL"                {c2             {PL PM}}
             }
         }
+        cscg_comparator {
+            ports {PR SW_RST SW_INV OUT NBIAS VDD VSS}
+            devices {
+                "I1, PMOS input over the bias sink"  {input_p        {P1 PR VDD VDD}
+                                                      sink_n         {P1 NBIAS VSS VSS}}
+                "offset sink, off during auto-zero"  {offset_n       {off NBIAS VSS VSS}
+                                                      offset_switch_n {P1 rst_b off VSS}}
+                "S0 from PR to P1"                   {s0_n           {PR SW_RST P1 VSS}
+                                                      s0_p           {PR rst_b P1 VDD}}
+                "load of P1"                         {load_n         {VSS P1 VSS VSS}}
+                "bias line decoupling"               {bias_cap_n     {VSS NBIAS VSS VSS}}
+                "SW_INV hold"                        {hold_n         {P1 SW_INV VSS VSS}}
+                "restoring inverters"                {restore_n      {q P1 VSS VSS}
+                                                      restore_p      {q P1 VDD VDD}
+                                                      out_n          {OUT q VSS VSS}
+                                                      out_p          {OUT q VDD VDD}}
+                "control inverter"                   {rst_inverter_n {rst_b SW_RST VSS VSS}
+                                                      rst_inverter_p {rst_b SW_RST VDD VDD}}
+            }
+        }
+        cscg_ramp {
+            ports {IBIAS EN PM PR VDD VSS}
+            devices {
+                "bias diode and ramp mirror"         {bias_n         {IBIAS IBIAS VSS VSS}
+                                                      mirror_n       {rd IBIAS VSS VSS}}
+                "enable into PM, else from VDD"      {enable_n       {PM EN rd VSS}
+                                                      idle_p         {rd EN VDD VDD}}
+                "C1, top plate on PR"                {c1             {PR PM}}
+            }
+        }
     }
 }
 

@@ -1,13 +1,13 @@
 namespace eval heimap::tables {
     variable devices  {sg13_lv_nmos sg13_lv_pmos}
-    variable lengths  {0.13 0.5 1.0 2.0}
+    variable lengths  {0.13 0.5 1.0 2.0 4.0}
     variable bodies   {0 0.45 0.9 1.35}
     variable step     0.05
     variable top      1.35
     # VDS rows kept from the 0.05 V sweep: dense near zero for switches,
     # every 0.1 V through the range of the sampling source
     variable drains   {0 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 1.0 1.2 1.35}
-    variable columns  {l vsb vgs vds id_w gm_id gds_w vdss vth cgg_w cjd_w}
+    variable columns  {l vsb vgs vds id_w gm_id gds_w vdss vth cgg_w cjd_w cgdol_w cgsol_w sid_w}
     variable width    1.0
     variable folder   [file join $heimap::root tables]
     variable loaded   [dict create]
@@ -26,7 +26,7 @@ proc heimap::tables::deck {corner} {
     set vdd [heimap::corners::get $corner vdd]
     set temp [heimap::corners::get $corner temp]
     set half [expr {$vdd / 2.0}]
-    set probes {ids gm gds vdss vth cgg cjd}
+    set probes {ids gm gds vdss vth cgg cjd cgdol cgsol sid}
     set nsave [lmap name $probes {string cat "@n.xn.nsg13_lv_nmos\[$name\]"}]
     set psave [lmap name $probes {string cat "@n.xp.nsg13_lv_pmos\[$name\]"}]
     set deck "* heimap tables at corner $corner
@@ -120,13 +120,15 @@ proc heimap::tables::generate {corner into} {
                     if {[lsearch -exact -real $drains $vds] < 0} continue
                     for {set g 0} {$g < $count} {incr g} {
                         set fields [lindex $data [expr {$d * $count + $g}]]
-                        lassign [lmap {x value} $fields {expr {abs($value)}}] ids gm gds vdss vth cgg cjd
+                        lassign [lmap {x value} $fields {expr {abs($value)}}] ids gm gds vdss vth cgg cjd cgdol cgsol sid
                         set vgs [format %.2f [expr {$g * $step}]]
                         set gmid [expr {$ids > 0 ? $gm / $ids : 0}]
                         lappend rows [join [list $length $body $vgs $vds \
                             [format %.5g [expr {$ids / $width}]] [format %.5g $gmid] \
                             [format %.5g [expr {$gds / $width}]] [format %.5g $vdss] [format %.5g $vth] \
-                            [format %.5g [expr {$cgg / $width}]] [format %.5g [expr {$cjd / $width}]]] \t]
+                            [format %.5g [expr {$cgg / $width}]] [format %.5g [expr {$cjd / $width}]] \
+                            [format %.5g [expr {$cgdol / $width}]] [format %.5g [expr {$cgsol / $width}]] \
+                            [format %.5g [expr {$sid / $width}]]] \t]
                     }
                 }
             }
@@ -244,9 +246,9 @@ proc heimap::tables::bracket {axis x what} {
     list $i [expr {min(1.0, max(0.0, $t))}]
 }
 
-# Drain current follows the gate voltage exponentially below threshold, so it
-# is interpolated in its logarithm along VGS and VSB wherever both ends are
-# positive. Along VDS the same holds from 0.2 V up, where DIBL is exponential
+# Drain current and its thermal noise density follow the gate voltage
+# exponentially below threshold, so both are interpolated in their logarithm
+# along VGS and VSB wherever both ends are positive. Along VDS the same holds from 0.2 V up, where DIBL is exponential
 # below threshold and the current is nearly flat above it. Nearer zero the
 # channel is a resistor and stays linear.
 proc heimap::tables::blend {y0 y1 t logarithmic} {
@@ -272,7 +274,7 @@ proc heimap::tables::lookup {corner device quantity vgs vds l {vsb 0}} {
     lassign [bracket $lengths $l "$device L"] il tl
     lassign [bracket $bodies $vsb "$device VSB"] ib tb
     set count [llength $gates]
-    set logarithmic [expr {$quantity eq "id_w"}]
+    set logarithmic [expr {$quantity in {id_w sid_w}}]
     set saturated [expr {$logarithmic && [lindex $drains $id] >= 0.2 - 1e-9}]
     set byl {}
     foreach li [list $il [expr {$il + 1}]] {
