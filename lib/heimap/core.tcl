@@ -56,6 +56,42 @@ proc heimap::greatest {values} {
     return $best
 }
 
+proc heimap::ceiling {value step} {
+    expr {ceil($value / $step - 1e-9) * $step}
+}
+
+# Bisection on a rising or falling function of one argument between two
+# bounds that bracket the target
+proc heimap::solve {function low high target {what value}} {
+    set at_low [expr {[{*}$function $low] - $target}]
+    set at_high [expr {[{*}$function $high] - $target}]
+    if {$at_low * $at_high > 0} {
+        fail "no $what between [format_number $low] and [format_number $high] reaches [format_number $target]"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set at_middle [expr {[{*}$function $middle] - $target}]
+        if {($at_middle < 0) == ($at_low < 0)} {
+            set low $middle
+            set at_low $at_middle
+        } else {
+            set high $middle
+        }
+        if {$high - $low < 1e-7} break
+    }
+    expr {($low + $high) / 2.0}
+}
+
+# DEVICES
+
+# Fingers stay on the 10 nm grid, so the total width is rounded up to a whole
+# number of equal fingers.
+proc heimap::device {model w l {finger_limit 2.0}} {
+    set fingers [expr {max(1, int(ceil($w / $finger_limit - 1e-9)))}]
+    set finger [ceiling [expr {$w / $fingers}] 0.01]
+    dict create model $model w [format %.2f [expr {$finger * $fingers}]] l [format %.2f $l] nf $fingers
+}
+
 # FILES
 
 proc heimap::read_file {path} {

@@ -7,7 +7,6 @@ namespace eval heimap::sampler {
     variable lsb_bits        6
     variable injection_limit 1.0
     variable width_step      0.1
-    variable finger_limit    2.0
     # The steering PMOS is drawn wider than its NMOS, so that the overlap
     # charge of its rising gate cancels that of the falling NMOS gate. Equal
     # widths left 1.15 LSB on C2 at ff in a release transient of the
@@ -63,14 +62,8 @@ proc heimap::sampler::window {corner spec} {
     expr {[dict get $spec window_ns] * 1e-9 * [heimap::tables::inverter_delay $corner] / [heimap::tables::inverter_delay tt]}
 }
 
-# C2's side for the specified capacitance at tt, on a 10 nm grid, because
-# Magic centres the plate and a 5 nm half-side would snap
 proc heimap::sampler::plate_side {spec} {
-    set area [heimap::tables::scalar tt cap_cmim carea_f_per_um2]
-    set edge [heimap::tables::scalar tt cap_cmim cperi_f_per_um]
-    set target [expr {[dict get $spec c2_pf] * 1e-12}]
-    set side [expr {(-4.0 * $edge + sqrt(16.0 * $edge * $edge + 4.0 * $area * $target)) / (2.0 * $area)}]
-    expr {round($side / 0.01) * 0.01}
+    heimap::tables::square_plate [dict get $spec c2_pf]
 }
 
 # FIGURES AT ONE CORNER
@@ -131,35 +124,22 @@ proc heimap::sampler::figures {spec sizes corner} {
 
 # SIZING
 
-proc heimap::sampler::ceiling {value step} {
-    expr {ceil($value / $step - 1e-9) * $step}
-}
-
-# Fingers stay on the 10 nm grid, so the total width is rounded up to a whole
-# number of equal fingers.
-proc heimap::sampler::device {model w l} {
-    variable finger_limit
-    set fingers [expr {max(1, int(ceil($w / $finger_limit - 1e-9)))}]
-    set finger [ceiling [expr {$w / $fingers}] 0.01]
-    dict create model $model w [format %.2f [expr {$finger * $fingers}]] l [format %.2f $l] nf $fingers
-}
-
 proc heimap::sampler::layout_sizes {source switch second side} {
     variable source_length
     variable switch_length
     variable inverter
     set sizes [dict create]
-    dict set sizes source [device sg13_lv_nmos $source $source_length]
+    dict set sizes source [heimap::device sg13_lv_nmos $source $source_length]
     variable steering_balance
     foreach name {steer dump s1} balance [list $steering_balance 1.0 1.0] {
-        dict set sizes ${name}_n [device sg13_lv_nmos $switch $switch_length]
-        dict set sizes ${name}_p [device sg13_lv_pmos [expr {$switch * $balance}] $switch_length]
+        dict set sizes ${name}_n [heimap::device sg13_lv_nmos $switch $switch_length]
+        dict set sizes ${name}_p [heimap::device sg13_lv_pmos [expr {$switch * $balance}] $switch_length]
     }
-    dict set sizes s2_n [device sg13_lv_nmos $second $switch_length]
-    dict set sizes s2_p [device sg13_lv_pmos $second $switch_length]
+    dict set sizes s2_n [heimap::device sg13_lv_nmos $second $switch_length]
+    dict set sizes s2_p [heimap::device sg13_lv_pmos $second $switch_length]
     foreach name {ppm_inverter s1_inverter s2_inverter} {
-        dict set sizes ${name}_n [device sg13_lv_nmos [dict get $inverter wn] $switch_length]
-        dict set sizes ${name}_p [device sg13_lv_pmos [dict get $inverter wp] $switch_length]
+        dict set sizes ${name}_n [heimap::device sg13_lv_nmos [dict get $inverter wn] $switch_length]
+        dict set sizes ${name}_p [heimap::device sg13_lv_pmos [dict get $inverter wp] $switch_length]
     }
     dict set sizes c2 [dict create model cap_cmim w [format %.3f $side] l [format %.3f $side]]
     return $sizes
@@ -207,7 +187,7 @@ proc heimap::sampler::size {spec} {
             set figures [figures $spec [layout_sizes $source $switch $second $side] $corner]
             dict set reaches $corner [expr {[dict get $figures reach] / $source}]
         }
-        set source [ceiling [expr {$reach_target / [lindex [heimap::least $reaches] 1]}] 0.01]
+        set source [heimap::ceiling [expr {$reach_target / [lindex [heimap::least $reaches] 1]}] 0.01]
 
         for {set switch $width_step} {$switch < 20.0} {set switch [expr {$switch + $width_step}]} {
             set trial [layout_sizes $source $switch $second $side]
@@ -220,7 +200,7 @@ proc heimap::sampler::size {spec} {
         foreach corner [heimap::corners::names] {
             dict set slowest $corner [dict get [figures $spec [layout_sizes $source $switch 1.0 $side] $corner] settle_ns]
         }
-        set second [ceiling [expr {max($width_step, [lindex [heimap::greatest $slowest] 1] / ($settle_time * 1e9))}] $width_step]
+        set second [heimap::ceiling [expr {max($width_step, [lindex [heimap::greatest $slowest] 1] / ($settle_time * 1e9))}] $width_step]
 
         if {$before eq [list $source $switch $second]} break
     }

@@ -309,6 +309,16 @@ proc heimap::tables::mim {corner w l} {
     expr {[scalar $corner cap_cmim carea_f_per_um2] * $w * $l + [scalar $corner cap_cmim cperi_f_per_um] * 2.0 * ($w + $l)}
 }
 
+# Side of a square MIM plate that gives the capacitance in pF at tt, on a
+# 10 nm grid, because Magic centres the plate and a 5 nm half-side would snap
+proc heimap::tables::square_plate {pf} {
+    set area [scalar tt cap_cmim carea_f_per_um2]
+    set edge [scalar tt cap_cmim cperi_f_per_um]
+    set target [expr {$pf * 1e-12}]
+    set side [expr {(-4.0 * $edge + sqrt(16.0 * $edge * $edge + 4.0 * $area * $target)) / (2.0 * $area)}]
+    expr {round($side / 0.01) * 0.01}
+}
+
 proc heimap::tables::inverter_delay {corner} {
     scalar $corner inverter delay_ns
 }
