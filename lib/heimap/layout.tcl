@@ -1,7 +1,9 @@
 namespace eval heimap::layout {
     # Columns run from left to right. Each holds an NMOS below the routing
-    # channel and, where there is one, a PMOS above it. The plate lies above
-    # the PMOS row and is reached by the odd-side lines of the columns named.
+    # channel and, where there is one, a PMOS above it. The plate, where a
+    # cell has one, lies above the PMOS row and is reached by the odd-side
+    # lines of the columns named. A top plate that no column reaches gets a
+    # TopMetal1 tab of its own to carry its label.
     variable plans {
         cscg_sampler {
             columns {
@@ -94,6 +96,7 @@ proc heimap::layout::reset {} {
     variable labels {}
     variable spots [dict create]
     variable rows [dict create]
+    variable plate_device {}
 }
 
 # A y offset from a row's channel-side active edge, positive into the channel
@@ -187,7 +190,7 @@ proc heimap::layout::gates {device centre} {
 # The generator puts drains on the even contact columns, counted from the
 # left, and sources on the odd ones. Since the device is symmetric, the odd
 # side is given the bulk's supply, else the plate net that the column carries
-# up, else the netlist's source.
+# up, else the netlist's source. A MOS capacitor has both sides on its bulk.
 proc heimap::layout::sides {nodes riser} {
     lassign $nodes drain gate source bulk
     if {$drain eq $bulk || ($drain eq $riser && $source ne $bulk)} {
@@ -197,7 +200,7 @@ proc heimap::layout::sides {nodes riser} {
         set odd $source
         set even $drain
     }
-    dict create gate $gate even $even odd $odd rail [expr {$odd eq $bulk}]
+    dict create gate $gate even $even odd $odd rail [expr {$odd eq $bulk}] capacitor [expr {$even eq $bulk && $odd eq $bulk}]
 }
 
 # CELL PLAN
@@ -239,10 +242,16 @@ proc heimap::layout::columns {cell sizes nodes risers} {
         set slots {}
         if {[dict exists $entry p]} {
             set p [dict get $entry p]
+            if {[dict get $n capacitor] || [dict get $p capacitor]} {
+                heimap::fail "column $column of $cell: a MOS capacitor takes a column of its own"
+            }
             if {[dict get $n even] ne [dict get $p even]} {
                 heimap::fail "column $column of $cell: its NMOS and PMOS share no net on the even side"
             }
-            if {![dict get $n rail] && [dict get $n odd] ne [dict get $p odd]} {
+            set odd [lsort -unique [lmap device [list $n $p] {
+                expr {[dict get $device rail] ? [continue] : [dict get $device odd]}
+            }]]
+            if {[llength $odd] > 1} {
                 heimap::fail "column $column of $cell: its NMOS and PMOS share no net on the odd side"
             }
             lappend slots [list even [dict get $n even]]
@@ -251,7 +260,9 @@ proc heimap::layout::columns {cell sizes nodes risers} {
             } else {
                 lappend slots [list gate_n [dict get $n gate]] [list gate_p [dict get $p gate]]
             }
-            if {![dict get $n rail]} { lappend slots [list odd [dict get $n odd]] }
+            if {[llength $odd]} { lappend slots [list odd $odd] }
+        } elseif {[dict get $n capacitor]} {
+            if {[dict get $uses [dict get $n gate]] > 1} { lappend slots [list gate_n [dict get $n gate]] }
         } else {
             if {[dict get $uses [dict get $n even]] > 1} { lappend slots [list even [dict get $n even]] }
             if {[dict get $uses [dict get $n gate]] > 1} { lappend slots [list gate_n [dict get $n gate]] }
@@ -365,7 +376,7 @@ proc heimap::layout::draw_device {entry kind rail} {
     set odd_columns {}
     set index 0
     foreach column [contact_columns $device $centre] {
-        if {[incr index] % 2} { lappend even_columns $column } else { lappend odd_columns $column }
+        if {[incr index] % 2 && ![dict get $device capacitor]} { lappend even_columns $column } else { lappend odd_columns $column }
     }
 
     # gate bar
@@ -382,14 +393,16 @@ proc heimap::layout::draw_device {entry kind rail} {
     rect m1 $left [at $kind [lindex $gate_bar 0]] $right [at $kind [lindex $gate_bar 1]] [dict get $device gate] 2
 
     # even strap on Metal2
-    set left [expr {[lindex $even_columns 0] - 0.15}]
-    set right [expr {[lindex $even_columns end] + 0.15}]
-    if {[dict exists $slot_x even]} {
-        set left [expr {min($left, [dict get $slot_x even] - $half)}]
-        set right [expr {max($right, [dict get $slot_x even] + $half)}]
+    if {[llength $even_columns]} {
+        set left [expr {[lindex $even_columns 0] - 0.15}]
+        set right [expr {[lindex $even_columns end] + 0.15}]
+        if {[dict exists $slot_x even]} {
+            set left [expr {min($left, [dict get $slot_x even] - $half)}]
+            set right [expr {max($right, [dict get $slot_x even] + $half)}]
+        }
+        rect m2 $left [at $kind [lindex $strap 0]] $right [at $kind [lindex $strap 1]] [dict get $device even] 3
+        foreach column $even_columns { cut via1 $column [at $kind $strap_via] }
     }
-    rect m2 $left [at $kind [lindex $strap 0]] $right [at $kind [lindex $strap 1]] [dict get $device even] 3
-    foreach column $even_columns { cut via1 $column [at $kind $strap_via] }
 
     # odd side to the rail
     set far [expr {-$finger + $contact_end + 0.03}]
@@ -437,6 +450,7 @@ proc heimap::layout::draw_channel {columns tracks} {
                     }
                     odd {
                         set layer m4
+                        if {[dict get $entry $kind rail]} continue
                         set middle [at $kind [expr {[dict get $entry $kind bar] - 0.13}]]
                         lappend ys [expr {$middle - $cut_reach}] [expr {$middle + $cut_reach}]
                     }
@@ -491,6 +505,7 @@ proc heimap::layout::draw_supplies {rails width well_bottom} {
 
 # The top plate is reached from its line through Via4 and TopVia1 beside the
 # plate, and the bottom plate through Via4 under the plate's Metal5 margin.
+# A top plate with no line gets a TopMetal1 tab where the landing would be.
 proc heimap::layout::draw_plate {cell plate sizes nodes risen width floor} {
     variable wire
     variable cut_reach
@@ -499,31 +514,40 @@ proc heimap::layout::draw_plate {cell plate sizes nodes risen width floor} {
     lassign [dict get $nodes $name] top_net bottom_net
     set plate_w [dict get $sizes $name w]
     set plate_l [dict get $sizes $name l]
-    lassign [dict get $risen $top_net] top_x top_end
     lassign [dict get $risen $bottom_net] bottom_x bottom_end
 
     set via_y [snap [expr {$floor + 0.3}]]
     set top_via_y [expr {$via_y + 0.5}]
     set plate_bottom [snap [expr {$top_via_y + 0.36 + 0.6}]]
     set plate_y [snap [expr {$plate_bottom + $plate_l / 2.0 + 0.6}]]
+    set plate_edge [expr {$plate_y - $plate_l / 2.0 + 1.2}]
 
-    # The plate sits over the cell's middle unless its two lines need it moved.
-    set top_reach [expr {$plate_w / 2.0 - 0.2 - 0.82}]
+    # The plate sits over the cell's middle unless its lines need it moved.
     set bottom_reach [expr {$plate_w / 2.0 + 0.6 - 0.15}]
-    set low [expr {max($top_x - $top_reach, $bottom_x - $bottom_reach)}]
-    set high [expr {min($top_x + $top_reach, $bottom_x + $bottom_reach)}]
-    if {$low > $high} {
-        heimap::fail "layout of $cell: the $top_net line at x = [um $top_x] and the $bottom_net line at x = [um $bottom_x] do not both reach $name"
+    set low [expr {$bottom_x - $bottom_reach}]
+    set high [expr {$bottom_x + $bottom_reach}]
+    if {[dict exists $plate top]} {
+        lassign [dict get $risen $top_net] top_x top_end
+        set top_reach [expr {$plate_w / 2.0 - 0.2 - 0.82}]
+        set low [expr {max($top_x - $top_reach, $low)}]
+        set high [expr {min($top_x + $top_reach, $high)}]
+        if {$low > $high} {
+            heimap::fail "layout of $cell: the $top_net line at x = [um $top_x] and the $bottom_net line at x = [um $bottom_x] do not both reach $name"
+        }
     }
     set plate_x [snap [expr {min(max($width / 2.0, $low), $high)}]]
     set plate_device [list $name $plate_w $plate_l $plate_x $plate_y]
 
-    # top plate landing
-    line m4 $top_x $top_end [expr {$via_y + $cut_reach}] $top_net
-    cut via4 $top_x $via_y
-    rect m5 [expr {$top_x - 0.36}] [expr {$via_y - $cut_reach}] [expr {$top_x + 0.36}] [expr {$top_via_y + 0.36}]
-    rect via5 [expr {$top_x - 0.31}] [expr {$top_via_y - 0.31}] [expr {$top_x + 0.31}] [expr {$top_via_y + 0.31}]
-    plate_wire $top_x $top_via_y [expr {$plate_y - $plate_l / 2.0 + 1.2}]
+    # top plate landing or tab
+    if {[dict exists $plate top]} {
+        line m4 $top_x $top_end [expr {$via_y + $cut_reach}] $top_net
+        cut via4 $top_x $via_y
+        rect m5 [expr {$top_x - 0.36}] [expr {$via_y - $cut_reach}] [expr {$top_x + 0.36}] [expr {$top_via_y + 0.36}]
+        rect via5 [expr {$top_x - 0.31}] [expr {$top_via_y - 0.31}] [expr {$top_x + 0.31}] [expr {$top_via_y + 0.31}]
+        plate_wire $top_x $top_via_y $plate_edge
+    } else {
+        rect m6 [expr {$plate_x - 0.82}] [expr {$top_via_y - 0.82}] [expr {$plate_x + 0.82}] $plate_edge $top_net 0
+    }
 
     # bottom plate landing
     set bottom_via [expr {$plate_bottom + 0.3}]
@@ -550,15 +574,33 @@ proc heimap::layout::script {cell sizes} {
     foreach name [dict keys $nodes] {
         if {![dict exists $sizes $name]} { heimap::fail "sizes of $cell hold no device $name" }
     }
-    set plate [dict get $plans $cell plate]
-    lassign [dict get $nodes [dict get $plate device]] top_net bottom_net
-    set risers [dict create [dict get $plate top] $top_net [dict get $plate bottom] $bottom_net]
+
+    # PLATE NETS
+    set plate {}
+    set risers [dict create]
+    set plate_width 0.0
+    if {[dict exists $plans $cell plate]} {
+        set plate [dict get $plans $cell plate]
+        set name [dict get $plate device]
+        lassign [dict get $nodes $name] top_net bottom_net
+        if {[dict exists $plate top]} {
+            dict set risers [dict get $plate top] $top_net
+        } else {
+            dict for {other terminals} $nodes {
+                if {$other ne $name && $top_net in $terminals} {
+                    heimap::fail "layout of $cell: the top plate of $name is on $top_net, which $other also takes, but no column carries it up"
+                }
+            }
+        }
+        dict set risers [dict get $plate bottom] $bottom_net
+        set plate_width [expr {[dict get $sizes $name w] + 1.2}]
+    }
 
     # FLOOR PLAN
     set columns [columns $cell $sizes $nodes $risers]
     set row_width 0.0
     foreach entry $columns { set row_width [expr {$row_width + [dict get $entry width]}] }
-    set width [snap [expr {max($row_width, [dict get $sizes [dict get $plate device] w] + 1.2)}]]
+    set width [snap [expr {max($row_width, $plate_width)}]]
     set columns [place_columns $columns [snap [expr {($width - $row_width) / 2.0}]]]
     set tracks [tracks $columns]
 
@@ -579,7 +621,7 @@ proc heimap::layout::script {cell sizes} {
     set risen [draw_channel $columns $tracks]
     set well_top [draw_supplies $rails $width [expr {($bottom_row + $top_row) / 2.0}]]
     set floor [expr {max($well_top, [at p [expr {[dict get $rails p] - 0.28}]])}]
-    draw_plate $cell $plate $sizes $nodes $risen $width $floor
+    if {[llength $plate]} { draw_plate $cell $plate $sizes $nodes $risen $width $floor }
 
     # PORT LABELS
     foreach port [dict get $heimap::netlist::cells $cell ports] {
@@ -613,8 +655,10 @@ proc heimap::layout::render {cell} {
         set contacts [expr {$kind eq "n" ? "topc 1 botc 0" : "topc 0 botc 1"}]
         lappend lines "place $name sg13g2::$model [um $x] [um $y] {w [format %.2f $finger] l [format %.2f $length] nf $fingers guard 0 $contacts viasrc 0 viadrn 0 viagate 0 conn_gates 0 doports 0}"
     }
-    lassign $plate_device name w l x y
-    lappend lines "place $name sg13g2::cap_cmim [um $x] [um $y] {w [format %.3f $w] l [format %.3f $l] doports 0}"
+    if {[llength $plate_device]} {
+        lassign $plate_device name w l x y
+        lappend lines "place $name sg13g2::cap_cmim [um $x] [um $y] {w [format %.3f $w] l [format %.3f $l] doports 0}"
+    }
 
     # SHAPES
     foreach shape $shapes {
