@@ -18,6 +18,28 @@ namespace eval heimap::layout {
             }
             plate {device c2 top steer bottom s1}
         }
+        cscg_comparator {
+            columns {
+                bias_cap      {bias_cap_n}
+                offset        {offset_n}
+                input         {sink_n input_p}
+                offset_switch {offset_switch_n}
+                s0            {s0_n s0_p}
+                load          {load_n}
+                hold          {hold_n}
+                restore       {restore_n restore_p}
+                out           {out_n out_p}
+                rst_inverter  {rst_inverter_n rst_inverter_p}
+            }
+        }
+        cscg_ramp {
+            columns {
+                bias   {bias_n}
+                mirror {mirror_n}
+                enable {enable_n idle_p}
+            }
+            plate {device c1 bottom enable}
+        }
     }
 
     # ROUTING GRID
