@@ -25,11 +25,11 @@ namespace eval heimap::layout {
                 input         {sink_n input_p}
                 offset_switch {offset_switch_n}
                 s0            {s0_n s0_p}
+                rst_inverter  {rst_inverter_n rst_inverter_p}
                 load          {load_n}
                 hold          {hold_n}
                 restore       {restore_n restore_p}
                 out           {out_n out_p}
-                rst_inverter  {rst_inverter_n rst_inverter_p}
             }
         }
         cscg_ramp {
