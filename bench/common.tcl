@@ -237,13 +237,14 @@ proc bench::values {text names} {
 }
 
 # Rows of a file from wrdata with wr_singlescale and wr_vecnames: the header
-# must name the vectors asked for, and every row must hold numbers only
-proc bench::read_columns {path names} {
+# must name the scale and the vectors asked for, and every row must hold
+# numbers only
+proc bench::read_columns {path names {scale time}} {
     if {![file isfile $path]} { heimap::fail "ngspice wrote no [heimap::relative $path]" }
     set lines [split [string trim [heimap::read_file $path]] \n]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[string tolower $header] ne [string tolower [concat time $names]]} {
-        heimap::fail "[heimap::relative $path] holds the columns '$header', not time $names"
+    if {[string tolower $header] ne [string tolower [concat $scale $names]]} {
+        heimap::fail "[heimap::relative $path] holds the columns '$header', not $scale $names"
     }
     set rows {}
     foreach line [lrange $lines 1 end] {

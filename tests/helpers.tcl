@@ -80,3 +80,43 @@ proc within {value reference tolerance} {
     expr {abs($value / $reference - 1.0) <= $tolerance}
 }
 
+
+# The default sizing of every cell with the window of each corner, made once
+proc default_cells {} {
+    if {![info exists ::default_cells]} {
+        lassign [default_sizing] spec sampler
+        set ramp [heimap::ramp::size $spec $sampler]
+        set windows [dict map {corner figures} [heimap::sampler::all_figures $spec $sampler] { dict get $figures dt_ns }]
+        set comparator [heimap::comparator::size $spec $ramp $sampler $windows]
+        set ::default_cells [dict create spec $spec cscg_sampler $sampler cscg_ramp $ramp cscg_comparator $comparator windows $windows]
+    }
+    return $::default_cells
+}
+
+# A deck that includes the default cells' netlists, run in its own folder;
+# returns the log
+proc cell_deck {name corner text} {
+    set cells [default_cells]
+    set folder [heimap::spice_folder [file join $::project build scratch $name]]
+    set includes {}
+    foreach cell {cscg_sampler cscg_ramp cscg_comparator} {
+        heimap::netlist::write $cell [dict get $cells $cell] [file join $folder $cell.spice] test
+        lappend includes ".include $cell.spice"
+    }
+    set c [heimap::corners::get $corner]
+    heimap::write_file [file join $folder run.sp] "$name
+.lib cornerMOSlv.lib mos_[dict get $c process]
+.lib cornerCAP.lib cap_[dict get $c cap]
+.temp [dict get $c temp]
+[join $includes \n]
+$text
+.end
+"
+    heimap::run_spice $folder [file join $folder run.sp]
+}
+
+# The last value printed as 'name = value' in a log
+proc printed {log name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value]} { error "no $name in the log" }
+    return $value
+}

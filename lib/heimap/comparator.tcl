@@ -6,13 +6,16 @@ namespace eval heimap::comparator {
     # length and current density.
     variable current_ratio 4
     variable input_width   1.0
-    # The trajectory model was held against transients for loads up to 4 um.
-    variable load_widths   {1.0 2.0 3.0 4.0}
+    variable load_widths   {0.5 1.0 1.5 2.0 3.0 4.0}
+    # The decision must be quasi-static: P1 spends this many of its time
+    # constants in its linear range before it crosses, so that the noise of
+    # the decision is that of the operating point.
+    variable quasi_static  4.0
     variable offset_step   0.1
     variable small         {n 0.5 p 0.5}
     # The restoring inverter switches near the auto-zero level of P1, so that
     # P1 falls below it soon after auto-zero.
-    variable restore       {n 0.5 p 3.0}
+    variable restore       {n 0.5 p 3.0 ln 0.13 lp 0.13}
     variable output        {n 0.5 p 1.0}
     variable bias_cap      {w 10.0 l 4.0 finger 5.0}
     # P1's and PR's wiring to ground, estimates until the first extraction
@@ -47,12 +50,11 @@ proc heimap::comparator::input_current {state pr p1} {
 }
 
 # Output of the restoring inverter for an input p
-proc heimap::comparator::inverter_output {corner vdd wn wp p} {
-    variable switch_length
-    heimap::solve [list apply {{corner vdd wn wp p length q} {
-        expr {$wn * [heimap::tables::lookup $corner sg13_lv_nmos id_w $p $q $length 0] -
-              $wp * [heimap::tables::lookup $corner sg13_lv_pmos id_w [expr {$vdd - $p}] [expr {$vdd - $q}] $length 0]}
-    }} $corner $vdd $wn $wp $p $switch_length] 0.0 $vdd 0.0 "restoring inverter output at $corner"
+proc heimap::comparator::inverter_output {corner vdd wn wp p ln lp} {
+    heimap::solve [list apply {{corner vdd wn wp p ln lp q} {
+        expr {$wn * [heimap::tables::lookup $corner sg13_lv_nmos id_w $p $q $ln 0] -
+              $wp * [heimap::tables::lookup $corner sg13_lv_pmos id_w [expr {$vdd - $p}] [expr {$vdd - $q}] $lp 0]}
+    }} $corner $vdd $wn $wp $p $ln $lp] 0.0 $vdd 0.0 "restoring inverter output at $corner"
 }
 
 # Switching point of an inverter, where its output equals its input
@@ -88,15 +90,17 @@ proc heimap::comparator::make_grid {corner spec sizes vbias} {
     set sinks [expr {[dict get $sizes sink_n w] + [dict get $sizes offset_n w]}]
     set wn2 [dict get $sizes restore_n w]
     set wp2 [dict get $sizes restore_p w]
+    set ln2 [dict get $sizes restore_n l]
+    set lp2 [dict get $sizes restore_p l]
     set load [dict get $sizes load_n w]
     set grid {}
     for {set p 0.0} {$p <= $vdd - 0.05 + 1e-9} {set p [expr {$p + $grid_step}]} {
         set sink [expr {$sinks * [nmos $corner id_w $vbias $p $lb]}]
         set gds [expr {$sinks * [nmos $corner gds_w $vbias $p $lb]}]
         set noise [expr {$sinks * [nmos $corner sid_w $vbias $p $lb]}]
-        set q [inverter_output $corner $vdd $wn2 $wp2 $p]
-        set gates [expr {$wn2 * ([nmos $corner cgg_w $p $q $switch_length] + [nmos $corner cgsol_w $p $q $switch_length]) +
-                         $wp2 * ([pmos $corner cgg_w [expr {$vdd - $p}] [expr {$vdd - $q}] $switch_length] + [pmos $corner cgsol_w [expr {$vdd - $p}] [expr {$vdd - $q}] $switch_length])}]
+        set q [inverter_output $corner $vdd $wn2 $wp2 $p $ln2 $lp2]
+        set gates [expr {$wn2 * ([nmos $corner cgg_w $p $q $ln2] + [nmos $corner cgsol_w $p $q $ln2]) +
+                         $wp2 * ([pmos $corner cgg_w [expr {$vdd - $p}] [expr {$vdd - $q}] $lp2] + [pmos $corner cgsol_w [expr {$vdd - $p}] [expr {$vdd - $q}] $lp2])}]
         set capacitor [expr {$load * ([nmos $corner cgg_w $p 0 $load_length] + [nmos $corner cgdol_w $p 0 $load_length] + [nmos $corner cgsol_w $p 0 $load_length])}]
         set junctions [expr {$sinks * ([nmos $corner cjd_w 0 $p $lb] + [nmos $corner cgdol_w $vbias $p $lb]) +
             ([dict get $sizes offset_switch_n w] + [dict get $sizes s0_n w] + [dict get $sizes hold_n w]) * [nmos $corner cjd_w 0 $p $switch_length] +
@@ -153,6 +157,8 @@ proc heimap::comparator::trajectory {state grid pr_function p_start q_start t_st
     set trip [dict get $state out_trip]
     set wn2 [dict get $state restore_n]
     set wp2 [dict get $state restore_p]
+    set ln2 [dict get $state restore_n_l]
+    set lp2 [dict get $state restore_p_l]
     set c_q [dict get $state c_q]
     set feedback [dict get $state feedback]
     set t $t_start
@@ -175,12 +181,12 @@ proc heimap::comparator::trajectory {state grid pr_function p_start q_start t_st
         set gds_p [expr {$w * [pmos $corner gds_w $vsg $vsd $input_length]}]
         set noise_p [expr {$w * [pmos $corner sid_w $vsg $vsd $input_length]}]
         set qn [expr {min(max($q, 0.0), $vdd)}]
-        set in2 [expr {$wn2 * [nmos $corner id_w $p $qn $switch_length]}]
-        set ip2 [expr {$wp2 * [pmos $corner id_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $switch_length]}]
-        set gm2 [expr {$in2 * [nmos $corner gm_id $p $qn $switch_length] + $ip2 * [pmos $corner gm_id [expr {$vdd - $p}] [expr {$vdd - $qn}] $switch_length]}]
-        set go2 [expr {$wn2 * [nmos $corner gds_w $p $qn $switch_length] + $wp2 * [pmos $corner gds_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $switch_length]}]
-        set noise2 [expr {$wn2 * [nmos $corner sid_w $p $qn $switch_length] + $wp2 * [pmos $corner sid_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $switch_length]}]
-        set cm [expr {$wn2 * [nmos $corner cgdol_w $p $qn $switch_length] + $wp2 * [pmos $corner cgdol_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $switch_length]}]
+        set in2 [expr {$wn2 * [nmos $corner id_w $p $qn $ln2]}]
+        set ip2 [expr {$wp2 * [pmos $corner id_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $lp2]}]
+        set gm2 [expr {$in2 * [nmos $corner gm_id $p $qn $ln2] + $ip2 * [pmos $corner gm_id [expr {$vdd - $p}] [expr {$vdd - $qn}] $lp2]}]
+        set go2 [expr {$wn2 * [nmos $corner gds_w $p $qn $ln2] + $wp2 * [pmos $corner gds_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $lp2]}]
+        set noise2 [expr {$wn2 * [nmos $corner sid_w $p $qn $ln2] + $wp2 * [pmos $corner sid_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $lp2]}]
+        set cm [expr {$wn2 * [nmos $corner cgdol_w $p $qn $ln2] + $wp2 * [pmos $corner cgdol_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $lp2]}]
 
         # M dx/dt = F with M = [[c11 -cm] [-cm c22]], and J = dF/dx
         set c11 [expr {$c_static + $cm}]
@@ -270,7 +276,9 @@ proc heimap::comparator::operating {spec sizes ramp_sizes sampler_sizes corner} 
     set grid [node_grid $corner $spec $sizes $vbias]
     set trip [inverter_trip $corner $vdd [dict get $sizes out_n w] [dict get $sizes out_p w]]
     set state [dict create corner $corner vdd $vdd input_w [dict get $sizes input_p w] out_trip $trip \
-        restore_n [dict get $sizes restore_n w] restore_p [dict get $sizes restore_p w] vbias $vbias grid $grid]
+        restore_n [dict get $sizes restore_n w] restore_p [dict get $sizes restore_p w] \
+        restore_n_l [dict get $sizes restore_n l] restore_p_l [dict get $sizes restore_p l] vbias $vbias grid $grid \
+        sink_l [dict get $sizes sink_n l]]
     set cross [crossing_level $state $grid]
     dict set state cross $cross
 
@@ -282,8 +290,8 @@ proc heimap::comparator::operating {spec sizes ramp_sizes sampler_sizes corner} 
     set gain3 [expr {($wn3 * [nmos $corner id_w $trip $trip $switch_length] * [nmos $corner gm_id $trip $trip $switch_length] +
                       $wp3 * [pmos $corner id_w $vsg $vsg $switch_length] * [pmos $corner gm_id $vsg $vsg $switch_length]) /
                      ($wn3 * [nmos $corner gds_w $trip $trip $switch_length] + $wp3 * [pmos $corner gds_w $vsg $vsg $switch_length])}]
-    dict set state c_q [expr {[dict get $sizes restore_n w] * [nmos $corner cjd_w 0 $trip $switch_length] +
-        [dict get $sizes restore_p w] * [pmos $corner cjd_w 0 $vsg $switch_length] +
+    dict set state c_q [expr {[dict get $sizes restore_n w] * [nmos $corner cjd_w 0 $trip [dict get $sizes restore_n l]] +
+        [dict get $sizes restore_p w] * [pmos $corner cjd_w 0 $vsg [dict get $sizes restore_p l]] +
         $wn3 * ([nmos $corner cgg_w $trip $trip $switch_length] + [nmos $corner cgsol_w $trip $trip $switch_length] + (1.0 + $gain3) * [nmos $corner cgdol_w $trip $trip $switch_length]) +
         $wp3 * ([pmos $corner cgg_w $vsg $vsg $switch_length] + [pmos $corner cgsol_w $vsg $vsg $switch_length] + (1.0 + $gain3) * [pmos $corner cgdol_w $vsg $vsg $switch_length])}]
 
@@ -346,6 +354,30 @@ proc heimap::comparator::decision {state} {
     expr {$sigma_p1 / $slope_p1 * $slope}
 }
 
+# P1's small-signal figures at the crossing: {gain time_constant density
+# capacitance conductance}
+proc heimap::comparator::crossing_figures {state} {
+    dict with state {}
+    lassign [at $grid $cross] - - gds_n noise_n - capacitance
+    set vsg [expr {$vdd - $pr_cross}]
+    set vsd [expr {$vdd - $cross}]
+    variable input_length
+    set gm_p [expr {[input_current $state $pr_cross $cross] * [pmos $corner gm_id $vsg $vsd $input_length]}]
+    set gds_p [expr {$input_w * [pmos $corner gds_w $vsg $vsd $input_length]}]
+    set noise_p [expr {$input_w * [pmos $corner sid_w $vsg $vsd $input_length]}]
+    set conductance [expr {$gds_p + $gds_n + $feedback}]
+    list [expr {$gm_p / $conductance}] [expr {$capacitance / $conductance}] [expr {($noise_p + $noise_n) / ($gm_p * $gm_p)}] $capacitance $conductance
+}
+
+# Time constants of P1 spent on its linear range, from the sinks' saturation
+# to the crossing, at the ramp's slope
+proc heimap::comparator::linear_ratio {state} {
+    lassign [crossing_figures $state] gain time_constant
+    set cross [dict get $state cross]
+    set floor [nmos [dict get $state corner] vdss [dict get $state vbias] $cross [dict get $state sink_l]]
+    expr {($cross - $floor) / ($gain * [dict get $state slope]) / $time_constant}
+}
+
 proc heimap::comparator::figures {spec sizes ramp_sizes sampler_sizes window_ns corner} {
     variable noise_start
     variable phases
@@ -357,19 +389,8 @@ proc heimap::comparator::figures {spec sizes ramp_sizes sampler_sizes window_ns 
     set noise [decision $state]
 
     # Stationary noise of P1 at the crossing, for comparison
-    lassign [at $grid $cross] - - gds_n noise_n - capacitance
-    set vsg [expr {$vdd - $pr_cross}]
-    set vsd [expr {$vdd - $cross}]
-    set l [dict get $sizes input_p l]
-    set gm_p [expr {[input_current $state $pr_cross $cross] * [pmos $corner gm_id $vsg $vsd $l]}]
-    set gds_p [expr {[dict get $sizes input_p w] * [pmos $corner gds_w $vsg $vsd $l]}]
-    set noise_p [expr {[dict get $sizes input_p w] * [pmos $corner sid_w $vsg $vsd $l]}]
-    set conductance [expr {$gds_p + $gds_n + $feedback}]
-    set density [expr {($noise_p + $noise_n) / ($gm_p * $gm_p)}]
+    lassign [crossing_figures $state] gain time_constant density capacitance conductance
     set stationary [expr {sqrt($density * $conductance / (4.0 * $capacitance))}]
-    set time_constant [expr {$capacitance / $conductance}]
-    set gain [expr {$gm_p / $conductance}]
-    set linear [expr {($cross - [nmos $corner vdss $vbias $cross $lb]) / ($gain * $slope)}]
 
     # Mean supply current at mid-scale: I1 draws its sink current while P1
     # is high, from the crossing to the hold, and its auto-zero current
@@ -377,7 +398,7 @@ proc heimap::comparator::figures {spec sizes ramp_sizes sampler_sizes window_ns 
     set trip_current [input_current $state $v_az $v_az]
     set q_az [lindex [at $grid $v_az] 4]
     set wn2 [dict get $sizes restore_n w]
-    set crowbar [expr {$wn2 * [nmos $corner id_w $v_az $q_az $switch_length]}]
+    set crowbar [expr {$wn2 * [nmos $corner id_w $v_az $q_az [dict get $sizes restore_n l]]}]
     set cycle [expr {1000.0 / [dict get $spec update_rate_mhz]}]
     set scale [expr {$cycle / 200.0}]
     set crossing_time [expr {[dict get $phases compare] * $scale + $pulse * 1e9 + 0.5 * [dict get $spec full_scale_ns]}]
@@ -394,7 +415,7 @@ proc heimap::comparator::figures {spec sizes ramp_sizes sampler_sizes window_ns 
         noise_uv [expr {$noise * 1e6}] stationary_uv [expr {$stationary * 1e6}] \
         density_nv [expr {sqrt($density) * 1e9}] gain $gain c_p1_ff [expr {$capacitance * 1e15}] \
         feedback_us [expr {$feedback * 1e6}] \
-        time_constant_ns [expr {$time_constant * 1e9}] quasi_static [expr {$linear / $time_constant}] \
+        time_constant_ns [expr {$time_constant * 1e9}] quasi_static [linear_ratio $state] \
         c_pr_ff [expr {$c_pr * 1e15}] comparator_supply_ua [expr {$supply * 1e6}] \
         {*}$ramp
 }
@@ -419,8 +440,8 @@ proc heimap::comparator::devices {spec ramp_sizes offset load} {
         offset_n [heimap::device sg13_lv_nmos $offset $lb] \
         load_n [heimap::device sg13_lv_nmos $load $load_length] \
         bias_cap_n [heimap::device sg13_lv_nmos [dict get $bias_cap w] [dict get $bias_cap l] [dict get $bias_cap finger]] \
-        restore_n [heimap::device sg13_lv_nmos [dict get $restore n] $switch_length] \
-        restore_p [heimap::device sg13_lv_pmos [dict get $restore p] $switch_length] \
+        restore_n [heimap::device sg13_lv_nmos [dict get $restore n] [dict get $restore ln]] \
+        restore_p [heimap::device sg13_lv_pmos [dict get $restore p] [dict get $restore lp]] \
         out_n [heimap::device sg13_lv_nmos [dict get $output n] $switch_length] \
         out_p [heimap::device sg13_lv_pmos [dict get $output p] $switch_length] \
         rst_inverter_n [heimap::device sg13_lv_nmos [dict get $output n] $switch_length] \
@@ -432,28 +453,38 @@ proc heimap::comparator::devices {spec ramp_sizes offset load} {
     return $sizes
 }
 
-# The load of P1 takes the width of least decision noise at the signed
-# corners, and the offset sink then the least width that gives a zero sample
-# its pulse at every corner.
+# The widest of the candidates that passes the test, or the narrowest where
+# none does
+proc heimap::comparator::widest {candidates test} {
+    set best {}
+    foreach candidate $candidates {
+        if {[{*}$test $candidate] && ($best eq {} || $candidate > $best)} { set best $candidate }
+    }
+    if {$best eq {}} { return [tcl::mathfunc::min {*}$candidates] }
+    return $best
+}
+
+# The load of P1 takes the largest width that keeps the decision
+# quasi-static at every signed corner, and the offset sink then the least
+# width that gives a zero sample its pulse at every corner.
 proc heimap::comparator::size {spec ramp_sizes sampler_sizes windows} {
     variable load_widths
     variable offset_step
     variable current_ratio
     variable restart_margin
+    variable quasi_static
     variable small
     set total [expr {$current_ratio * [dict get $ramp_sizes bias_n w]}]
     set offset [dict get $small n]
 
-    set best {}
-    foreach load $load_widths {
-        set sizes [devices $spec $ramp_sizes $offset $load]
-        set worst 0.0
+    set load [widest $load_widths [list apply {{spec ramp_sizes sampler_sizes offset load} {
+        set sizes [heimap::comparator::devices $spec $ramp_sizes $offset $load]
         foreach corner [heimap::corners::signed] {
-            set worst [expr {max($worst, [decision [operating $spec $sizes $ramp_sizes $sampler_sizes $corner]])}]
+            set state [heimap::comparator::operating $spec $sizes $ramp_sizes $sampler_sizes $corner]
+            if {[heimap::comparator::linear_ratio $state] < $heimap::comparator::quasi_static} { return 0 }
         }
-        if {$best eq {} || $worst < [lindex $best 1]} { set best [list $load $worst] }
-    }
-    set load [lindex $best 0]
+        return 1
+    }} $spec $ramp_sizes $sampler_sizes $offset]]
 
     for {} {$offset < $total / 2.0} {set offset [expr {$offset + $offset_step}]} {
         set sizes [devices $spec $ramp_sizes $offset $load]

@@ -79,6 +79,10 @@ proc heimap::json_value {value} {
     json::write string $value
 }
 
+proc heimap::crossing_mark {corner} {
+    expr {[corners::get $corner signed] ? "" : "  (crossing)"}
+}
+
 proc heimap::command_size {arguments} {
     package require json::write
     lassign [options $arguments [list into $heimap::output]] options rest
@@ -89,6 +93,20 @@ proc heimap::command_size {arguments} {
 
     set sampler_sizes [sampler::size $spec]
     set predicted [sampler::all_figures $spec $sampler_sizes]
+
+    # SAMPLER
+    say "sampler sized for [relative $path]: source W [dict get $sampler_sizes source w] um, S1 and steering [dict get $sampler_sizes s1_n w] um, S2 [dict get $sampler_sizes s2_n w] um, C2 [dict get $sampler_sizes c2 w] um square"
+    say [format "%-8s %7s %7s %8s %8s %8s %9s %8s %8s %8s" corner reach dt_ns peak_ua drop_mv vdssat margin_mv s1_lsb s2_lsb steer_lsb]
+    dict for {corner figures} $predicted {
+        say [format "%-8s %7.3f %7.2f %8.2f %8.1f %8.3f %9.1f %8.2f %8.2f %8.2f%s" $corner \
+            [dict get $figures reach] [dict get $figures dt_ns] [dict get $figures peak_ua] \
+            [expr {[dict get $figures drop_s1_mv] + [dict get $figures drop_steer_mv]}] [dict get $figures vdssat] \
+            [dict get $figures sat_margin_mv] {*}[lmap name {s1 s2 steer} {dict get $figures injection_lsb $name}] [crossing_mark $corner]]
+    }
+    set lines [sampler::judge $predicted]
+    if {[llength $lines]} { violated $lines }
+
+    # RAMP AND COMPARATOR
     set ramp_sizes [ramp::size $spec $sampler_sizes]
     set windows [dict map {corner figures} $predicted { dict get $figures dt_ns }]
     set comparator_sizes [comparator::size $spec $ramp_sizes $sampler_sizes $windows]
@@ -97,30 +115,17 @@ proc heimap::command_size {arguments} {
         dict set predicted $corner [dict merge $figures \
             [comparator::figures $spec $comparator_sizes $ramp_sizes $sampler_sizes [dict get $windows $corner] $corner]]
     }
-
-    # REPORT
-    say "sampler sized for [relative $path]: source W [dict get $sampler_sizes source w] um, S1 and steering [dict get $sampler_sizes s1_n w] um, S2 [dict get $sampler_sizes s2_n w] um, C2 [dict get $sampler_sizes c2 w] um square"
-    say [format "%-8s %7s %7s %8s %8s %8s %9s %8s %8s %8s" corner reach dt_ns peak_ua drop_mv vdssat margin_mv s1_lsb s2_lsb steer_lsb]
-    dict for {corner figures} $predicted {
-        set crossing [expr {[corners::get $corner signed] ? "" : "  (crossing)"}]
-        say [format "%-8s %7.3f %7.2f %8.2f %8.1f %8.3f %9.1f %8.2f %8.2f %8.2f%s" $corner \
-            [dict get $figures reach] [dict get $figures dt_ns] [dict get $figures peak_ua] \
-            [expr {[dict get $figures drop_s1_mv] + [dict get $figures drop_steer_mv]}] [dict get $figures vdssat] \
-            [dict get $figures sat_margin_mv] {*}[lmap name {s1 s2 steer} {dict get $figures injection_lsb $name}] $crossing]
-    }
     say "ramp sized: diode [dict get $ramp_sizes bias_n w] um and mirror [dict get $ramp_sizes mirror_n w] um at L [dict get $ramp_sizes bias_n l] um, C1 [dict get $ramp_sizes c1 w] um square"
     say "comparator sized: input [dict get $comparator_sizes input_p w] um, sinks [dict get $comparator_sizes sink_n w] and [dict get $comparator_sizes offset_n w] um at L [dict get $comparator_sizes sink_n l] um, load [dict get $comparator_sizes load_n w] um at L [dict get $comparator_sizes load_n l] um"
     say [format "%-8s %8s %9s %8s %9s %10s %9s %9s %8s %9s" corner iramp_ua fullscale slope_pr offset_mv pedestal trip_ua noise_uv x supply_ua]
     dict for {corner figures} $predicted {
-        set crossing [expr {[corners::get $corner signed] ? "" : "  (crossing)"}]
         say [format "%-8s %8.3f %9.2f %8.3f %9.1f %10.2f %9.2f %9.1f %8.2f %9.2f%s" $corner \
             [dict get $figures iramp_ua] [dict get $figures full_scale_ns] [dict get $figures slope_pr_mv_ns] \
             [dict get $figures offset_mv] [dict get $figures pedestal_ns] [dict get $figures trip_ua] \
             [dict get $figures noise_uv] [dict get $figures quasi_static] \
-            [expr {[dict get $figures comparator_supply_ua] + [dict get $figures ramp_supply_ua]}] $crossing]
+            [expr {[dict get $figures comparator_supply_ua] + [dict get $figures ramp_supply_ua]}] [crossing_mark $corner]]
     }
-
-    set lines [concat [sampler::judge $predicted] [comparator::judge $predicted]]
+    set lines [comparator::judge $predicted]
     if {[llength $lines]} { violated $lines }
 
     # OUTPUT

@@ -14,9 +14,13 @@ proc heimap::ramp::bias_voltage {corner spec sizes} {
     variable bias_length
     set width [dict get $sizes bias_n w]
     set current [expr {[dict get $spec ibias_ua] * 1e-6}]
-    heimap::solve [list apply {{corner length width v} {
+    set function [list apply {{corner length width v} {
         expr {$width * [heimap::tables::lookup $corner sg13_lv_nmos id_w $v $v $length 0]}
-    }} $corner $bias_length $width] 0.05 1.3 $current "bias diode voltage at $corner"
+    }} $corner $bias_length $width]
+    if {$current >= [{*}$function 1.3] || $current <= [{*}$function 0.05]} {
+        heimap::fail "specification: ibias_ua [dict get $spec ibias_ua] takes the bias diode of $width um outside the tables at $corner"
+    }
+    heimap::solve $function 0.05 1.3 $current "bias diode voltage at $corner"
 }
 
 # The node between the mirror and the enable switch while the ramp runs.
