@@ -29,7 +29,7 @@ First review
      - serious
      - Iramp was sized from the whole PM capacitance, which gave a full-scale width of 69 ns instead of 100 ns.
      - Iramp = C2 swing / Tfs, and the sample is Isrc dt / (C2 + Cpl).
-     - *Later*, with the ramp: a tool test against a hand calculation with C1 present, and the row ramp_prediction. The sample half of the fix is in the reach of the sampler sizing now.
+     - *Covered* in the tool. Test ramp-1 holds Iramp against the hand figure, and test ramp-3 runs a transient of the ramp cell with C1, 60 fF more on PM and 20 fF on PR, whose width matches C2 swing / Iramp within 3% and misses the whole-PM figure by more than 10%. *Later* for the row ramp_prediction, which needs the ramp bench on the whole cell.
    * - R4
      - serious
      - The NMOS source draws from VREF, so I(VDD) alone read about 37% under the plan's total.
@@ -39,7 +39,7 @@ First review
      - serious
      - Sigma from 500 binary decisions scatters 6% to 7%, so a 10% row would fail about one run in ten.
      - The RMS spread of the crossing time over at least 1000 cycles, referred to PR through the ramp slope.
-     - *Later*, with the comparator: the row comparator_noise_prediction and an estimator test on synthetic data.
+     - *Covered.* The bench comparator_noise measures the spread over 1000 cycles and prints each cycle's crossing as its offset within the cycle, since six printed digits of the absolute time would add about 30 ps. Tests comparator_noise-1.1 to 1.3 hold the estimator on synthetic records with 30, 60 and 90 ps of jitter within 3%, and comparator_noise-2.1 to 3.3 refuse a record with too few crossings or a crossing outside its ramp. The row comparator_noise_prediction after extraction.
    * - R6
      - serious
      - The precision fault shared the saturation fault's patch in the sizing code, so the build stopped and nothing was caught.
@@ -105,7 +105,7 @@ Second review
    * - S1
      - A sample at the bottom of the gate range leaves C2 near zero. The next cycle starts the comparator at its trip point and may give no pulse, so no PPM pulse follows and C2 keeps its zero until SW_INIT. The sign of the comparator offset decides, so it would show in some mismatch samples only.
      - The comparator is given an offset so that a zero sample still gives a PWM pulse longer than dt at every corner and mismatch sample, and a bench holds the recovery from VNON at 0.15 V without SW_INIT.
-     - Not built yet. The rule is in the comparator's pending row, and the case has its own pending row.
+     - Partly fixed. Part of I1's sink is switched off during auto-zero, so PR sits above the trip point afterwards by 6 mV to 19 mV over the corners. The ratio of two sinks of one length sets it, so mismatch moves it little. The tool's invariant restart follows P1 from the end of auto-zero and stops the tool unless a zero sample gives at least 1.25 times the sampling window at every corner (tests comparator-limit-inside to comparator-limit-unarmed, comparator-4 and comparator-8). The whole-cell bench of the restart is not built yet and keeps its own pending row.
    * - S2
      - The reach was sized over tt, ss and ff only. At ss, -40 C and 1.32 V the threshold stays high while the window shortens, so the calibration to x = 1.05 fails.
      - The sizing takes the reach over every corner of the tables, which now include ss at -40 C and 1.32 V with worst-case capacitors. That crossing sets the source width.

@@ -2,9 +2,9 @@ namespace eval heimap::comparator {
     variable input_length  0.13
     variable switch_length 0.13
     variable load_length   1.0
-    # I1 runs at four times the bias current, from sinks of the bias diode's
+    # I1 runs at six times the bias current, from sinks of the bias diode's
     # length and current density.
-    variable current_ratio 4
+    variable current_ratio 6
     variable input_width   1.0
     variable load_widths   {0.5 1.0 1.5 2.0 3.0 4.0}
     # The decision must be quasi-static: P1 spends this many of its time
@@ -15,12 +15,15 @@ namespace eval heimap::comparator {
     variable small         {n 0.5 p 0.5}
     # The restoring inverter switches near the auto-zero level of P1, so that
     # P1 falls below it soon after auto-zero.
-    variable restore       {n 0.5 p 3.0 ln 0.13 lp 0.13}
+    variable restore       {n 0.5 p 2.5 ln 0.13 lp 0.13}
     variable output        {n 0.5 p 1.0}
     variable bias_cap      {w 10.0 l 4.0 finger 5.0}
-    # P1's and PR's wiring to ground, estimates until the first extraction
-    variable p1_wiring     3e-15
-    variable pr_wiring     3e-15
+    # Wiring as extracted from the first layout of the cell: 9 fF on P1 and
+    # 4.6 fF on the offset sink's drain, which the closed switch puts on P1,
+    # 2.6 fF on q and 2.8 fF on PR
+    variable p1_wiring     13.5e-15
+    variable q_wiring      2.6e-15
+    variable pr_wiring     2.8e-15
     # A zero sample must give a pulse this many times the sampling window.
     variable restart_margin 1.25
     # The noise trajectory starts this far above the trip point, where P1 is
@@ -290,7 +293,8 @@ proc heimap::comparator::operating {spec sizes ramp_sizes sampler_sizes corner} 
     set gain3 [expr {($wn3 * [nmos $corner id_w $trip $trip $switch_length] * [nmos $corner gm_id $trip $trip $switch_length] +
                       $wp3 * [pmos $corner id_w $vsg $vsg $switch_length] * [pmos $corner gm_id $vsg $vsg $switch_length]) /
                      ($wn3 * [nmos $corner gds_w $trip $trip $switch_length] + $wp3 * [pmos $corner gds_w $vsg $vsg $switch_length])}]
-    dict set state c_q [expr {[dict get $sizes restore_n w] * [nmos $corner cjd_w 0 $trip [dict get $sizes restore_n l]] +
+    variable q_wiring
+    dict set state c_q [expr {$q_wiring + [dict get $sizes restore_n w] * [nmos $corner cjd_w 0 $trip [dict get $sizes restore_n l]] +
         [dict get $sizes restore_p w] * [pmos $corner cjd_w 0 $vsg [dict get $sizes restore_p l]] +
         $wn3 * ([nmos $corner cgg_w $trip $trip $switch_length] + [nmos $corner cgsol_w $trip $trip $switch_length] + (1.0 + $gain3) * [nmos $corner cgdol_w $trip $trip $switch_length]) +
         $wp3 * ([pmos $corner cgg_w $vsg $vsg $switch_length] + [pmos $corner cgsol_w $vsg $vsg $switch_length] + (1.0 + $gain3) * [pmos $corner cgdol_w $vsg $vsg $switch_length])}]

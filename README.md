@@ -11,8 +11,8 @@ The tool is written in Tcl. It reads a short specification, looks up its own gm/
 | cell | state | contents |
 |---|---|---|
 | cscg_sampler | sized, netlisted, drawn | NMOS sampling source, steering pair into PL or the dump node at VREF, C2, and the transmission gates S1 and S2 |
-| cscg_comparator | not built yet | inverter I1 with auto-zero switch S0, restoring stage, SW_INV hold |
-| cscg_ramp | not built yet | ramp current sink mirrored from IBIAS, C1 |
+| cscg_comparator | sized, netlisted, drawn | PMOS input stage I1 over sinks from the bias line, auto-zero switch S0, an offset sink that is off during auto-zero, a load on P1, restoring inverters, SW_INV hold |
+| cscg_ramp | sized, netlisted, drawn | bias diode, ramp mirror, enable and idle switches, C1 |
 | cscg_ppm | not built yet | two delay stages, an inverter and a NOR |
 | cscg | not built yet | the whole cell |
 
@@ -29,6 +29,23 @@ The list of what is not met or not built yet is `signoff/pending`.
 
 The sampler's devices, figures and known weaknesses are in doc/sampler.md, and the review findings with the tests that cover them in doc/design_review.rst.
 
+### Ramp sizing
+
+- Iramp is C2 times the swing over the full-scale width, because the ramp removes exactly the charge that the step put on PM.
+- The bias diode and the ramp mirror are 4 um long. The smaller of the two keeps the least finger width, and the other is trimmed at tt for Iramp.
+- C1 is one cap_cmim plate sized for `c1_pf` at tt.
+
+The cell's note is doc/ramp.md.
+
+### Comparator sizing
+
+- I1 runs at six times IBIAS from sinks of the bias diode's length and current density. Its PMOS input is 1 um wide and 0.13 um long.
+- During auto-zero part of the sink is switched off. After auto-zero PR therefore sits above the trip point by an offset, so that even a zero sample gives a pulse. The offset sink takes the least width that makes that pulse at least 1.25 times the sampling window at every corner.
+- The load on P1 takes the largest width that keeps the decision quasi-static at tt, ss and ff: P1 must spend at least four of its time constants on its linear range before it crosses.
+- The decision noise is predicted by following P1 and the restoring inverter's output along the ramp with the kit's channel noise densities from the tables.
+
+The cell's note is doc/comparator.md.
+
 ### Invariants
 
 `heimap size` stops with status 3 and one line per violated invariant.
@@ -37,6 +54,7 @@ The sampler's devices, figures and known weaknesses are in doc/sampler.md, and t
 |---|---|
 | saturation | source at least 50 mV above VDSsat at the lowest PL at tt, ss, ff, above 0 V at the crossings, and reach at least 1.2 at every corner |
 | injection | half the channel charge of S1, S2 and the steering switch over C2 under one LSB at 6 bits at every corner |
+| restart | the comparator reads no crossing when the ramp starts, and a zero sample gives a pulse of at least 1.25 times the sampling window at every corner |
 
 ## Use
 
