@@ -29,7 +29,7 @@ First review
      - serious
      - Iramp was sized from the whole PM capacitance, which gave a full-scale width of 69 ns instead of 100 ns.
      - Iramp = C2 swing / Tfs, and the sample is Isrc dt / (C2 + Cpl).
-     - *Covered* in the tool. Test ramp-1 holds Iramp against the hand figure, and test ramp-3 runs a transient of the ramp cell with C1, 60 fF more on PM and 20 fF on PR, whose width matches C2 swing / Iramp within 3% and misses the whole-PM figure by more than 10%. *Later* for the row ramp_prediction, which needs the ramp bench on the whole cell.
+     - *Covered* in the tool. Test ramp-1 holds Iramp against the closed-form figure, and test ramp-3 runs a transient of the ramp cell with C1, 60 fF more on PM and 20 fF on PR, whose width matches C2 swing / Iramp within 3% and misses the whole-PM figure by more than 10%. *Later* for the row ramp_prediction, which needs the ramp bench on the whole cell.
    * - R4
      - serious
      - The NMOS source draws from VREF, so I(VDD) alone read about 37% under the plan's total.

@@ -13,7 +13,7 @@ proc bias_lines {} {
 }
 
 # RAMP
-test ramp-1 {Iramp is C2 times the swing over the full-scale width, by hand} -body {
+test ramp-1 {Iramp is C2 times the swing over the full-scale width, against the closed-form figure} -body {
     set c2 [expr {1.5e-15 * 18.2 * 18.2 + 40e-18 * 4 * 18.2}]
     set hand [expr {$c2 * 0.2 / 100e-9}]
     list [format %.4f [expr {$hand * 1e6}]] [within [heimap::ramp::target_current [dict get [default_cells] spec] 18.2] $hand 0.001]

@@ -163,14 +163,14 @@ test comparator_noise-5.7 {a garbled row is refused with the row} -body {
     comparator_noise::white_density [spectrum garbled.txt 20e-9 30e6 0 { regsub {(1\.00000000e\+08)  \S+} $text {\1  -nan} }]
 } -returnCodes error -match glob -result {*has a row that is not 2 numbers*-nan*}
 
-test comparator_noise-5.8 {the fit of white and flicker noise on exact points, by hand} -body {
+test comparator_noise-5.8 {the fit of white and flicker noise recovers both terms from exact points} -body {
     set points [lmap frequency {1e7 2e7 5e7 1e8 2e8} { list $frequency [expr {sqrt(4e-16 + 4e-16 * 3e7 / $frequency)}] }]
     lassign [comparator_noise::white_and_flicker $points] white flicker
     list [near $white 4e-16 1e-6] [near $flicker [expr {4e-16 * 3e7}] 1e-6]
 } -result {1 1}
 
 # REFERRAL TO THE INPUT
-test comparator_noise-6.1 {a 60 ps spread on a 1.86 mV/ns ramp is 111.6 uV by hand} -body {
+test comparator_noise-6.1 {a 60 ps spread on a 1.86 mV/ns ramp is referred as 111.6 uV} -body {
     set sigma [lindex [comparator_noise::spread [jittered_offsets 1002 60e-12] $ramp_length 1000] 0]
     near [comparator_noise::referred $sigma 1.86e6] 111.6 0.03
 } -result 1

@@ -96,4 +96,4 @@ The project is signed off by `signoff`, the machine's sign-off command, which mu
 | Magic 8.3 | layout from the kit's device generators |
 | Netgen, KLayout | run by signoff for LVS and DRC |
 
-The plan names pytest for Python tests. No Python is used yet, so there is no pytest suite. The PDK must lie under PDK_ROOT (default /opt/pdk), and ngspice needs PDK=ihp-sg13g2, which the tool sets itself.
+No Python is used yet, so there is no pytest suite. The PDK must lie under PDK_ROOT (default /opt/pdk), and ngspice needs PDK=ihp-sg13g2, which the tool sets itself.
