@@ -52,20 +52,39 @@ proc heimap::comparator::input_current {state pr p1} {
     expr {[dict get $state input_w] * [pmos [dict get $state corner] id_w [expr {$vdd - $pr}] [expr {max(0.0, $vdd - $p1)}] $input_length]}
 }
 
+# NMOS current minus PMOS current of an inverter with input vin and output
+# vout
+proc heimap::comparator::inverter_imbalance {corner vdd wn wp ln lp vin vout} {
+    expr {$wn * [nmos $corner id_w $vin $vout $ln] - $wp * [pmos $corner id_w [expr {$vdd - $vin}] [expr {$vdd - $vout}] $lp]}
+}
+
+# An inverter's currents, transconductance, output conductance, channel noise
+# and gate-drain overlap at input vin and output vout, as
+# {nmos_current pmos_current gm gds noise overlap}
+proc heimap::comparator::inverter_point {corner vdd wn wp ln lp vin vout} {
+    set vsg [expr {$vdd - $vin}]
+    set vsd [expr {$vdd - $vout}]
+    set in [expr {$wn * [nmos $corner id_w $vin $vout $ln]}]
+    set ip [expr {$wp * [pmos $corner id_w $vsg $vsd $lp]}]
+    list $in $ip \
+        [expr {$in * [nmos $corner gm_id $vin $vout $ln] + $ip * [pmos $corner gm_id $vsg $vsd $lp]}] \
+        [expr {$wn * [nmos $corner gds_w $vin $vout $ln] + $wp * [pmos $corner gds_w $vsg $vsd $lp]}] \
+        [expr {$wn * [nmos $corner sid_w $vin $vout $ln] + $wp * [pmos $corner sid_w $vsg $vsd $lp]}] \
+        [expr {$wn * [nmos $corner cgdol_w $vin $vout $ln] + $wp * [pmos $corner cgdol_w $vsg $vsd $lp]}]
+}
+
 # Output of the restoring inverter for an input p
 proc heimap::comparator::inverter_output {corner vdd wn wp p ln lp} {
-    heimap::solve [list apply {{corner vdd wn wp p ln lp q} {
-        expr {$wn * [heimap::tables::lookup $corner sg13_lv_nmos id_w $p $q $ln 0] -
-              $wp * [heimap::tables::lookup $corner sg13_lv_pmos id_w [expr {$vdd - $p}] [expr {$vdd - $q}] $lp 0]}
-    }} $corner $vdd $wn $wp $p $ln $lp] 0.0 $vdd 0.0 "restoring inverter output at $corner"
+    heimap::solve [list apply {{corner vdd wn wp ln lp p q} {
+        heimap::comparator::inverter_imbalance $corner $vdd $wn $wp $ln $lp $p $q
+    }} $corner $vdd $wn $wp $ln $lp $p] 0.0 $vdd 0.0 "restoring inverter output at $corner"
 }
 
 # Switching point of an inverter, where its output equals its input
 proc heimap::comparator::inverter_trip {corner vdd wn wp} {
     variable switch_length
     heimap::solve [list apply {{corner vdd wn wp length v} {
-        expr {$wn * [heimap::tables::lookup $corner sg13_lv_nmos id_w $v $v $length 0] -
-              $wp * [heimap::tables::lookup $corner sg13_lv_pmos id_w [expr {$vdd - $v}] [expr {$vdd - $v}] $length 0]}
+        heimap::comparator::inverter_imbalance $corner $vdd $wn $wp $length $length $v $v
     }} $corner $vdd $wn $wp $switch_length] 0.05 [expr {$vdd - 0.05}] 0.0 "inverter switching point at $corner"
 }
 
@@ -74,16 +93,16 @@ proc heimap::comparator::inverter_trip {corner vdd wn wp} {
 # Sink current, conductance, noise and capacitance of P1 on a grid of its
 # voltage, with the input PMOS and the restoring inverter's gate-drain
 # overlap left out, since both move with PR and q.
-proc heimap::comparator::node_grid {corner spec sizes vbias} {
+proc heimap::comparator::node_grid {corner sizes vbias} {
     variable grids
     set key [list $corner $vbias {*}[lmap name {sink_n offset_n restore_n restore_p load_n offset_switch_n s0_n s0_p hold_n input_p} {dict get $sizes $name}]]
     if {[info exists grids] && [dict exists $grids $key]} { return [dict get $grids $key] }
-    set grid [make_grid $corner $spec $sizes $vbias]
+    set grid [make_grid $corner $sizes $vbias]
     dict set grids $key $grid
     return $grid
 }
 
-proc heimap::comparator::make_grid {corner spec sizes vbias} {
+proc heimap::comparator::make_grid {corner sizes vbias} {
     variable grid_step
     variable switch_length
     variable load_length
@@ -154,7 +173,6 @@ proc heimap::comparator::crossing_level {state grid} {
 # Returns {time p1_at_ramp_start q_at_ramp_start sigma_p1 slope_p1}.
 proc heimap::comparator::trajectory {state grid pr_function p_start q_start t_start} {
     variable input_length
-    variable switch_length
     set corner [dict get $state corner]
     set vdd [dict get $state vdd]
     set trip [dict get $state out_trip]
@@ -184,12 +202,7 @@ proc heimap::comparator::trajectory {state grid pr_function p_start q_start t_st
         set gds_p [expr {$w * [pmos $corner gds_w $vsg $vsd $input_length]}]
         set noise_p [expr {$w * [pmos $corner sid_w $vsg $vsd $input_length]}]
         set qn [expr {min(max($q, 0.0), $vdd)}]
-        set in2 [expr {$wn2 * [nmos $corner id_w $p $qn $ln2]}]
-        set ip2 [expr {$wp2 * [pmos $corner id_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $lp2]}]
-        set gm2 [expr {$in2 * [nmos $corner gm_id $p $qn $ln2] + $ip2 * [pmos $corner gm_id [expr {$vdd - $p}] [expr {$vdd - $qn}] $lp2]}]
-        set go2 [expr {$wn2 * [nmos $corner gds_w $p $qn $ln2] + $wp2 * [pmos $corner gds_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $lp2]}]
-        set noise2 [expr {$wn2 * [nmos $corner sid_w $p $qn $ln2] + $wp2 * [pmos $corner sid_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $lp2]}]
-        set cm [expr {$wn2 * [nmos $corner cgdol_w $p $qn $ln2] + $wp2 * [pmos $corner cgdol_w [expr {$vdd - $p}] [expr {$vdd - $qn}] $lp2]}]
+        lassign [inverter_point $corner $vdd $wn2 $wp2 $ln2 $lp2 $p $qn] in2 ip2 gm2 go2 noise2 cm
 
         # M dx/dt = F with M = [[c11 -cm] [-cm c22]], and J = dF/dx
         set c11 [expr {$c_static + $cm}]
@@ -260,13 +273,14 @@ proc heimap::comparator::ramp_from {start slope t} {
 
 # FIGURES AT ONE CORNER
 
-proc heimap::comparator::input_capacitance {corner spec sizes v_az} {
+proc heimap::comparator::input_capacitance {corner sizes v_az} {
     variable pr_wiring
     set vdd [heimap::corners::get $corner vdd]
     set l [dict get $sizes input_p l]
     set vsg [expr {$vdd - $v_az}]
     expr {[dict get $sizes input_p w] * ([pmos $corner cgg_w $vsg $vsg $l] + [pmos $corner cgsol_w $vsg $vsg $l] + [pmos $corner cgdol_w $vsg $vsg $l]) +
-          [dict get $sizes s0_n w] * [nmos $corner cjd_w 0 $v_az 0.13] + [dict get $sizes s0_p w] * [pmos $corner cjd_w 0 [expr {$vdd - $v_az}] 0.13] + $pr_wiring}
+          [dict get $sizes s0_n w] * [nmos $corner cjd_w 0 $v_az [dict get $sizes s0_n l]] +
+          [dict get $sizes s0_p w] * [pmos $corner cjd_w 0 [expr {$vdd - $v_az}] [dict get $sizes s0_p l]] + $pr_wiring}
 }
 
 # Operating point of one corner: the grid of P1, the switching levels, the
@@ -276,7 +290,7 @@ proc heimap::comparator::operating {spec sizes ramp_sizes sampler_sizes corner} 
     set vdd [heimap::corners::get $corner vdd]
     set vbias [heimap::ramp::bias_voltage $corner $spec $ramp_sizes]
     set lb [dict get $sizes sink_n l]
-    set grid [node_grid $corner $spec $sizes $vbias]
+    set grid [node_grid $corner $sizes $vbias]
     set trip [inverter_trip $corner $vdd [dict get $sizes out_n w] [dict get $sizes out_p w]]
     set state [dict create corner $corner vdd $vdd input_w [dict get $sizes input_p w] out_trip $trip \
         restore_n [dict get $sizes restore_n w] restore_p [dict get $sizes restore_p w] \
@@ -290,9 +304,8 @@ proc heimap::comparator::operating {spec sizes ramp_sizes sampler_sizes corner} 
     set vsg [expr {$vdd - $trip}]
     set wn3 [dict get $sizes out_n w]
     set wp3 [dict get $sizes out_p w]
-    set gain3 [expr {($wn3 * [nmos $corner id_w $trip $trip $switch_length] * [nmos $corner gm_id $trip $trip $switch_length] +
-                      $wp3 * [pmos $corner id_w $vsg $vsg $switch_length] * [pmos $corner gm_id $vsg $vsg $switch_length]) /
-                     ($wn3 * [nmos $corner gds_w $trip $trip $switch_length] + $wp3 * [pmos $corner gds_w $vsg $vsg $switch_length])}]
+    lassign [inverter_point $corner $vdd $wn3 $wp3 $switch_length $switch_length $trip $trip] - - gm3 go3
+    set gain3 [expr {$gm3 / $go3}]
     variable q_wiring
     dict set state c_q [expr {$q_wiring + [dict get $sizes restore_n w] * [nmos $corner cjd_w 0 $trip [dict get $sizes restore_n l]] +
         [dict get $sizes restore_p w] * [pmos $corner cjd_w 0 $vsg [dict get $sizes restore_p l]] +
@@ -323,7 +336,7 @@ proc heimap::comparator::operating {spec sizes ramp_sizes sampler_sizes corner} 
     }} $state $cross] 0.0 [expr {$vdd - 0.02}] $sink_cross "trip point at $corner"]
 
     # Ramp at PR from the cell's capacitances
-    set c_pr [input_capacitance $corner $spec $sizes [dict get $state v_az]]
+    set c_pr [input_capacitance $corner $sizes [dict get $state v_az]]
     set ramp [heimap::ramp::figures $spec $ramp_sizes $sampler_sizes $corner $c_pr]
     dict set state c_pr $c_pr
     dict set state ramp $ramp
@@ -385,10 +398,8 @@ proc heimap::comparator::linear_ratio {state} {
 proc heimap::comparator::figures {spec sizes ramp_sizes sampler_sizes window_ns corner} {
     variable noise_start
     variable phases
-    variable switch_length
     set state [operating $spec $sizes $ramp_sizes $sampler_sizes $corner]
     dict with state {}
-    set lb [dict get $sizes sink_n l]
     lassign [restart $state] pulse q_at_compare
     set noise [decision $state]
 
@@ -475,8 +486,6 @@ proc heimap::comparator::size {spec ramp_sizes sampler_sizes windows} {
     variable load_widths
     variable offset_step
     variable current_ratio
-    variable restart_margin
-    variable quasi_static
     variable small
     set total [expr {$current_ratio * [dict get $ramp_sizes bias_n w]}]
     set offset [dict get $small n]
@@ -496,7 +505,7 @@ proc heimap::comparator::size {spec ramp_sizes sampler_sizes windows} {
         dict for {corner window} $windows {
             set state [operating $spec $sizes $ramp_sizes $sampler_sizes $corner]
             lassign [restart $state] pulse q_ramp
-            if {$q_ramp <= [dict get $state out_trip] || $pulse * 1e9 < $restart_margin * $window} {
+            if {[restart_fault [expr {$pulse * 1e9}] $window $q_ramp [dict get $state out_trip]] ne {}} {
                 set short 1
                 break
             }
@@ -508,18 +517,24 @@ proc heimap::comparator::size {spec ramp_sizes sampler_sizes windows} {
 
 # INVARIANTS
 
-proc heimap::comparator::judge {all} {
+# What breaks the restart rule for one corner, or nothing where it holds
+proc heimap::comparator::restart_fault {pulse_ns window_ns q_at_compare out_trip} {
     variable restart_margin
+    if {$q_at_compare <= $out_trip} {
+        return "the comparator still reads a crossing when the ramp starts, so a zero sample gives no pulse"
+    }
+    if {$pulse_ns < $restart_margin * $window_ns} {
+        return [format "a zero sample gives a %.2f ns pulse, under %.2f times the %.2f ns window" $pulse_ns $restart_margin $window_ns]
+    }
+    return {}
+}
+
+proc heimap::comparator::judge {all} {
     set lines {}
     dict for {corner figures} $all {
-        set pedestal [dict get $figures pedestal_ns]
-        set window [dict get $figures window_ns]
-        if {[dict get $figures q_at_compare] <= [dict get $figures out_trip]} {
-            lappend lines [format "invariant restart violated at %s: the comparator still reads a crossing when the ramp starts, so a zero sample gives no pulse" $corner]
-        } elseif {$pedestal < $restart_margin * $window} {
-            lappend lines [format "invariant restart violated at %s: a zero sample gives a %.2f ns pulse, under %.2f times the %.2f ns window" \
-                $corner $pedestal $restart_margin $window]
-        }
+        set fault [restart_fault [dict get $figures pedestal_ns] [dict get $figures window_ns] \
+            [dict get $figures q_at_compare] [dict get $figures out_trip]]
+        if {$fault ne {}} { lappend lines "invariant restart violated at $corner: $fault" }
     }
     return $lines
 }
