@@ -281,6 +281,46 @@ proc bench::value_at {rows column time} {
     }
 }
 
+# PULSES
+
+# Times at which a column crosses a level, interpolated, as {time rising}
+proc bench::crossings {rows column level} {
+    set found {}
+    set before {}
+    foreach row $rows {
+        if {$before ne {}} {
+            set low [lindex $before $column]
+            set high [lindex $row $column]
+            if {($low < $level) != ($high < $level)} {
+                set share [expr {($level - $low) / double($high - $low)}]
+                set time [expr {[lindex $before 0] + $share * ([lindex $row 0] - [lindex $before 0])}]
+                lappend found [list $time [expr {$high >= $level}]]
+            }
+        }
+        set before $row
+    }
+    return $found
+}
+
+# High pulses of a column as {start end}. A record must start and end low,
+# so that no pulse is cut short by its ends.
+proc bench::pulses {rows column level what} {
+    if {[lindex $rows 0 $column] >= $level} { heimap::fail "$what is high at the start of the run" }
+    if {[lindex $rows end $column] >= $level} { heimap::fail "$what is still high at the end of the run" }
+    set pulses {}
+    foreach {rise fall} [crossings $rows $column $level] {
+        lappend pulses [list [lindex $rise 0] [lindex $fall 0]]
+    }
+    return $pulses
+}
+
+# The pulses that start inside a span of time
+proc bench::pulses_in {pulses from to} {
+    lmap pulse $pulses {
+        expr {[lindex $pulse 0] >= $from && [lindex $pulse 0] < $to ? $pulse : [continue]}
+    }
+}
+
 # OUTPUT
 
 proc bench::figure {name value} {

@@ -88,7 +88,8 @@ proc default_cells {} {
         set ramp [heimap::ramp::size $spec $sampler]
         set windows [dict map {corner figures} [heimap::sampler::all_figures $spec $sampler] { dict get $figures dt_ns }]
         set comparator [heimap::comparator::size $spec $ramp $sampler $windows]
-        set ::default_cells [dict create spec $spec cscg_sampler $sampler cscg_ramp $ramp cscg_comparator $comparator windows $windows]
+        set ppm [heimap::ppm::size $spec]
+        set ::default_cells [dict create spec $spec cscg_sampler $sampler cscg_ramp $ramp cscg_comparator $comparator cscg_ppm $ppm windows $windows]
     }
     return $::default_cells
 }
@@ -99,7 +100,7 @@ proc cell_deck {name corner text} {
     set cells [default_cells]
     set folder [heimap::spice_folder [file join $::project build scratch $name]]
     set includes {}
-    foreach cell {cscg_sampler cscg_ramp cscg_comparator} {
+    foreach cell {cscg_sampler cscg_ramp cscg_comparator cscg_ppm} {
         heimap::netlist::write $cell [dict get $cells $cell] [file join $folder $cell.spice] test
         lappend includes ".include $cell.spice"
     }

@@ -1,6 +1,6 @@
 namespace eval heimap::layout {
     # Columns run from left to right. Each holds an NMOS below the routing
-    # channel and, where there is one, a PMOS above it. The plate, where a
+    # channel, a PMOS above it, or both. The plate, where a
     # cell has one, lies above the PMOS row and is reached by the odd-side
     # lines of the columns named. A top plate that no column reaches gets a
     # TopMetal1 tab of its own to carry its label.
@@ -39,6 +39,20 @@ namespace eval heimap::layout {
                 enable {enable_n idle_p}
             }
             plate {device c1 bottom enable}
+        }
+        cscg_ppm {
+            columns {
+                nor_late_p {nor_late_p}
+                nor_late_n {nor_late_n}
+                nor_pwm    {nor_pwm_n nor_pwm_p}
+                slow1      {slow1_n slow1_p}
+                load1      {load1_p}
+                restore1   {restore1_n restore1_p}
+                slow2      {slow2_n slow2_p}
+                load2      {load2_p}
+                restore2   {restore2_n restore2_p}
+                late       {late_n late_p}
+            }
         }
     }
 
@@ -259,10 +273,10 @@ proc heimap::layout::columns {cell sizes nodes risers} {
             set device [transistor $name [dict get $sizes $name]]
             dict set entry [dict get $device kind] [dict merge $device [sides [dict get $nodes $name] $riser]]
         }
-        if {![dict exists $entry n]} { heimap::fail "column $column of $cell has no NMOS" }
-        set n [dict get $entry n]
+        if {![dict exists $entry n] && ![dict exists $entry p]} { heimap::fail "column $column of $cell has no device" }
         set slots {}
-        if {[dict exists $entry p]} {
+        if {[dict exists $entry n] && [dict exists $entry p]} {
+            set n [dict get $entry n]
             set p [dict get $entry p]
             if {[dict get $n capacitor] || [dict get $p capacitor]} {
                 heimap::fail "column $column of $cell: a MOS capacitor takes a column of its own"
@@ -283,13 +297,17 @@ proc heimap::layout::columns {cell sizes nodes risers} {
                 lappend slots [list gate_n [dict get $n gate]] [list gate_p [dict get $p gate]]
             }
             if {[llength $odd]} { lappend slots [list odd $odd] }
-        } elseif {[dict get $n capacitor]} {
-            if {[dict get $uses [dict get $n gate]] > 1} { lappend slots [list gate_n [dict get $n gate]] }
         } else {
-            if {[dict get $uses [dict get $n even]] > 1} { lappend slots [list even [dict get $n even]] }
-            if {[dict get $uses [dict get $n gate]] > 1} { lappend slots [list gate_n [dict get $n gate]] }
-            if {![dict get $n rail] && ([dict get $uses [dict get $n odd]] > 1 || $riser ne "")} {
-                lappend slots [list odd [dict get $n odd]]
+            set kind [expr {[dict exists $entry n] ? "n" : "p"}]
+            set only [dict get $entry $kind]
+            if {[dict get $only capacitor]} {
+                if {[dict get $uses [dict get $only gate]] > 1} { lappend slots [list gate_$kind [dict get $only gate]] }
+            } else {
+                if {[dict get $uses [dict get $only even]] > 1} { lappend slots [list even [dict get $only even]] }
+                if {[dict get $uses [dict get $only gate]] > 1} { lappend slots [list gate_$kind [dict get $only gate]] }
+                if {![dict get $only rail] && ([dict get $uses [dict get $only odd]] > 1 || $riser ne "")} {
+                    lappend slots [list odd [dict get $only odd]]
+                }
             }
         }
         if {$riser ne "" && [list odd $riser] ni $slots} {

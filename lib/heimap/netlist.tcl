@@ -51,6 +51,27 @@ namespace eval heimap::netlist {
                 "C1, top plate on PR"                {c1             {PR PM}}
             }
         }
+        cscg_ppm {
+            ports {PWM PPM VDD VSS}
+            devices {
+                "first delay stage"                  {slow1_n        {slow1 PWM VSS VSS}
+                                                      slow1_p        {slow1 PWM VDD VDD}
+                                                      load1_p        {VDD slow1 VDD VDD}
+                                                      restore1_n     {delayed1 slow1 VSS VSS}
+                                                      restore1_p     {delayed1 slow1 VDD VDD}}
+                "second delay stage"                 {slow2_n        {slow2 delayed1 VSS VSS}
+                                                      slow2_p        {slow2 delayed1 VDD VDD}
+                                                      load2_p        {VDD slow2 VDD VDD}
+                                                      restore2_n     {delayed2 slow2 VSS VSS}
+                                                      restore2_p     {delayed2 slow2 VDD VDD}}
+                "inverter of the delayed edge"       {late_n         {late delayed2 VSS VSS}
+                                                      late_p         {late delayed2 VDD VDD}}
+                "NOR of PWM and the late edge"       {nor_pwm_n      {PPM PWM VSS VSS}
+                                                      nor_late_n     {PPM late VSS VSS}
+                                                      nor_late_p     {stack late VDD VDD}
+                                                      nor_pwm_p      {PPM PWM stack VDD}}
+            }
+        }
     }
 }
 

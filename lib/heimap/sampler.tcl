@@ -59,7 +59,7 @@ proc heimap::sampler::source_current {corner spec w vgs vds} {
 }
 
 proc heimap::sampler::window {corner spec} {
-    expr {[dict get $spec window_ns] * 1e-9 * [heimap::tables::inverter_delay $corner] / [heimap::tables::inverter_delay tt]}
+    heimap::ppm::window $corner $spec
 }
 
 proc heimap::sampler::plate_side {spec} {

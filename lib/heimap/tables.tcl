@@ -65,7 +65,11 @@ VIN i0 0 pulse(0 $vdd 1n 50p 50p 2n 4n)
         append deck "XI$stage i[expr {$stage - 1}] i$stage vinv 0 unit_inverter\n"
     }
     append deck "
-.save [join $nsave] [join $psave] v(i3) v(i4)
+* DELAY STAGES AND OUTPUT GATES OF THE PPM GENERATOR
+[join [heimap::ppm::table_subcircuits] \n]
+[join [heimap::ppm::table_instances $vdd] \n]
+
+.save [join $nsave] [join $psave] v(i3) v(i4) [join [heimap::ppm::table_vectors]]
 .control
 "
     foreach length $lengths {
@@ -85,6 +89,8 @@ echo cap_b = \$&@c.xcb.c1\[capacitance\]
 tran 5p 9n
 meas tran inverter_fall trig v(i3) val=$half rise=2 targ v(i4) val=$half fall=2
 meas tran inverter_rise trig v(i3) val=$half fall=2 targ v(i4) val=$half rise=2
+tran 10p 100n
+[join [heimap::ppm::table_measures $half] \n]
 .endc
 .end
 "
@@ -138,11 +144,14 @@ proc heimap::tables::generate {corner into} {
     }
 
     # CAPACITOR PER AREA AND PERIMETER
-    foreach name {cap_a cap_b inverter_fall inverter_rise} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> $name] || ![heimap::is_number [set $name]]} {
+    set printed [dict create]
+    foreach name [list cap_a cap_b inverter_fall inverter_rise {*}[heimap::ppm::table_names]] {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![heimap::is_number $value]} {
             heimap::fail "tables at $corner: ngspice printed no $name"
         }
+        dict set printed $name $value
     }
+    dict with printed {}
     # a = 100 carea + 40 cperi, b = 100 carea + 50 cperi
     set cperi [expr {($cap_b - $cap_a) / 10.0}]
     set carea [expr {($cap_a - 40.0 * $cperi) / 100.0}]
@@ -153,6 +162,16 @@ proc heimap::tables::generate {corner into} {
     set delay [expr {($inverter_fall + $inverter_rise) / 2.0 * 1e9}]
     heimap::write_file [file join $into $corner inverter.tsv] \
         "${header}vdd\tfall_ns\trise_ns\tdelay_ns\n[heimap::corners::get $corner vdd]\t[format %.5g [expr {$inverter_fall * 1e9}]]\t[format %.5g [expr {$inverter_rise * 1e9}]]\t[format %.5g $delay]\n"
+
+    # DELAY STAGE AND OUTPUT GATES
+    set rows {}
+    foreach width $heimap::ppm::load_widths index [heimap::ppm::indices $heimap::ppm::load_widths] {
+        lappend rows [join [list $width [format %.5g [expr {[dict get $printed stage_fall_$index] * 1e9}]] \
+                                [format %.5g [expr {[dict get $printed stage_rise_$index] * 1e9}]]] \t]
+    }
+    heimap::write_file [file join $into $corner delay_stage.tsv] "${header}load_w\tfall_ns\trise_ns\n[join $rows \n]\n"
+    heimap::write_file [file join $into $corner output_gates.tsv] \
+        "${header}rise_ns\tfall_ns\n[format %.5g [expr {$output_rise * 1e9}]]\t[format %.5g [expr {$output_fall * 1e9}]]\n"
     return $heimap::spice_seconds
 }
 
@@ -321,6 +340,29 @@ proc heimap::tables::square_plate {pf} {
 
 proc heimap::tables::inverter_delay {corner} {
     scalar $corner inverter delay_ns
+}
+
+# Falling and rising delay of one delay stage at a load width, interpolated
+# along the width between the table's rows
+proc heimap::tables::delay_stage {corner width} {
+    lassign [read_tsv [path $corner delay_stage]] header rows
+    if {$header ne {load_w fall_ns rise_ns}} {
+        heimap::fail "table [heimap::relative [path $corner delay_stage]] has columns '$header', not 'load_w fall_ns rise_ns'"
+    }
+    set widths [lmap row $rows { lindex $row 0 }]
+    if {$widths ne [lsort -real -unique $widths] || [llength $widths] < 2} {
+        heimap::fail "table [heimap::relative [path $corner delay_stage]] does not hold rising load widths"
+    }
+    lassign [bracket $widths $width "delay-stage load width"] index share
+    lmap column {1 2} {
+        blend [lindex $rows $index $column] [lindex $rows [expr {$index + 1}] $column] $share 0
+    }
+}
+
+# Delays of the inverter and NOR from PWM falling to PPM rising, and from the
+# delayed edge falling to PPM falling
+proc heimap::tables::output_gates {corner} {
+    list [scalar $corner output_gates rise_ns] [scalar $corner output_gates fall_ns]
 }
 
 # Drops every loaded table, so that the next lookup reads the folder again
