@@ -49,7 +49,7 @@ First review
      - serious
      - The reserve was sized from the tt window, so a halved source still reached the tent's peak at tt and ff.
      - The source is sized on charge at every corner for a least reach of 1.2, and the reach is printed at every corner.
-     - *Covered* for the sizing: test sampler-6 and the printed reach. With half the width the reach falls to between 0.61 and 0.91. *Later* for the precision faults.
+     - *Covered* for the sizing: test sampler-6 and the printed reach. *Later* for the precision faults. The fault dropped_ppm_stage is to remove one of the two delay stages of the PPM generator, which cuts dt roughly in half. Only the tent precision row of the whole cell can catch it, so it is planted with that row, and its pending row stays until then.
    * - R8
      - serious
      - Evenly spread calibration levels asked for samples of up to 1.9 of full scale at ss, driving PL toward VSS.
@@ -64,7 +64,7 @@ First review
      - serious
      - 160 runs of 82 cycles of an 80-device circuit would take 79 CPU minutes.
      - Calibration and map in one session, 8 levels and 32 measured pairs in CI, one thread per run, counts instead of time-outs.
-     - *Later*, with the whole cell. CI prints the CPU time of every bench run and of the table generation now.
+     - *Later*, with the whole cell. CI prints the CPU time of every bench run and of the table generation now. One run of the bench ppm takes about 7 s of CPU.
    * - M1
      - minor
      - signoff renumbers devices, so the source can't be probed by name after extraction.
@@ -113,4 +113,4 @@ Second review
    * - S3
      - At 10 MHz Tfs halves to 50 ns but dt only has to stay under 10 ns. At ss dt near 8 ns gives dt/Tfs near 0.16, and the smoothing of the tent's peak alone takes the error past what 6 bits allow.
      - Set dt from the 10 MHz precision row, near 6 ns or less at ss, before the source and switches are sized, or predistort VNON.
-     - Still open and listed. The unit-inverter delay of the tables puts dt at ss at 7.97 ns when it is 5 ns at tt. The PPM generator is not built yet.
+     - Still open and listed. The PPM generator is built and sized for 5 ns at tt. Its delay stages use a long PMOS on a PMOS capacitor, whose window grows less towards ss than that of a minimum inverter, and the tool predicts 7.61 ns at ss. The bench ppm measures 7.65 ns there after extraction, so dt/Tfs at 10 MHz is 0.15. The window sets the sampled charge, so shortening it at ss alone needs a delay that tracks the source current, or a predistorted waveform.

@@ -106,6 +106,31 @@ meas tran width trig v(ppm) val=0.6 rise=1 targ v(ppm) val=0.6 fall=1
     within $measured $predicted 0.02
 } -result 1
 
+test ppm-2.4 {the window of the schematic moves by under 1% between 5 fF and 30 fF on PPM} -body {
+    lassign [ppm_sizing] spec sizes
+    set folder [heimap::spice_folder [file join $project build scratch ppm_load]]
+    heimap::netlist::write cscg_ppm $sizes [file join $folder cscg_ppm.spice] test
+    heimap::write_file [file join $folder run.sp] "ppm window under two loads
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+.include cscg_ppm.spice
+VDD vdd 0 1.2
+VPWM pwm 0 pwl(0 0 5n 0 5.1n 1.2 20n 1.2 20.1n 0)
+XL pwm ppm_light vdd 0 cscg_ppm
+XH pwm ppm_heavy vdd 0 cscg_ppm
+CL ppm_light 0 5f
+CH ppm_heavy 0 30f
+.control
+tran 10p 40n 0 20p
+meas tran light trig v(ppm_light) val=0.6 rise=1 targ v(ppm_light) val=0.6 fall=1
+meas tran heavy trig v(ppm_heavy) val=0.6 rise=1 targ v(ppm_heavy) val=0.6 fall=1
+.endc
+.end
+"
+    set log [heimap::run_spice $folder [file join $folder run.sp]]
+    within [printed $log heavy] [printed $log light] 0.01
+} -result 1
+
 # WINDOW INVARIANT
 test ppm-3.1 {a window just under a tenth of the cycle holds} -body {
     heimap::ppm::window_fault {tt 5.0 ss 19.99} 5

@@ -12,9 +12,8 @@ namespace eval heimap::ppm {
     # Load widths of the tables' delay chains
     variable load_widths {0.5 1.0 2.0 4.0 8.0}
     variable chain       3
-    # The tables load PPM with the sampler's steering gates and their wiring.
-    # dt moves by less than 0.1% between 5 fF and 30 fF, because the NOR's
-    # rising and falling delays grow together.
+    # The tables load PPM with about the sampler's steering gates. The NOR's
+    # rising and falling delays grow together, so dt hardly follows the load.
     variable output_load 15e-15
     # All the extracted capacitance of each slow node, couplings included,
     # as read from the first extraction of the cell. Counted as load to

@@ -13,7 +13,7 @@ The tool is written in Tcl. It reads a short specification, looks up its own gm/
 | cscg_sampler | sized, netlisted, drawn | NMOS sampling source, steering pair into PL or the dump node at VREF, C2, and the transmission gates S1 and S2 |
 | cscg_comparator | sized, netlisted, drawn | PMOS input stage I1 over sinks from the bias line, auto-zero switch S0, an offset sink that is off during auto-zero, a load on P1, restoring inverters, SW_INV hold |
 | cscg_ramp | sized, netlisted, drawn | bias diode, ramp mirror, enable and idle switches, C1 |
-| cscg_ppm | not built yet | two delay stages, an inverter and a NOR |
+| cscg_ppm | sized, netlisted, drawn | two delay stages of a slow inverter on a PMOS capacitor and a restoring inverter, an inverter and a NOR |
 | cscg | not built yet | the whole cell |
 
 The list of what is not met or not built yet is `signoff/pending`.
@@ -25,9 +25,17 @@ The list of what is not met or not built yet is `signoff/pending`.
 - S1 and the steering switch carry the whole sample current, so their drops come off the source's VDS. They take the smallest width that leaves the source 50 mV above VDSsat at the lowest PL at tt, ss and ff, and above zero at the two crossings.
 - The steering PMOS is drawn 1.8 times as wide as its NMOS, so that the overlap charge of the two gates cancels on release.
 - S2 settles PL to a quarter LSB in 0.75 ns.
-- The sampling window at each corner is taken from the unit-inverter delay of the tables until the PPM generator is built.
+- The sampling window at each corner is the PPM generator's predicted dt.
 
 The sampler's devices, figures and known weaknesses are in doc/sampler.md, and the review findings with the tests that cover them in doc/design_review.rst.
+
+### PPM generator sizing
+
+- The tables characterise one delay stage at each corner, in a chain of like stages at five load widths, and the inverter and NOR that follow.
+- dt is twice the stage delay plus the NOR's falling delay minus its rising delay, with the slow nodes' extracted wiring counted as added load.
+- The PMOS capacitor of both stages takes the width that gives window_ns at tt.
+
+The cell's note is doc/ppm.md.
 
 ### Ramp sizing
 
@@ -55,6 +63,7 @@ The cell's note is doc/comparator.md.
 | saturation | source at least 50 mV above VDSsat at the lowest PL at tt, ss, ff, above 0 V at the crossings, and reach at least 1.2 at every corner |
 | injection | half the channel charge of S1, S2 and the steering switch over C2 under one LSB at 6 bits at every corner |
 | restart | the comparator reads no crossing when the ramp starts, and a zero sample gives a pulse of at least 1.25 times the sampling window at every corner |
+| window_fraction | dt at the slowest corner of the tables times the update rate, under 0.1 |
 
 ## Use
 
@@ -78,7 +87,7 @@ The tool's commands are these.
 | `bin/heimap netlist` | sizes | build/cells/CELL.spice |
 | `bin/heimap layout` | sizes | build/layout/CELL.tcl, build/gds/CELL.gds |
 
-A bad specification (a missing or unknown key, a garbled dict, a value of the wrong kind, a gate range outside the tables, or a kit other than ihp-sg13g2) stops the tool with one line before anything is written.
+A bad specification (a missing or unknown key, a garbled dict, a value of the wrong kind, a gate range outside the tables, a window that the delay stages cannot give, or a kit other than ihp-sg13g2) stops the tool with one line before anything is written.
 
 ## Sign-off
 
