@@ -165,8 +165,8 @@ proc heimap::tables::generate {corner into} {
 
     # DELAY STAGE AND OUTPUT GATES
     set rows {}
-    foreach width $heimap::ppm::load_widths index [heimap::ppm::indices $heimap::ppm::load_widths] {
-        lappend rows [join [list $width [format %.5g [expr {[dict get $printed stage_fall_$index] * 1e9}]] \
+    foreach load $heimap::ppm::load_widths index [heimap::ppm::indices $heimap::ppm::load_widths] {
+        lappend rows [join [list $load [format %.5g [expr {[dict get $printed stage_fall_$index] * 1e9}]] \
                                 [format %.5g [expr {[dict get $printed stage_rise_$index] * 1e9}]]] \t]
     }
     heimap::write_file [file join $into $corner delay_stage.tsv] "${header}load_w\tfall_ns\trise_ns\n[join $rows \n]\n"
