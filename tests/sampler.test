@@ -146,9 +146,9 @@ meas tran saturation find @n.x1.xsource.nsg13_lv_nmos\[vdss\] when state=0.2
          [within [dict get $figures sat_margin_mv] $simulated_margin 0.3]
 } -result {1 1}
 
-# The tool counts half the channel charge, as the invariant is written. The
-# gate overlap of both halves of the gate, and the delay of the cell's own
-# inverter between them, are left out, so the schematic releases more.
+# The tool's estimate comes from its own release transient of the schematic,
+# which counts the channel charge, both gate overlaps and the delay of the
+# cell's inverter between the two gates. This deck opens S1 alone.
 test sampler-11 {S1's release estimate at tt lies within a factor of 2 of a transient of the schematic} -body {
     lassign [default_sizing] spec sizes
     set folder [heimap::spice_folder [file join $project build scratch sampler_release]]
@@ -178,8 +178,34 @@ meas tran after find state at=7.9n
     regexp -line {^before\s*=\s*(\S+)} $log -> before
     regexp -line {^after\s*=\s*(\S+)} $log -> after
     set simulated [expr {abs($after - $before) / (0.2 / 64)}]
-    set estimate [dict get [figures_at tt] injection_lsb s1]
+    set figures [figures_at tt]
+    set sample [expr {[dict get $figures dt_ns] * 1e-9 / [dict get $figures reach]}]
+    set estimate [dict get [heimap::release::estimates [heimap::release::steps $spec $sizes tt $sample]] s1]
     list [format %.2f $estimate] [format %.2f $simulated] [expr {$simulated < 2 * $estimate && $estimate < 2 * $simulated}]
 } -match glob -result {* * 1}
+
+# RELEASE ESTIMATES
+test sampler-12 {the release steps are read from the transient's log in LSB} -body {
+    set log "s1_before = 0.0\ns1_after = 0.003125\ns2_before = 0.01\ns2_after = 0.00375\n"
+    lmap {name value} [heimap::release::read_steps $log {s1 s2} 0.003125] { format "%s %.3f" $name $value }
+} -result {{s1 1.000} {s2 -2.000}}
+
+test sampler-13 {a release transient that printed no number fails} -body {
+    heimap::release::read_steps "s1_before = 0.0\ns1_after = nan\n" {s1} 0.003125
+} -returnCodes error -result {the release transient printed no s1_after}
+
+test sampler-14 {a release transient that printed nothing fails} -body {
+    heimap::release::read_steps "" {s1} 0.003125
+} -returnCodes error -result {the release transient printed no s1_before}
+
+test sampler-15 {the steering release is the larger of its two levels, either order} -body {
+    list [dict get [heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref -0.6 steer_low 0.4}] steer] \
+         [dict get [heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref 0.4 steer_low -0.6}] steer] \
+         [dict get [heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref 0.4 steer_low -0.6}] s2]
+} -result {0.6 0.6 0.3}
+
+test sampler-16 {estimates without one of the releases fail} -body {
+    heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref 0.4}
+} -returnCodes error -result {no steer_low release was measured}
 
 cleanupTests

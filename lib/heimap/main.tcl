@@ -109,6 +109,15 @@ proc heimap::command_size {arguments} {
         dict set predicted $corner [dict merge $figures [dict get $ppm_figures $corner]]
     }
 
+    # RELEASES FROM A TRANSIENT OF THE SCHEMATIC
+    dict for {corner figures} $predicted {
+        set sample [expr {[dict get $figures dt_ns] * 1e-9 / [dict get $figures reach]}]
+        set steps [release::steps $spec $sampler_sizes $corner $sample]
+        dict set predicted $corner channel_lsb [dict get $figures injection_lsb]
+        dict set predicted $corner release_steps $steps
+        dict set predicted $corner injection_lsb [release::estimates $steps]
+    }
+
     # SAMPLER
     say "sampler sized for [relative $path]: source W [dict get $sampler_sizes source w] um, S1 and steering [dict get $sampler_sizes s1_n w] um, S2 [dict get $sampler_sizes s2_n w] um, C2 [dict get $sampler_sizes c2 w] um square"
     say [format "%-8s %7s %7s %8s %8s %8s %9s %8s %8s %8s" corner reach dt_ns peak_ua drop_mv vdssat margin_mv s1_lsb s2_lsb steer_lsb]

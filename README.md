@@ -61,7 +61,7 @@ The cell's note is doc/comparator.md.
 | invariant | limit |
 |---|---|
 | saturation | source at least 50 mV above VDSsat at the lowest PL at tt, ss, ff, above 0 V at the crossings, and reach at least 1.2 at every corner |
-| injection | half the channel charge of S1, S2 and the steering switch over C2 under one LSB at 6 bits at every corner |
+| injection | the release of S1, S2 and the steering switch onto C2, in a transient of the sampler's schematic that the tool runs at every corner, under one LSB at 6 bits |
 | restart | the comparator reads no crossing when the ramp starts, and a zero sample gives a pulse of at least 1.25 times the sampling window at every corner |
 | window_fraction | dt at the slowest corner of the tables times the update rate, under 0.1 |
 
