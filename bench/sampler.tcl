@@ -15,6 +15,7 @@ namespace eval sampler {
     # which takes several nanoseconds at ss.
     variable settle  20e-9
     variable stillness 0.1
+    variable points  50
 }
 
 # DECKS
@@ -67,8 +68,6 @@ proc sampler::saturation_lines {spec path} {
 proc sampler::injection_lines {spec reach} {
     variable edge
     variable step
-    variable lead
-    variable lag
     variable gap
     variable settle
     lassign [dict get $spec gate_range] bottom top
@@ -100,11 +99,7 @@ proc sampler::injection_lines {spec reach} {
         [format "tran %.6g %.6g" $step $stop] \
         "let state = v(pm) - v(pl)" \
         "wrdata injection.txt state" .endc
-    set times [dict create]
-    dict for {name time} [dict create s1 $s1_open s2 $s2_open steer_vref $steer_vref steer_low $steer_low] {
-        dict set times $name [list [expr {$time - $lead}] [expr {$time + $edge + $lag}]]
-    }
-    list $lines $times
+    list $lines [dict create s1 $s1_open s2 $s2_open steer_vref $steer_vref steer_low $steer_low]
 }
 
 # The source draws through the dump switch while S1 and S2 hold PL and PM at VREF.
@@ -151,19 +146,95 @@ proc sampler::margin_at_swing {rows swing} {
     list $margin $time 0
 }
 
-# Step of the state across an edge in LSB. Each side must hold still over
-# the lead interval before it is read, or the step would carry settling.
-proc sampler::release_step {rows name before after lsb} {
-    variable lead
-    variable stillness
-    foreach time [list $before $after] side {before after} {
-        set drift [expr {([bench::value_at $rows 1 $time] - [bench::value_at $rows 1 [expr {$time - $lead}]]) / $lsb}]
-        if {abs($drift) > $stillness} {
-            heimap::fail [format "the state moves %.3f LSB in the %.2g ns $side the $name release, so its step is not settled" \
-                $drift [expr {$lead * 1e9}]]
-        }
+# Drift of a record's state over a window as {value slope bend} at a time
+# outside it. The value and the slope are those of the least-squares line, and
+# the bend is how far a parabola fitted to the same window lies from that line
+# at the time.
+proc sampler::drift {rows from to time} {
+    variable points
+    set centre [expr {($from + $to) / 2.0}]
+    set half [expr {($to - $from) / 2.0}]
+    set places {}
+    set values {}
+    for {set index 0} {$index <= $points} {incr index} {
+        set place [expr {2.0 * $index / $points - 1.0}]
+        lappend places $place
+        lappend values [bench::value_at $rows 1 [expr {$centre + $place * $half}]]
     }
-    expr {([bench::value_at $rows 1 $after] - [bench::value_at $rows 1 $before]) / $lsb}
+
+    # The square term is made orthogonal to the line over the grid, so that
+    # the line is the least-squares line whether the square term is fitted
+    # or not.
+    set count [llength $places]
+    set moment [expr {[tcl::mathop::+ {*}[lmap place $places {expr {$place * $place}}]] / $count}]
+    set mean 0.0
+    set linear 0.0
+    set linear_norm 0.0
+    set square 0.0
+    set square_norm 0.0
+    foreach place $places value $values {
+        set bow [expr {$place * $place - $moment}]
+        set mean [expr {$mean + $value / $count}]
+        set linear [expr {$linear + $place * $value}]
+        set linear_norm [expr {$linear_norm + $place * $place}]
+        set square [expr {$square + $bow * $value}]
+        set square_norm [expr {$square_norm + $bow * $bow}]
+    }
+    set slope [expr {$linear / $linear_norm}]
+    set curve [expr {$square / $square_norm}]
+
+    set at [expr {($time - $centre) / $half}]
+    list [expr {$mean + $slope * $at}] [expr {$slope / $half}] [expr {$curve * ($at * $at - $moment)}]
+}
+
+# Step of the state across a release edge in LSB, net of the drift on either
+# side, as a dict of step, drift (LSB/ns) and bend (LSB) on each side. The
+# line fitted over the lead interval on each side is carried to the middle of
+# the edge. A bend there of more than the stillness, or a change of drift
+# that could move the step by as much, fails.
+proc sampler::release_step {rows name time lsb} {
+    variable edge
+    variable lead
+    variable lag
+    variable stillness
+    set middle [expr {$time + $edge / 2.0}]
+    set windows [dict create \
+        before [list [expr {$time - 2.0 * $lead}] [expr {$time - $lead}]] \
+        after [list [expr {$time + $edge + $lag - $lead}] [expr {$time + $edge + $lag}]]]
+    set found [dict create]
+    dict for {side window} $windows {
+        lassign [drift $rows {*}$window $middle] value slope bend
+        set bend [expr {$bend / $lsb}]
+        if {abs($bend) > $stillness} {
+            heimap::fail [format "the drift %s the %s release bends %.3f LSB away from its line at the edge, so its step is not settled" \
+                $side $name $bend]
+        }
+        dict set found value_$side $value
+        dict set found drift_$side [expr {$slope / $lsb * 1e-9}]
+        dict set found bend_$side $bend
+    }
+
+    # The current that makes the drift may change sides anywhere in the
+    # edge, so half the edge times the change of drift bounds that error.
+    set change [expr {[dict get $found drift_after] - [dict get $found drift_before]}]
+    set doubt [expr {abs($change) * $edge * 1e9 / 2.0}]
+    if {$doubt > $stillness} {
+        heimap::fail [format "the drift changes by %.3f LSB/ns across the %s release, which leaves its step uncertain by %.3f LSB" \
+            $change $name $doubt]
+    }
+    dict set found step [expr {([dict get $found value_after] - [dict get $found value_before]) / $lsb}]
+    dict remove $found value_before value_after
+}
+
+# Release steps of an injection record as a dict of name to the dict of
+# release_step
+proc sampler::release_steps {path times lsb} {
+    set rows [bench::read_columns $path {state}]
+    set steps [dict create]
+    dict for {name time} $times {
+        dict set steps $name [release_step $rows $name $time $lsb]
+    }
+    return $steps
 }
 
 # {level margin} of the least margin in a dict of level to margin
@@ -231,11 +302,16 @@ proc sampler::run {} {
     # INJECTION
     lassign [injection_lines $spec $reach] lines times
     bench::run_spice $folder injection [bench::deck $settings "injection of $cell" $lines]
-    set rows [bench::read_columns [file join $folder injection.txt] {state}]
+    set releases [release_steps [file join $folder injection.txt] $times $lsb]
+    set table {}
     set steps [dict create]
-    dict for {name pair} $times {
-        dict set steps $name [release_step $rows $name {*}$pair $lsb]
+    dict for {name release} $releases {
+        dict set steps $name [dict get $release step]
+        lappend table [format "%-10s %14.4f %14.4f %14.4f %14.4f %10.4f" $name \
+            {*}[lmap key {drift_before drift_after bend_before bend_after step} {dict get $release $key}]]
     }
+    heimap::write_file [file join $folder release.txt] \
+        "[format "%-10s %14s %14s %14s %14s %10s" release before_lsb_ns after_lsb_ns bend_before_lsb bend_after_lsb step_lsb]\n[join $table \n]\n"
     set largest [largest_step $steps]
 
     # SOURCE CURRENT

@@ -110,13 +110,13 @@ test bench-3.2 {the margin is read at the end of a run that never reaches the sw
 
 test bench-3.3 {a settled release step is read in LSB} -body {
     set rows [bench::read_columns [case injection.txt] {state}]
-    format %.4f [sampler::release_step $rows s1 2e-9 5e-9 $lsb]
+    format %.4f [dict get [sampler::release_step $rows s1 2.5e-9 $lsb] step]
 } -result 0.3200
 
-test bench-3.4 {a release read while the state still moves fails} -body {
+test bench-3.4 {a release read while the state still settles fails} -body {
     set rows [bench::read_columns [case injection.txt] {state}]
-    sampler::release_step $rows s1 5e-9 9e-9 $lsb
-} -returnCodes error -result {the state moves 0.160 LSB in the 0.5 ns after the s1 release, so its step is not settled}
+    sampler::release_step $rows s1 4.75e-9 $lsb
+} -returnCodes error -result {the drift before the s1 release bends 0.364 LSB away from its line at the edge, so its step is not settled}
 
 test bench-3.5 {a time outside the run fails} -body {
     bench::value_at [bench::read_columns [case injection.txt] {state}] 1 1e-8
@@ -125,6 +125,97 @@ test bench-3.5 {a time outside the run fails} -body {
 test bench-3.6 {the gate levels span the range with both ends} -body {
     sampler::gate_levels {gate_range {0.15 0.70}}
 } -result {0.15 0.26 0.37 0.48 0.59 0.7}
+
+# RELEASE STEPS NET OF DRIFT
+# A record of the state every 10 ps around a release edge at 10 ns. The state
+# steps by step LSB at the middle of the edge, drifts on either side at the
+# given slopes (LSB/ns) and bows about the middle of the edge by the given
+# curvatures (LSB/ns2). It rings by 2 LSB for 0.3 ns from the edge, as the
+# switch's charge settles.
+proc release_record {step slope_before slope_after {curve_before 0} {curve_after 0}} {
+    set middle 10.05
+    set rows {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {$index * 0.01}]
+        set distance [expr {$time - $middle}]
+        if {$distance < 0} {
+            set state [expr {$slope_before * $distance + $curve_before * $distance * $distance}]
+        } else {
+            set state [expr {$step + $slope_after * $distance + $curve_after * $distance * $distance}]
+        }
+        if {$time >= 10.0 && $time <= 10.3} {
+            set state [expr {$state + 2.0 * sin(acos(-1) * ($time - 10.0) / 0.3)}]
+        }
+        lappend rows [list [expr {$time * 1e-9}] [expr {$state * $::lsb}]]
+    }
+    return $rows
+}
+
+# Whether the step and the drifts lie within 0.001 of those of the record
+proc recovered {release step before after} {
+    lmap key {step drift_before drift_after} value [list $step $before $after] {
+        expr {abs([dict get $release $key] - $value) <= 0.001}
+    }
+}
+
+test bench-8.1 {a step on a drift that stops at the edge is recovered within 0.001 LSB} -body {
+    recovered [sampler::release_step [release_record 0.8 0.5 0] steer_vref 10e-9 $lsb] 0.8 0.5 0
+} -result {1 1 1}
+
+test bench-8.2 {a step on a drift that goes on past the edge is recovered within 0.001 LSB} -body {
+    recovered [sampler::release_step [release_record -0.35 0.3 0.3] steer_low 10e-9 $lsb] -0.35 0.3 0.3
+} -result {1 1 1}
+
+test bench-8.3 {a step on a drift that starts at the edge is recovered within 0.001 LSB} -body {
+    recovered [sampler::release_step [release_record 0.25 0 -0.4] s1 10e-9 $lsb] 0.25 0 -0.4
+} -result {1 1 1}
+
+test bench-8.4 {a drift that bends just past the stillness before the release fails} -body {
+    sampler::release_step [release_record 0.8 0.5 0 0.17 0] steer_vref 10e-9 $lsb
+} -returnCodes error -result {the drift before the steer_vref release bends 0.105 LSB away from its line at the edge, so its step is not settled}
+
+test bench-8.5 {a drift that bends just inside the stillness before the release leaves the step within it} -body {
+    set step [dict get [sampler::release_step [release_record 0.8 0.5 0 0.15 0] steer_vref 10e-9 $lsb] step]
+    list [format %.4f $step] [expr {abs($step - 0.8) <= 0.1}]
+} -result {0.8928 1}
+
+test bench-8.6 {a drift that bends just past the stillness after the release fails} -body {
+    sampler::release_step [release_record 0.8 0 0 0 0.02] s2 10e-9 $lsb
+} -returnCodes error -result {the drift after the s2 release bends 0.105 LSB away from its line at the edge, so its step is not settled}
+
+test bench-8.7 {a drift that bends just inside the stillness after the release leaves the step within it} -body {
+    set step [dict get [sampler::release_step [release_record 0.8 0 0 0 -0.018] s2 10e-9 $lsb] step]
+    list [format %.4f $step] [expr {abs($step - 0.8) <= 0.1}]
+} -result {0.8948 1}
+
+test bench-8.8 {a drift that stops at the edge too fast for the edge to place it fails} -body {
+    sampler::release_step [release_record 0.8 2.1 0] steer_vref 10e-9 $lsb
+} -returnCodes error -result {the drift changes by -2.100 LSB/ns across the steer_vref release, which leaves its step uncertain by 0.105 LSB}
+
+test bench-8.9 {a drift that starts at the edge too fast for the edge to place it fails} -body {
+    sampler::release_step [release_record 0.8 0 2.1] steer_vref 10e-9 $lsb
+} -returnCodes error -result {the drift changes by 2.100 LSB/ns across the steer_vref release, which leaves its step uncertain by 0.105 LSB}
+
+test bench-8.10 {a change of drift just inside the edge's bound passes} -body {
+    recovered [sampler::release_step [release_record 0.8 1.9 0] steer_vref 10e-9 $lsb] 0.8 1.9 0
+} -result {1 1 1}
+
+test bench-8.11 {every release of a record is measured} -body {
+    set steps [sampler::release_steps [case injection.txt] {s1 2.5e-9 s2 5.5e-9} $lsb]
+    lmap name {s1 s2} {format %.4f [dict get $steps $name step]}
+} -result {0.3200 -0.1440}
+
+test bench-8.12 {a missing injection record fails} -body {
+    refusal { sampler::release_steps [case absent.txt] {s1 2.5e-9} $lsb }
+} -result {1 REFUSED}
+
+test bench-8.13 {a garbled injection record fails} -body {
+    sampler::release_steps [case injection_garbled.txt] {s1 2.5e-9} $lsb
+} -returnCodes error -match glob -result {*has a row that is not 2 numbers*}
+
+test bench-8.14 {a record that ends before the step is read fails} -body {
+    sampler::release_steps [case injection.txt] {s1 7e-9} $lsb
+} -returnCodes error -match glob -result {time 9.1* lies outside the run*}
 
 # PREDICTION ERROR
 test bench-4.1 {an error just inside 10% passes} -body {
