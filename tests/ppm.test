@@ -160,8 +160,9 @@ test ppm-3.7 {no windows fail} -body {
     heimap::ppm::window_fault {} 5
 } -returnCodes error -result {no sampling window was predicted}
 
+# Windows this long fit the cycle only with a shorter full scale.
 test ppm-3.8 {a window just inside the invariant at the slow corner passes the sizing check} -body {
-    set spec [heimap::spec::read [spec_with window_inside.tcl {window_ns 13.2}]]
+    set spec [heimap::spec::read [spec_with window_inside.tcl {window_ns 13.2 full_scale_ns 50}]]
     set all [heimap::ppm::all_figures $spec [heimap::ppm::size $spec]]
     set fraction [lindex [heimap::greatest [dict map {corner figures} $all { dict get $figures window_fraction }]] 1]
     list [expr {$fraction > 0.099 && $fraction < 0.1}] [heimap::ppm::judge $spec $all]
@@ -169,14 +170,14 @@ test ppm-3.8 {a window just inside the invariant at the slow corner passes the s
 
 test ppm-3.9 {a window just past the invariant stops heimap size with status 3, one line and nothing written} -body {
     set into [fresh_folder window_past]
-    lassign [run_heimap size -into $into [spec_with window_past.tcl {window_ns 13.3}]] status output errors
+    lassign [run_heimap size -into $into [spec_with window_past.tcl {window_ns 13.3 full_scale_ns 50}]] status output errors
     list $status [llength [split $errors \n]] [string match "invariant window_fraction violated at ss: *" $errors] [file exists $into]
 } -result {3 1 1 0}
 
 # BAD INPUT
 test ppm-4.1 {a window that the delay stages cannot reach is refused with one line naming window_ns} -body {
     set into [fresh_folder window_far]
-    lassign [run_heimap size -into $into [spec_with window_far.tcl {window_ns 40}]] status output errors
+    lassign [run_heimap size -into $into [spec_with window_far.tcl {window_ns 40 full_scale_ns 50}]] status output errors
     list $status [llength [split $errors \n]] [string match "heimap: specification: window_ns 40 lies outside *" $errors] [file exists $into]
 } -result {1 1 1 0}
 

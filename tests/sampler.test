@@ -57,9 +57,11 @@ test sampler-3 {S1 and the steering switch one step narrower than sized fall jus
         [llength [lsearch -all -inline -not -glob $past {invariant saturation violated at *headroom rule}]]
 } -result {0 1 0}
 
+# VREF comes down with the wider swing, so that PM stays 100 mV under the
+# lowest supply and only the lower headroom rule breaks.
 test sampler-4 {a specification past the headroom rule stops the tool with status 3} -body {
     set into [fresh_folder wide_swing]
-    lassign [run_heimap size -into $into [spec_with wide_swing.tcl {swing 0.32}]] status output errors
+    lassign [run_heimap size -into $into [spec_with wide_swing.tcl {vref 0.66 swing 0.32}]] status output errors
     list $status [string match "invariant saturation violated at *" [lindex [split $errors \n] 0]] [file exists [file join $into sizes.tcl]]
 } -result {3 1 0}
 

@@ -7,6 +7,10 @@ namespace eval heimap::sampler {
     variable lsb_bits        6
     variable injection_limit 1.0
     variable width_step      0.1
+    # No width of the source or of S1 and the steering switch passes this.
+    # Where none below it meets its rule, the sizing stops there and the
+    # saturation invariant reports what is missing.
+    variable width_limit     20.0
     # The steering PMOS is drawn wider than its NMOS, so that the overlap
     # charge of its rising gate cancels that of the falling NMOS gate. Equal
     # widths left 1.15 LSB on C2 at ff in a release transient of the
@@ -168,12 +172,21 @@ proc heimap::sampler::releases_within {spec sizes} {
     return 1
 }
 
+# The width that gives the target reach from the least reach per um, held
+# at the width limit
+proc heimap::sampler::source_width {least} {
+    variable reach_target
+    variable width_limit
+    if {$least * $width_limit <= $reach_target} { return $width_limit }
+    heimap::ceiling [expr {$reach_target / $least}] 0.01
+}
+
 # The source is sized on charge for the least reach over every corner of the
 # tables. S1 and the steering switch take the smallest width that keeps the
 # headroom rule, and stop growing where their release would pass one LSB.
 proc heimap::sampler::size {spec} {
-    variable reach_target
     variable width_step
+    variable width_limit
     variable settle_time
     set side [plate_side $spec]
     set source 1.0
@@ -187,14 +200,15 @@ proc heimap::sampler::size {spec} {
             set figures [figures $spec [layout_sizes $source $switch $second $side] $corner]
             dict set reaches $corner [expr {[dict get $figures reach] / $source}]
         }
-        set source [heimap::ceiling [expr {$reach_target / [lindex [heimap::least $reaches] 1]}] 0.01]
+        set source [source_width [lindex [heimap::least $reaches] 1]]
 
-        for {set switch $width_step} {$switch < 20.0} {set switch [expr {$switch + $width_step}]} {
+        for {set switch $width_step} {$switch < $width_limit} {set switch [expr {$switch + $width_step}]} {
             set trial [layout_sizes $source $switch $second $side]
             if {[meets_headroom $spec $trial]} break
             set wider [layout_sizes $source [expr {$switch + $width_step}] $second $side]
             if {![releases_within $spec $wider]} break
         }
+        set switch [expr {min($switch, $width_limit)}]
 
         set slowest {}
         foreach corner [heimap::corners::names] {

@@ -19,6 +19,21 @@ namespace eval heimap::spec {
         gate_range         "needs its low end below its high end"
         calibration_levels "needs at least 2 levels"
     }
+
+    # TIMING BUDGET
+    # At 5 MHz auto-zero runs from 0 to 20 ns of the 200 ns cycle, SW_STT rises
+    # at 22 ns, the ramp starts at 25 ns and the hold runs from 175 to 198 ns.
+    # These phases keep their shares of the cycle at any rate.
+    variable start_share 0.125
+    variable hold_share  0.115
+    # The ramp window holds the full scale and 40% more for the pedestal, the
+    # spread of Iramp over the corners and the calibration's top at x = 1.05,
+    # which is 140 ns for 100 ns at 5 MHz and 70 ns for 50 ns at 10 MHz.
+    variable ramp_factor 1.4
+
+    # HEADROOM
+    # PM rises to VREF plus the swing, which S1 must still pass at the lowest supply.
+    variable upper_headroom 0.1
 }
 
 # Reads a specification file: a Tcl dict, with whole-line comments.
@@ -69,5 +84,51 @@ proc heimap::spec::check {spec path} {
             heimap::fail "specification $path: $key '$value' $why"
         }
     }
+    timing $spec
+    headroom $spec
     return $spec
+}
+
+# FEASIBILITY
+
+# Auto-zero with the start, the ramp window, the sample and the hold must
+# fit one cycle at the update rate.
+proc heimap::spec::timing {spec} {
+    variable start_share
+    variable hold_share
+    variable ramp_factor
+    set rate [dict get $spec update_rate_mhz]
+    set full_scale [dict get $spec full_scale_ns]
+    set window [dict get $spec window_ns]
+    set cycle [expr {1000.0 / $rate}]
+    set room [expr {(1.0 - $start_share - $hold_share) * $cycle}]
+    set need [expr {$ramp_factor * $full_scale + $window}]
+    if {$need > $room + 1e-9} {
+        heimap::fail [format "specification: full_scale_ns %s and window_ns %s need %s ns for the ramp window and the sample, more than the %s ns that update_rate_mhz %s leaves between auto-zero and hold" \
+            $full_scale $window [heimap::format_number $need] [heimap::format_number $room] $rate]
+    }
+}
+
+# The lowest supply over a dict of corners
+proc heimap::spec::lowest_supply {corners} {
+    lindex [heimap::least [dict map {name corner} $corners { dict get $corner vdd }]] 1
+}
+
+# PM's highest level, VREF plus the swing, stays the headroom under the
+# lowest supply, and PL's lowest level, VREF minus the swing, above VSS.
+proc heimap::spec::headroom {spec} {
+    variable upper_headroom
+    set vref [dict get $spec vref]
+    set swing [dict get $spec swing]
+    set lowest [lowest_supply $heimap::corners::all]
+    set top [expr {$vref + $swing}]
+    if {$top > $lowest - $upper_headroom + 1e-9} {
+        heimap::fail [format "specification: vref %s plus swing %s puts PM at %s V, less than %.0f mV under the lowest VDD of %s V" \
+            $vref $swing [heimap::format_number $top] [expr {$upper_headroom * 1e3}] [heimap::format_number $lowest]]
+    }
+    set bottom [expr {$vref - $swing}]
+    if {$bottom <= 1e-9} {
+        heimap::fail [format "specification: vref %s minus swing %s puts PL at %s V, not above VSS" \
+            $vref $swing [heimap::format_number $bottom]]
+    }
 }

@@ -87,7 +87,7 @@ The tool's commands are these.
 | `bin/heimap netlist` | sizes | build/cells/CELL.spice |
 | `bin/heimap layout` | sizes | build/layout/CELL.tcl, build/gds/CELL.gds |
 
-A bad specification (a missing or unknown key, a garbled dict, a value of the wrong kind, a gate range outside the tables, a window that the delay stages cannot give, or a kit other than ihp-sg13g2) stops the tool with one line before anything is written.
+A bad specification stops the tool with one line before anything is written. It is refused for a missing or unknown key, a garbled dict, a value of the wrong kind, a gate range outside the tables, a window that the delay stages cannot give, a kit other than ihp-sg13g2, a timing budget that does not fit one cycle, or a VREF and swing that put PM less than 100 mV under the lowest supply or PL at or below VSS. Auto-zero with the start of the ramp takes 12.5% of the cycle and the hold 11.5%, and the remaining 76% must hold a ramp window of 1.4 times full_scale_ns followed by the sampling window window_ns.
 
 ## Sign-off
 
