@@ -225,7 +225,7 @@ test bench-6.10 {a CPU account without the children's line fails} -body {
 } -result {1 REFUSED}
 
 # NGSPICE RUNS
-set folder [file join $project build tests bench]
+set folder [file join $project build scratch bench]
 file delete -force $folder
 file mkdir $folder
 heimap::write_file [file join $folder .spiceinit] "set num_threads=1\n"
@@ -251,5 +251,6 @@ test bench-7.3 {each run adds its CPU time} -body {
 } -result 1
 
 if {$saved eq ""} { unset env(SPICE_USERINIT_DIR) } else { set env(SPICE_USERINIT_DIR) $saved }
+file delete -force $folder
 
 cleanupTests

@@ -6,6 +6,14 @@ set project [file dirname [file dirname [file normalize [info script]]]]
 set heimap_command [file join $project bin heimap]
 set default_spec [file join $project specs cscg_5mhz.tcl]
 
+# A test file run on its own makes its files under build/tests too, where
+# tcltest would otherwise make them in the working directory.
+set test_files [file join $project build tests]
+if {[file normalize [configure -tmpdir]] ne $test_files} {
+    file mkdir $test_files
+    configure -tmpdir $test_files
+}
+
 # Runs bin/heimap and returns {status stdout stderr}
 proc run_heimap {args} {
     set errors [file join $::project build scratch heimap_stderr.txt]
