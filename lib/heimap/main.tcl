@@ -110,7 +110,11 @@ proc heimap::command_size {arguments} {
     }
 
     # RELEASES FROM A TRANSIENT OF THE SCHEMATIC
+    # A source out of saturation or reach leaves no sample to time the
+    # transient by, so the releases are simulated only where saturation holds.
+    set saturated [expr {![llength [lsearch -all -inline [sampler::judge $predicted] "invariant saturation *"]]}]
     dict for {corner figures} $predicted {
+        if {!$saturated} break
         set sample [expr {[dict get $figures dt_ns] * 1e-9 / [dict get $figures reach]}]
         set steps [release::steps $spec $sampler_sizes $corner $sample]
         dict set predicted $corner channel_lsb [dict get $figures injection_lsb]

@@ -47,11 +47,11 @@ The widths are those that `bin/heimap size` gives for the default specification.
 
 | corner | offset (mV) | zero-sample pulse (ns) | window (ns) | auto-zero current (uA) | noise (uV) | stationary noise (uV) | time constants | supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.2 | 11.9 | 5.00 | 11.5 | 137.5 | 146.6 | 5.8 | 9.64 |
-| ss | 20.2 | 18.4 | 7.97 | 11.1 | 159.9 | 172.9 | 4.6 | 7.93 |
-| ff | 6.7 | 6.9 | 3.30 | 12.0 | 115.1 | 127.5 | 6.8 | 12.84 |
-| ss, -40 C, 1.32 V | 12.4 | 12.7 | 4.80 | 11.5 | 121.8 | 131.1 | 8.1 | 9.06 |
-| ff, 125 C, 1.08 V | 11.0 | 10.1 | 5.01 | 11.6 | 149.6 | 168.7 | 4.2 | 11.04 |
+| tt | 12.2 | 11.9 | 4.99 | 11.5 | 137.8 | 146.6 | 5.8 | 9.64 |
+| ss | 20.2 | 18.4 | 7.61 | 11.1 | 159.4 | 172.9 | 4.6 | 7.93 |
+| ff | 6.7 | 6.9 | 3.47 | 12.0 | 115.6 | 127.5 | 6.8 | 12.84 |
+| ss, -40 C, 1.32 V | 12.4 | 12.7 | 4.03 | 11.5 | 122.1 | 131.1 | 8.1 | 9.06 |
+| ff, 125 C, 1.08 V | 11.0 | 10.1 | 6.01 | 11.5 | 149.8 | 168.7 | 4.2 | 11.04 |
 
 The noise is referred to PR. One LSB at 6 bits on C2 is 3.1 mV, and PR sees about 0.9 of it.
 
@@ -70,13 +70,13 @@ trnoise draws afresh in every run, and the bench says so in its log. Over 1000 c
 
 ## Results after extraction
 
-The figures below were measured by `signoff run signoff/cscg.toml` on the netlist extracted with R and C, with the sizes of this note.
+The figures below were measured by `signoff run signoff/cscg.toml` in the clean-clone CI run of commit 816ea57, on the netlist extracted with R and C, with the sizes of this note.
 
 | corner | trip point (V) | white density (nV/rtHz) | flicker corner (MHz) | spread (uV) | predicted (uV) | error (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.594 | 16.97 | 23.0 | 134.9 | 137.5 | 1.87 | 203 |
-| ss | 0.451 | 20.89 | 21.2 | 162.9 | 159.9 | 1.87 | 211 |
-| ff | 0.754 | 14.18 | 24.3 | 116.5 | 115.1 | 1.24 | 184 |
+| tt | 0.594 | 16.97 | 23.0 | 136.6 | 137.8 | 0.84 | 239 |
+| ss | 0.451 | 20.89 | 21.2 | 157.4 | 159.4 | 1.26 | 251 |
+| ff | 0.754 | 14.18 | 24.3 | 119.6 | 115.6 | 3.52 | 204 |
 
 The row comparator_noise_prediction allows 10%. The cell is clean in DRC and LVS, and its area is 423.5 um2 as signoff reports it.
 

@@ -65,7 +65,7 @@ Each cycle must hold exactly one PPM pulse, starting within 1 ns of the PWM fall
 
 ## Results after extraction
 
-The figures below were measured by `signoff run signoff/cscg.toml` in the clean-clone CI run of commit 03881dc, on the netlist extracted with R and C.
+The figures below were measured by `signoff run signoff/cscg.toml` in the clean-clone CI run of commit 816ea57, on the netlist extracted with R and C.
 
 | corner | dt (ns) | predicted (ns) | error (%) | dt_fraction at 5 MHz | dt_fraction at 10 MHz |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The rows window_fraction and window_prediction are met at every corner, and the 
 
 ## Window over the operating range
 
-`tclsh bench/ppm_crossings.tcl` runs the same bench on the extracted netlist at the three signed corners and at every MOS corner with each supply and temperature extreme, with typical passives. The table below was made by that run on the extraction of commit 03881dc, outside CI. A prediction is given where the tables hold the corner.
+`tclsh bench/ppm_crossings.tcl` runs the same bench on the extracted netlist at the three signed corners and at every MOS corner with each supply and temperature extreme, with typical passives. The table below was made by that run on the extraction of commit 816ea57, outside CI. A prediction is given where the tables hold the corner.
 
 | MOS | VDD (V) | temp (C) | passives | dt (ns) | predicted (ns) |
 |---|---|---|---|---|---|

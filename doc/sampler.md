@@ -21,20 +21,20 @@ The widths below are those that `bin/heimap size` gives for the default specific
 
 | device | width (um) | fingers | note |
 |---|---|---|---|
-| sampling source | 1.04 | 1 | L = 1 um |
-| steering NMOS, PL side | 3.70 | 2 | gate PPM |
-| steering PMOS, PL side | 6.68 | 4 | gate ppm_b, 1.8 times the NMOS |
-| dump NMOS and PMOS | 3.70 each | 2 | |
-| S1 NMOS and PMOS | 3.70 each | 2 | |
-| S2 NMOS and PMOS | 3.90 each | 2 | |
+| sampling source | 1.24 | 1 | L = 1 um |
+| steering NMOS, PL side | 4.41 | 3 | gate PPM |
+| steering PMOS, PL side | 7.92 | 4 | gate ppm_b, 1.8 times the NMOS |
+| dump NMOS and PMOS | 4.41 each | 3 | |
+| S1 NMOS and PMOS | 4.41 each | 3 | |
+| S2 NMOS and PMOS | 4.00 each | 2 | |
 | control inverters | 1.0 and 2.0 | 1 | PPM, S1 and S2 to their complements |
 | C2 | 18.2 by 18.2 | | cap_cmim, 499.8 fF at tt |
 
-The layout measures 19.40 um by 29.20 um, or 566.5 um2 as signoff reports it.
+The layout measures 568.4 um2 as signoff reports it.
 
 ## Sizing
 
-- The source is sized on charge for a reach of 1.2 at every corner of the tables, with the window of each corner scaled from 5 ns at tt by the unit-inverter delay. The crossing of slow devices at -40 C and 1.32 V binds.
+- The source is sized on charge for a reach of 1.2 at every corner of the tables, with the window of each corner as the PPM generator's prediction. The crossing of slow devices at -40 C and 1.32 V binds, where the window is 4.03 ns.
 - S1 and the steering switch take the smallest width that leaves the source 50 mV above VDSsat at the lowest PL at tt, ss and ff. The ss corner binds.
 - The steering PMOS is 1.8 times its NMOS. With equal widths, the overlap charge of the falling NMOS gate was not cancelled, and a release transient of the schematic left 1.15 LSB on C2 at ff. The ratio 1.8 centres the steps with PL at VREF and at its lowest level in the extracted layout.
 - S2 settles PL to a quarter LSB in 0.75 ns.
@@ -43,30 +43,29 @@ The tool's figures for the default specification are these.
 
 | corner | reach | window (ns) | peak current (uA) | drops of S1 and steering (mV) | VDSsat (V) | margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | 1.575 | 5.00 | 34.1 | 87.5 | 0.363 | 99.7 |
-| ss | 1.453 | 7.97 | 21.9 | 103.3 | 0.396 | 50.8 |
-| ff | 1.774 | 3.30 | 52.2 | 73.0 | 0.357 | 120.3 |
-| ss, -40 C, 1.32 V | 1.202 | 4.80 | 29.9 | 100.1 | 0.286 | 163.7 |
-| ff, 125 C, 1.08 V | 1.713 | 5.01 | 33.5 | 61.2 | 0.463 | 25.4 |
+| tt | 1.871 | 4.99 | 40.7 | 87.5 | 0.363 | 99.7 |
+| ss | 1.651 | 7.61 | 26.1 | 103.5 | 0.396 | 50.7 |
+| ff | 2.220 | 3.47 | 62.2 | 73.0 | 0.357 | 120.3 |
+| ss, -40 C, 1.32 V | 1.201 | 4.03 | 35.6 | 100.1 | 0.286 | 163.7 |
+| ff, 125 C, 1.08 V | 2.446 | 6.01 | 39.9 | 61.3 | 0.463 | 25.3 |
 
 ## Results after extraction
 
-The figures below were measured by `signoff run signoff/cscg.toml` on the netlist extracted with R and C.
+The figures below were measured by `signoff run signoff/cscg.toml` in the clean-clone CI run of commit 816ea57, on the netlist extracted with R and C.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
-| saturation (mV) | 103.7 | 64.0 | 126.7 | at least 0 |
-| injection (LSB) | 0.58 | 0.67 | 0.61 | at most 1 |
-| source_prediction (%) | 0.65 | 0.26 | 0.19 | at most 10 |
-| ktc_prediction (%) | 34.2 | 35.6 | 25.0 | at most 10, open |
-| source_reach (swing) | 1.53 | 1.43 | 1.72 | at least 1.05 |
+| saturation (mV) | 101.5 | 60.5 | 125.0 | at least 0 |
+| injection (LSB) | 0.75 | 0.84 | 0.81 | at most 1 |
+| source_prediction (%) | 3.28 | 3.69 | 0.39 | at most 10 |
+| ktc_prediction (%) | 34.0 | 35.4 | 24.9 | at most 10, open |
+| source_reach (swing) | 1.82 | 1.62 | 2.15 | at least 1.05 |
 
-At ss, -40 C and 1.32 V the reach is 1.18, against the 1.05 that the calibration needs.
+At ss, -40 C and 1.32 V the reach is 1.19, against the 1.05 that the calibration needs.
 
-The largest release is that of the steering switch with PL at VREF. With PL at its lowest level the same release is between -0.22 and -0.44 LSB. The difference depends on the sample only, so the transfer calibration takes it out.
+The largest release is that of the steering switch with PL at VREF. With PL at its lowest level the same release is between -0.20 and -0.44 LSB. The difference depends on the sample only, so the transfer calibration takes it out.
 
 ## Known weaknesses
 
 - The noise across C2 reads 25% to 36% above kT/C. The kit's PSP card for sg13_lv_pmos sets the thermal noise factor FNTO to 1.85, which applies at VDS = 0 too, and S1 and S2 conduct through their PMOS at VREF. A single PMOS switch on 500 fF gives 124.7 uV against 91.0 uV, and a single NMOS switch gives 91.8 uV. The row stays open.
 - The tool's release estimate counts half the channel charge, as the injection invariant is written. It leaves out the gate overlap and the delay between the two gates of a transmission gate, and a transient of the schematic releases 2.3 times as much from S1 at tt. The sampler bench measures the real step.
-- The window of each corner is scaled from the unit-inverter delay until the PPM generator and its bench exist, so the reach figures rest on that estimate.
