@@ -114,3 +114,33 @@ Second review
      - At 10 MHz Tfs halves to 50 ns but dt only has to stay under 10 ns. At ss dt near 8 ns gives dt/Tfs near 0.16, and the smoothing of the tent's peak alone takes the error past what 6 bits allow.
      - Set dt from the 10 MHz precision row, near 6 ns or less at ss, before the source and switches are sized, or predistort VNON.
      - Still open and listed. The PPM generator is built and sized for 5 ns at tt. Its delay stages use a long PMOS on a PMOS capacitor, whose window grows less towards ss than that of a minimum inverter, and the tool predicts 7.61 ns at ss. The bench ppm measures 7.65 ns there after extraction, so dt/Tfs at 10 MHz is 0.15. The window sets the sampled charge, so shortening it at ss alone needs a delay that tracks the source current, or a predistorted waveform.
+
+Sampler landing
+---------------
+
+These cases were found by reading the sampler's first landing, its bench records and a new user's trials of the default specification with one key changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - State
+   * - L1
+     - The prediction of the noise on C2 was kT/C alone, while the kit's card for sg13_lv_pmos sets a channel noise factor of 1.85 that holds at VDS = 0. S1 and S2 conduct through their PMOS at VREF, and ktc_prediction read 25% to 36% over at every corner.
+     - ``heimap tables`` measures each device's channel noise at VDS = 0 against 4kT gds at every corner. The noise on C2 is predicted as kT/C at the corner's temperature times the noise factor of S1 and S2, each gate's halves weighted by conductance and the two gates in series by resistance.
+     - KTC_STATE
+   * - L2
+     - The injection invariant counted half the channel charge of the larger half of each switch, and a transient of the schematic released 2.3 times that from S1 at tt. An invariant that under-reads by more than a factor of 2 can pass a sizing that fails.
+     - The tool runs a release transient of the sampler's schematic at every corner of the tables, in the order of the sampler bench, and judges the invariant on it. It counts the channel charge, both gate overlaps and the delay of the cell's own inverter between the two gates. The channel-charge figure stays only to stop the width loop.
+     - Partly fixed. Test sampler-11 holds the estimate for S1 within a factor of 2 of a second transient of the schematic at tt, and sampler-12 to sampler-16 hold the reading of the steps. The extracted layout departs from the schematic, so the estimate does not meet the aim of lying at or above the bench's step and within a factor of 1.5 of it at tt. S1 and S2 read about twice the extracted step, and the steering switch reads under it at every corner, since the extracted layout adds about 0.9 LSB to its release with PL at VREF. The figures are in the sampler's note.
+   * - L3
+     - A specification that no circuit can meet was accepted or crashed. ``full_scale_ns 300`` at 5 MHz and ``update_rate_mhz 50`` were sized, ``swing 0.5`` and ``gate_range {0.15 0.95}`` ended in a Tcl error from a runaway width, and ``vref 1.1`` stopped on a table lookup that named no input.
+     - The specification is refused with one line naming its keys when 1.4 times the full scale plus the window exceeds the 76% of the cycle that auto-zero with the ramp's start (12.5%) and the hold (11.5%) leave, or when VREF plus the swing comes within 100 mV of the lowest VDD, or when VREF minus the swing is not above VSS. The source and the switches stop at 20 um, so a source that no width saturates stops on the saturation invariant with status 3.
+     - Fixed. Tests refusals-1.1 to refusals-1.5 and refusals-budget-* for the timing budget, refusals-2.1 to refusals-2.4 and refusals-upper-* for the upper headroom, refusals-3.1 to refusals-3.3 for PL above VSS, and refusals-4.1, refusals-4.2, refusals-runaway-* and sampler-4 for the width limit. Each refusal case checks the status, the one line, and that nothing is written. ``swing 0.5`` breaks the upper headroom rule with the default VREF, so it is refused with status 1, and the runaway is covered by a swing that passes both headroom rules.
+   * - L4
+     - At ff, 125 C and 1.08 V the source draws 0.78 uA at the bottom of the gate range. The state moved 0.25 LSB in the 0.5 ns before the steering release, and the sampler bench stopped on its stillness check without a value.
+     - Each release step is read net of a least-squares line fitted on each side. The stillness limit of 0.1 LSB now applies to the bend that a line does not explain and to the error that a change of drift inside the edge leaves.
+     - Fixed. Tests bench-3.3, bench-3.4 and bench-8.1 to bench-8.14. The own rows saturation_hot and injection_hot hold the crossing.
