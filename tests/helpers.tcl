@@ -121,3 +121,50 @@ proc printed {log name} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value]} { error "no $name in the log" }
     return $value
 }
+
+# A copy of the tt tables with one device's table edited, read in place of
+# the committed ones until restore_tables
+proc damaged_tables {name edit {device sg13_lv_nmos}} {
+    set folder [fresh_folder damaged_$name]
+    file mkdir $folder
+    file copy [file join $::project tables tt] $folder
+    set path [file join $folder tt $device.tsv]
+    heimap::write_file $path [apply [list text $edit] [heimap::read_file $path]]
+    set heimap::tables::folder $folder
+    heimap::tables::forget
+}
+
+proc restore_tables {} {
+    set heimap::tables::folder [file join $::project tables]
+    heimap::tables::forget
+}
+
+# Thermal noise factor of a switch in a .noise run: a transmission gate of
+# widths wn and wp (either may be 0) on 5 pF, with both ends at v, as the
+# integrated noise times C over kT. The large capacitor keeps the devices'
+# own capacitance under 0.1% of the total.
+proc direct_noise_factor {corner wn wp v} {
+    set folder [heimap::spice_folder [file join $::project build scratch direct_noise]]
+    set c [heimap::corners::get $corner]
+    set vdd [dict get $c vdd]
+    set halves {}
+    if {$wn > 0} { lappend halves "XN top vdd reference 0 sg13_lv_nmos w=${wn}u l=0.13u" }
+    if {$wp > 0} { lappend halves "XP top 0 reference vdd sg13_lv_pmos w=${wp}u l=0.13u" }
+    heimap::write_file [file join $folder run.sp] "switch noise on a capacitor
+.lib cornerMOSlv.lib mos_[dict get $c process]
+.temp [dict get $c temp]
+[join $halves \n]
+VDD vdd 0 $vdd
+VREFERENCE reference 0 $v ac 1
+CLOAD top 0 5p
+.control
+noise v(top) vreference dec 20 1 100e9
+setplot noise2
+print onoise_total
+.endc
+.end
+"
+    set log [heimap::run_spice $folder [file join $folder run.sp]]
+    set total [printed $log onoise_total]
+    expr {$total * $total * 5e-12 / ($heimap::boltzmann * [heimap::corners::kelvin $corner])}
+}

@@ -26,6 +26,26 @@ test tables-4 {a switch PMOS with body bias agrees on conductance within 1%} -bo
     within [heimap::tables::lookup ff sg13_lv_pmos gds_w 0.75 0 0.13 0.45] [dict get $direct gds] 0.01
 } -result 1
 
+# NOISE FACTOR AGAINST .NOISE
+# Each half of S1 at tt, both ends at VREF. The NMOS is near threshold
+# there, between the body rows of the tables.
+test tables-12 {an NMOS switch reads a noise factor of 1.0 within 3% in .noise, and the tables agree within 1%} -body {
+    set simulated [direct_noise_factor tt 1.0 0 0.75]
+    list [within $simulated 1.0 0.03] \
+         [within [heimap::tables::lookup tt sg13_lv_nmos noise_factor 0.45 0 0.13 0.75] $simulated 0.01]
+} -result {1 1}
+
+test tables-13 {a PMOS switch reads a noise factor of 1.85 within 3% in .noise, and the tables agree within 1%} -body {
+    set simulated [direct_noise_factor tt 0 1.0 0.75]
+    list [within $simulated 1.85 0.03] \
+         [within [heimap::tables::lookup tt sg13_lv_pmos noise_factor 0.75 0 0.13 0.45] $simulated 0.01]
+} -result {1 1}
+
+test tables-14 {the noise factor is looked up at VDS = 0 and refused just above it} -body {
+    list [heimap::is_number [heimap::tables::lookup tt sg13_lv_pmos noise_factor 0.75 0 0.13 0.45]] \
+         [catch {heimap::tables::lookup tt sg13_lv_pmos noise_factor 0.75 0.001 0.13 0.45} message] $message
+} -result {1 1 {the tables hold the noise factor at VDS = 0 only, not at 0.001 V}}
+
 # OUTSIDE THE GRID
 foreach {name arguments} {
     gate_high  {1.40 0.5 1.0 0}
@@ -44,21 +64,6 @@ test tables-5 {an unknown corner is an error} -body {
 } -returnCodes error -match glob -result {unknown corner nokit*}
 
 # DAMAGED TABLES
-proc damaged_tables {name edit} {
-    set folder [fresh_folder damaged_$name]
-    file mkdir $folder
-    file copy [file join $::project tables tt] $folder
-    set path [file join $folder tt sg13_lv_nmos.tsv]
-    heimap::write_file $path [apply [list text $edit] [heimap::read_file $path]]
-    set heimap::tables::folder $folder
-    heimap::tables::forget
-}
-
-proc restore_tables {} {
-    set heimap::tables::folder [file join $::project tables]
-    heimap::tables::forget
-}
-
 test tables-6 {a table with a garbled number is refused} -setup {
     damaged_tables garbled {regsub {\t3\.\d+e-05\t} $text "\tthree\t"}
 } -body {
@@ -77,6 +82,18 @@ test tables-8 {a missing table is refused} -setup {
 } -body {
     heimap::tables::lookup tt sg13_lv_nmos id_w 0.5 0.5 1.0 0
 } -cleanup restore_tables -returnCodes error -match glob -result {*not found; run heimap tables*}
+
+test tables-15 {a table without the noise factor column is refused} -setup {
+    damaged_tables no_factor {regsub -all -line {\t[^\t]*$} $text ""} sg13_lv_pmos
+} -body {
+    heimap::tables::lookup tt sg13_lv_pmos noise_factor 0.75 0 0.13 0.45
+} -cleanup restore_tables -returnCodes error -match glob -result {*has columns '* sid_w', not '* sid_w noise_factor'}
+
+test tables-16 {a table with a garbled noise factor is refused} -setup {
+    damaged_tables garbled_factor {regsub -line {\t1\.8946$} $text "\t1.8946x"} sg13_lv_pmos
+} -body {
+    heimap::tables::lookup tt sg13_lv_pmos noise_factor 0.75 0 0.13 0.45
+} -cleanup restore_tables -returnCodes error -match glob -result {*'1.8946x' is not a number*}
 
 # PASSIVES
 test tables-9 {C2 at tt agrees with a hand calculation from the kit's area and edge terms} -body {

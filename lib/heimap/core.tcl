@@ -6,6 +6,7 @@ namespace eval heimap {
     # CPU seconds of the last ngspice run and of all runs in this process
     variable spice_seconds 0.0
     variable spice_total 0.0
+    variable boltzmann 1.380649e-23
 }
 
 # ERRORS
