@@ -81,10 +81,11 @@ test sampler-6 {the source width gives a least reach of 1.2 over the corners, wi
 } -result {ss_cold 1}
 
 # AGAINST HAND CALCULATIONS AND SECOND SIMULATIONS
-test sampler-7 {kT/C on C2 at tt against the hand figure} -body {
+test sampler-7 {kT/C on C2 at tt against the hand figure, times the switches' noise factor} -body {
     set c2 [expr {1.5e-15 * 18.2 * 18.2 + 40e-18 * 4 * 18.2}]
     set hand [expr {sqrt(1.380649e-23 * 300.15 / $c2) * 1e6}]
-    list [format %.2f $hand] [within [dict get [figures_at tt] ktc_uv] $hand 0.002]
+    set figures [figures_at tt]
+    list [format %.2f $hand] [within [dict get $figures ktc_uv] [expr {$hand * sqrt([dict get $figures ktc_factor])}] 0.002]
 } -result {91.06 1}
 
 test sampler-8 {S1's release at ff against half the channel charge from a direct operating point} -body {
@@ -207,5 +208,84 @@ test sampler-15 {the steering release is the larger of its two levels, either or
 test sampler-16 {estimates without one of the releases fail} -body {
     heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref 0.4}
 } -returnCodes error -result {no steer_low release was measured}
+
+# NOISE ON C2
+# Gates of 1 and 3 kOhm with factors 1.85 and 1.0 weigh (1.85 + 3) / 4
+test sampler-17 {the loop's noise factor weighs gates in series by resistance, in both orders} -body {
+    list [format %.4f [heimap::sampler::loop_noise_factor {{1e-3 1.85} {3.333333e-4 1.0}}]] \
+         [format %.4f [heimap::sampler::loop_noise_factor {{3.333333e-4 1.0} {1e-3 1.85}}]] \
+         [format %.4f [heimap::sampler::loop_noise_factor {{2e-4 1.3}}]]
+} -result {1.2125 1.2125 1.3000}
+
+test sampler-18 {a gate's noise factor weighs its halves by conductance, against .noise of a gate at ff} -body {
+    # At ff the NMOS carries over a quarter of the conductance at VREF
+    lassign [heimap::sampler::tg_noise ff 1.32 0.75 1.0 1.0] conductance factor
+    set simulated [direct_noise_factor ff 1.0 1.0 0.75]
+    list [expr {$simulated < 1.75}] [within $factor $simulated 0.01]
+} -result {1 1}
+
+test sampler-19 {a gate that conducts just above zero closes the loop, and one at zero fails} -body {
+    list [format %.2f [heimap::sampler::loop_noise_factor {{1e-15 1.85} {1e-3 1.0}}]] \
+         [catch {heimap::sampler::loop_noise_factor {{0 1.85} {1e-3 1.0}}} message] $message \
+         [catch {heimap::sampler::loop_noise_factor {}} message] $message
+} -result {1.85 1 {a switch in the kT/C loop has conductance 0, so it closes no loop} 1 {the kT/C loop holds no switch}}
+
+# The tool leaves out the junctions on PL and PM, which add some 2 fF in
+# series to C2, and takes each half's conductance per width from a 1 um
+# device between body rows 0.45 V apart. Together they leave 0.5% at tt and
+# 1.0% at ff, where the NMOS carries most, so the limit is 2%.
+foreach corner {tt ff} {
+    test sampler-20-$corner "the predicted noise on C2 at $corner against .noise of the schematic within 2%" -body {
+        lassign [default_sizing] spec sizes
+        set c [heimap::corners::get $corner]
+        set vdd [dict get $c vdd]
+        set folder [heimap::spice_folder [file join $project build scratch sampler_ktc_$corner]]
+        heimap::netlist::write cscg_sampler $sizes [file join $folder cell.spice] test
+        heimap::write_file [file join $folder run.sp] "kT/C on C2 with S1 and S2 closed
+.lib cornerMOSlv.lib mos_[dict get $c process]
+.lib cornerCAP.lib cap_[dict get $c cap]
+.temp [dict get $c temp]
+.include cell.spice
+VDD vdd 0 $vdd
+VREF vref 0 [dict get $spec vref] ac 1
+VNON vnon 0 [lindex [dict get $spec gate_range] 1]
+VPPM ppm 0 0
+VS1 s1 0 $vdd
+VS2 s2 0 $vdd
+X1 vnon ppm s1 s2 pl pm vref vdd 0 cscg_sampler
+.control
+noise v(x1.xc2.1,pm) vref dec 20 1 100e9
+setplot noise2
+print onoise_total
+.endc
+.end
+"
+        set simulated [expr {[printed [heimap::run_spice $folder [file join $folder run.sp]] onoise_total] * 1e6}]
+        within [dict get [figures_at $corner] ktc_uv] $simulated 0.02
+    } -result 1
+}
+
+# DAMAGED TABLES
+test sampler-21 {a noise factor of zero in the tables stops the prediction} -setup {
+    default_sizing
+    damaged_tables factor_zero {regsub -all -line {^([0-9].*\t)[^\t]+$} $text {\10}} sg13_lv_pmos
+} -body {
+    figures_at tt
+} -cleanup restore_tables -returnCodes error -result {the tables give sg13_lv_pmos a noise factor of 0 at tt, VGS 0.75 V, which no channel has}
+
+test sampler-22 {a noise factor just above zero passes} -setup {
+    default_sizing
+    damaged_tables factor_tiny {regsub -all -line {^([0-9].*\t)[^\t]+$} $text {\11e-9}} sg13_lv_pmos
+} -body {
+    set factor [dict get [figures_at tt] ktc_factor]
+    expr {$factor > 0 && $factor < 0.1}
+} -cleanup restore_tables -result 1
+
+test sampler-23 {a table without the noise factor column stops the prediction} -setup {
+    default_sizing
+} -body {
+    damaged_tables factor_absent {regsub -all -line {\t[^\t]*$} $text ""} sg13_lv_pmos
+    figures_at tt
+} -cleanup restore_tables -returnCodes error -match glob -result {*sg13_lv_pmos.tsv has columns*}
 
 cleanupTests

@@ -22,7 +22,6 @@ namespace eval heimap::sampler {
     # S2 settles PL between SW_STT (22 ns) and SW_COMP (25 ns), to a quarter
     # LSB in a quarter of that interval
     variable settle_time     0.75e-9
-    variable boltzmann       1.380649e-23
 }
 
 # DEVICE FIGURES
@@ -33,6 +32,47 @@ proc heimap::sampler::tg_conductance {corner vdd v wn wp} {
     set gn [heimap::tables::lookup $corner sg13_lv_nmos gds_w [expr {$vdd - $v}] 0 $switch_length $v]
     set gp [heimap::tables::lookup $corner sg13_lv_pmos gds_w $v 0 $switch_length [expr {$vdd - $v}]]
     expr {$wn * $gn + $wp * $gp}
+}
+
+# Conductance and thermal noise factor of a transmission gate whose two ends
+# sit at v. The noise currents of the halves add, so the gate's factor is
+# theirs weighted by conductance.
+proc heimap::sampler::tg_noise {corner vdd v wn wp} {
+    variable switch_length
+    set halves {}
+    foreach device {sg13_lv_nmos sg13_lv_pmos} w [list $wn $wp] vgs [list [expr {$vdd - $v}] $v] vsb [list $v [expr {$vdd - $v}]] {
+        set g [expr {$w * [heimap::tables::lookup $corner $device gds_w $vgs 0 $switch_length $vsb]}]
+        set factor [heimap::tables::lookup $corner $device noise_factor $vgs 0 $switch_length $vsb]
+        if {![heimap::is_number $factor]} {
+            heimap::fail "the tables give $device a noise factor of '$factor' at $corner"
+        }
+        if {$factor <= 0} {
+            heimap::fail "the tables give $device a noise factor of [format %.3g $factor] at $corner, VGS [format %.2f $vgs] V, which no channel has"
+        }
+        lappend halves $g $factor
+    }
+    lassign $halves gn fn gp fp
+    list [expr {$gn + $gp}] [expr {($gn * $fn + $gp * $fp) / ($gn + $gp)}]
+}
+
+# Noise factor of gates in series around a capacitor, from their
+# {conductance factor} pairs. Each gate puts a noise voltage of 4kT f R in
+# series with the loop, whose noise bandwidth is 1 / (4 C sum R), so the
+# capacitor sees kT/C times the factors weighted by resistance. Parasitics
+# from the loop to ground are left out.
+proc heimap::sampler::loop_noise_factor {gates} {
+    set weighted 0.0
+    set resistance 0.0
+    foreach gate $gates {
+        lassign $gate g factor
+        if {![heimap::is_number $g] || $g <= 0} {
+            heimap::fail "a switch in the kT/C loop has conductance $g, so it closes no loop"
+        }
+        set weighted [expr {$weighted + $factor / $g}]
+        set resistance [expr {$resistance + 1.0 / $g}]
+    }
+    if {$resistance == 0} { heimap::fail "the kT/C loop holds no switch" }
+    expr {$weighted / $resistance}
 }
 
 # Channel charge per um of each half of a transmission gate at v, in C
@@ -73,7 +113,6 @@ proc heimap::sampler::figures {spec sizes corner} {
     variable source_length
     variable wiring
     variable floating_pm
-    variable boltzmann
     set vdd [heimap::corners::get $corner vdd]
     set vref [dict get $spec vref]
     set swing [dict get $spec swing]
@@ -114,12 +153,16 @@ proc heimap::sampler::figures {spec sizes corner} {
     }
     set settle [expr {($cpl + $floating_pm) / [tg_conductance $corner $vdd $vref $s2_n $s2_p] * log($swing / ($lsb / 4.0))}]
 
+    # Noise on C2 with S1 and S2 holding both plates at VREF
+    set ktc_factor [loop_noise_factor [list [tg_noise $corner $vdd $vref $s1_n $s1_p] [tg_noise $corner $vdd $vref $s2_n $s2_p]]]
+    set ktc [expr {sqrt($ktc_factor * $heimap::boltzmann * [heimap::corners::kelvin $corner] / $c2)}]
+
     dict create corner $corner process [heimap::corners::get $corner process] vdd $vdd temp [heimap::corners::get $corner temp] c2_ff [expr {$c2 * 1e15}] cpl_ff [expr {$cpl * 1e15}] dt_ns [expr {$dt * 1e9}] \
         peak_ua [expr {$peak * 1e6}] drop_s1_mv [expr {$drop_first * 1e3}] drop_steer_mv [expr {$drop_steer * 1e3}] \
         vds_low [expr {$vds_low}] vdssat $vdssat sat_margin_mv [expr {$margin * 1e3}] reach $reach \
         isrc_bottom_ua [expr {$current_bottom * 1e6}] isrc_top_ua [expr {$current_top * 1e6}] \
         injection_lsb $releases settle_ns [expr {$settle * 1e9}] \
-        ktc_uv [expr {sqrt($boltzmann * [heimap::corners::kelvin $corner] / $c2) * 1e6}]
+        ktc_factor $ktc_factor ktc_uv [expr {$ktc * 1e6}]
 }
 
 # SIZING

@@ -26,6 +26,7 @@ The list of what is not met or not built yet is `signoff/pending`.
 - The steering PMOS is drawn 1.8 times as wide as its NMOS, so that the overlap charge of the two gates cancels on release.
 - S2 settles PL to a quarter LSB in 0.75 ns.
 - The sampling window at each corner is the PPM generator's predicted dt.
+- The predicted noise on C2 is kT/C times the thermal noise factor of S1 and S2 in series, weighted by their resistances, with each gate's factor that of its halves weighted by conductance. The tables measure each device's factor at VDS = 0, where the kit's PMOS reads about 1.85 and the NMOS about 1.0.
 
 The sampler's devices, figures and known weaknesses are in doc/sampler.md, and the review findings with the tests that cover them in doc/design_review.rst.
 
