@@ -131,7 +131,7 @@ These cases were found by reading the sampler's first landing, its bench records
    * - L1
      - The prediction of the noise on C2 was kT/C alone, while the kit's card for sg13_lv_pmos sets a channel noise factor of 1.85 that holds at VDS = 0. S1 and S2 conduct through their PMOS at VREF, and ktc_prediction read 25% to 36% over at every corner.
      - ``heimap tables`` measures each device's channel noise at VDS = 0 against 4kT gds at every corner. The noise on C2 is predicted as kT/C at the corner's temperature times the noise factor of S1 and S2, each gate's halves weighted by conductance and the two gates in series by resistance.
-     - KTC_STATE
+     - Fixed. Tests tables-12 and tables-13 hold the factor against .noise of an NMOS switch (1.00) and a PMOS switch (1.89), sampler-18 holds a gate's weighting at ff, and sampler-20 holds the prediction within 2% of .noise of the schematic at tt and ff. Tables-14 to tables-16, sampler-19 and sampler-21 to sampler-23 refuse missing and garbled inputs. After extraction the row ktc_prediction reads 2.1% at tt, 1.9% at ss and 2.9% at ff in the signoff run of commit 41b372a.
    * - L2
      - The injection invariant counted half the channel charge of the larger half of each switch, and a transient of the schematic released 2.3 times that from S1 at tt. An invariant that under-reads by more than a factor of 2 can pass a sizing that fails.
      - The tool runs a release transient of the sampler's schematic at every corner of the tables, in the order of the sampler bench, and judges the invariant on it. It counts the channel charge, both gate overlaps and the delay of the cell's own inverter between the two gates. The channel-charge figure stays only to stop the width loop.
