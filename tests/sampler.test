@@ -290,4 +290,28 @@ test sampler-23 {a table without the noise factor column stops the prediction} -
     figures_at tt
 } -cleanup restore_tables -returnCodes error -match glob -result {*sg13_lv_pmos.tsv has columns*}
 
+# The bench's steps on the extracted cell of one signoff run stand in for a
+# run of the bench here, which would need the extraction.
+test sampler-24 {the release estimate is at least the extracted step at tt, ss and ff, and within 1.5 times it at tt} -body {
+    lassign [default_sizing] spec sizes
+    set measured [dict create]
+    foreach line [split [heimap::read_file [file join $project tests fixtures extracted_release_steps.txt]] \n] {
+        if {$line eq "" || [string match #* $line] || [string match corner* $line]} continue
+        lassign $line corner s1 s2 vref low
+        dict set measured $corner [heimap::release::estimates [dict create s1 $s1 s2 $s2 steer_vref $vref steer_low $low]]
+    }
+    set faults {}
+    dict for {corner steps} $measured {
+        set figures [figures_at $corner]
+        set sample [expr {[dict get $figures dt_ns] * 1e-9 / [dict get $figures reach]}]
+        set estimate [heimap::release::estimates [heimap::release::steps $spec $sizes $corner $sample]]
+        dict for {name step} $steps {
+            set value [dict get $estimate $name]
+            if {$value < $step} { lappend faults [format "%s %s %.2f under %.2f" $corner $name $value $step] }
+            if {$corner eq "tt" && $value > 1.5 * $step} { lappend faults [format "%s %s %.2f over 1.5 times %.2f" $corner $name $value $step] }
+        }
+    }
+    return $faults
+} -result {}
+
 cleanupTests
