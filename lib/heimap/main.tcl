@@ -92,7 +92,7 @@ proc heimap::command_size {arguments} {
     check_against_tables $spec $path
 
     # PPM GENERATOR
-    set ppm_sizes [ppm::size $spec]
+    set ppm_sizes [lindex [ppm::sized $spec] 0]
     set ppm_figures [ppm::all_figures $spec $ppm_sizes]
     say "PPM generator sized: delay-stage loads [dict get $ppm_sizes load1_p w] um at L [dict get $ppm_sizes load1_p l] um"
     say [format "%-8s %7s %9s %9s %9s %9s" corner dt_ns stage_ns reset_ns delay_ns fraction]

@@ -185,11 +185,22 @@ proc heimap::ppm::size {spec} {
     devices [heimap::solve $function $least_load $widest $target "delay-stage load width"]
 }
 
+# The sizes and the window of every corner in ns for a specification, made
+# once, since the other cells' sizing loops ask for the window many times
+proc heimap::ppm::sized {spec} {
+    variable cache
+    if {![dict exists $cache $spec]} {
+        set sizes [size $spec]
+        set windows [dict map {corner figures} [all_figures $spec $sizes] { dict get $figures dt_ns }]
+        dict set cache $spec [list $sizes $windows]
+    }
+    dict get $cache $spec
+}
+
 # The sampling window at a corner in seconds, for the sizing of the other cells
 proc heimap::ppm::window {corner spec} {
-    variable cache
-    if {![dict exists $cache $spec]} { dict set cache $spec [size $spec] }
-    expr {[dict get [figures $spec [dict get $cache $spec] $corner] dt_ns] * 1e-9}
+    lassign [sized $spec] sizes windows
+    expr {[dict get $windows $corner] * 1e-9}
 }
 
 proc heimap::ppm::all_figures {spec sizes} {
