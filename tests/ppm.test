@@ -63,7 +63,7 @@ test ppm-2.1 {the sized delay stages give window_ns at tt within the 10 nm width
     within [dict get [heimap::ppm::figures $spec $sizes tt] dt_ns] [dict get $spec window_ns] 0.005
 } -result 1
 
-test ppm-2.2 {the window is twice the stage delay plus the output gates, by hand from the tt tables} -body {
+test ppm-2.2 {the window is twice the stage delay plus the output gates, worked out from the rows of the tt tables apart from the tool's lookup} -body {
     lassign [ppm_sizing] spec sizes
     set width [expr {[dict get $sizes load1_p w] + $heimap::ppm::wiring / [heimap::ppm::load_per_width tt]}]
     set rows [lindex [heimap::tables::read_tsv [heimap::tables::path tt delay_stage]] 1]
