@@ -1,7 +1,7 @@
 SPEC ?= specs/cscg_5mhz.tcl
 HEIMAP = bin/heimap
 
-.PHONY: all size netlist layout views tables test signoff clean
+.PHONY: all size netlist layout views tables wiring test signoff clean
 
 all: layout
 
@@ -21,6 +21,13 @@ views: netlist
 
 tables:
 	$(HEIMAP) tables
+
+# The sampler's wiring table comes from the extraction of its layout. The
+# release estimate of heimap size reads it, so it is refreshed whenever the
+# sampler's layout changes, and CI holds it equal to a fresh extraction.
+wiring: layout views
+	signoff extract signoff/cscg.toml cscg_sampler --to build/extracted
+	$(HEIMAP) wiring cscg_sampler build/extracted/cscg_sampler.spice
 
 test:
 	tclsh tests/all.tcl

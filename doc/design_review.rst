@@ -134,8 +134,8 @@ These cases were found by reading the sampler's first landing, its bench records
      - Fixed. Tests tables-12 and tables-13 hold the factor against .noise of an NMOS switch (1.00) and a PMOS switch (1.89), sampler-18 holds a gate's weighting at ff, and sampler-20 holds the prediction within 2% of .noise of the schematic at tt and ff. Tables-14 to tables-16, sampler-19 and sampler-21 to sampler-23 refuse missing and garbled inputs. After extraction the row ktc_prediction reads 2.1% at tt, 1.9% at ss and 2.9% at ff in the signoff run of commit 41b372a.
    * - L2
      - The injection invariant counted half the channel charge of the larger half of each switch, and a transient of the schematic released 2.3 times that from S1 at tt. An invariant that under-reads by more than a factor of 2 can pass a sizing that fails.
-     - The tool runs a release transient of the sampler's schematic at every corner of the tables, in the order of the sampler bench, and judges the invariant on it. It counts the channel charge, both gate overlaps and the delay of the cell's own inverter between the two gates. The channel-charge figure stays only to stop the width loop.
-     - Partly fixed. Test sampler-11 holds the estimate for S1 within a factor of 2 of a second transient of the schematic at tt, and sampler-12 to sampler-16 hold the reading of the steps. The extracted layout departs from the schematic, so the estimate does not meet the aim of lying at or above the bench's step and within a factor of 1.5 of it at tt. S1 and S2 read about twice the extracted step, and the steering switch reads under it at every corner, since the extracted layout adds about 0.9 LSB to its release with PL at VREF. The figures are in the sampler's note.
+     - The tool runs a release transient of the sampler as drawn at every corner of the tables, in the order of the sampler bench, and judges the invariant on it with a margin of a tenth. Each finger is its own device with its drawn strips and pre_layout=0, and the wiring of the sampler's extraction is lumped per pair of nets from a committed table that CI holds equal to a fresh extraction. The channel-charge figure stays only to stop the width loop.
+     - Fixed. Test sampler-24 holds every estimate at or above the extracted step of the signoff run of 41b372a at tt, ss and ff, and within 1.5 times it at tt, where the largest ratio is 1.13. Test sampler-11 still holds S1's estimate within a factor of 2 of a transient of the schematic, and sampler-12 to sampler-16 and wiring-1 to wiring-16 hold the reading of the steps, the table and the drawn devices. The figures are in the sampler's note.
    * - L3
      - A specification that no circuit can meet was accepted or crashed. ``full_scale_ns 300`` at 5 MHz and ``update_rate_mhz 50`` were sized, ``swing 0.5`` and ``gate_range {0.15 0.95}`` ended in a Tcl error from a runaway width, and ``vref 1.1`` stopped on a table lookup that named no input.
      - The specification is refused with one line naming its keys when 1.4 times the full scale plus the window exceeds the 76% of the cycle that auto-zero with the ramp's start (12.5%) and the hold (11.5%) leave, or when VREF plus the swing comes within 100 mV of the lowest VDD, or when VREF minus the swing is not above VSS. The source and the switches stop at 20 um, so a source that no width saturates stops on the saturation invariant with status 3.

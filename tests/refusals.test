@@ -96,6 +96,13 @@ foreach {name changes} $upper_inside {
     } -result {0 {} written}
 }
 
+# swing 0.23 is sized wider switches for the lower PL, whose release stops
+# the tool on the injection invariant. The headroom rule itself lets it pass.
+test refusals-upper-swing_not_refused {swing 0.23 is not refused on the upper headroom rule} -body {
+    lassign [sized swing_not_refused {swing 0.23}] status count errors written
+    list [expr {$status != 1}] [string match "*puts PM*" $errors]
+} -result {1 0}
+
 test refusals-2.3 {the lowest supply is picked from unequal corners in both orders} -body {
     list [heimap::spec::lowest_supply {a {vdd 1.2} b {vdd 1.08}}] [heimap::spec::lowest_supply {b {vdd 1.08} a {vdd 1.2}}] \
         [heimap::spec::lowest_supply $heimap::corners::all]

@@ -149,9 +149,10 @@ meas tran saturation find @n.x1.xsource.nsg13_lv_nmos\[vdss\] when state=0.2
          [within [dict get $figures sat_margin_mv] $simulated_margin 0.3]
 } -result {1 1}
 
-# The tool's estimate comes from its own release transient of the schematic,
-# which counts the channel charge, both gate overlaps and the delay of the
-# cell's inverter between the two gates. This deck opens S1 alone.
+# The tool's estimate comes from its own release transient of the cell as
+# drawn, which counts the channel charge, both gate overlaps, the wiring and
+# the delay of the cell's inverter between the two gates. This deck opens S1
+# alone in the schematic.
 test sampler-11 {S1's release estimate at tt lies within a factor of 2 of a transient of the schematic} -body {
     lassign [default_sizing] spec sizes
     set folder [heimap::spice_folder [file join $project build scratch sampler_release]]
@@ -202,10 +203,14 @@ test sampler-14 {a release transient that printed nothing fails} -body {
 } -returnCodes error -result {the release transient printed no s1_before}
 
 test sampler-15 {the steering release is the larger of its two levels, either order} -body {
-    list [dict get [heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref -0.6 steer_low 0.4}] steer] \
-         [dict get [heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref 0.4 steer_low -0.6}] steer] \
-         [dict get [heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref 0.4 steer_low -0.6}] s2]
+    list [dict get [heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref -0.6 steer_low 0.4} 1.0] steer] \
+         [dict get [heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref 0.4 steer_low -0.6} 1.0] steer] \
+         [dict get [heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref 0.4 steer_low -0.6} 1.0] s2]
 } -result {0.6 0.6 0.3}
+
+test sampler-15.1 {the estimates carry the tool's margin of a tenth} -body {
+    lmap {name value} [heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref 0.4 steer_low -0.6}] { format "%s %.3f" $name $value }
+} -result {{s1 0.220} {s2 0.330} {steer 0.660}}
 
 test sampler-16 {estimates without one of the releases fail} -body {
     heimap::release::estimates {s1 0.2 s2 -0.3 steer_vref 0.4}
@@ -298,7 +303,7 @@ test sampler-24 {the release estimate is at least the extracted step at tt, ss a
     foreach line [split [heimap::read_file [file join $project tests fixtures extracted_release_steps.txt]] \n] {
         if {$line eq "" || [string match #* $line] || [string match corner* $line]} continue
         lassign $line corner s1 s2 vref low
-        dict set measured $corner [heimap::release::estimates [dict create s1 $s1 s2 $s2 steer_vref $vref steer_low $low]]
+        dict set measured $corner [heimap::release::estimates [dict create s1 $s1 s2 $s2 steer_vref $vref steer_low $low] 1.0]
     }
     set faults {}
     dict for {corner steps} $measured {

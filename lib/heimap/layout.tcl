@@ -239,6 +239,25 @@ proc heimap::layout::sides {nodes riser} {
     dict create gate $gate even $even odd $odd rail [expr {$odd eq $bulk}] capacitor [expr {$even eq $bulk && $odd eq $bulk}]
 }
 
+# The nets on a device's even and odd strips, as the cell's plan draws them
+proc heimap::layout::strip_nets {cell name} {
+    variable plans
+    if {![drawable $cell]} { heimap::fail "cell $cell has no layout" }
+    set nodes [netlist_nodes $cell]
+    if {![dict exists $nodes $name]} { heimap::fail "cell $cell has no device $name" }
+    set riser ""
+    if {[dict exists $plans $cell plate]} {
+        set plate [dict get $plans $cell plate]
+        lassign [dict get $nodes [dict get $plate device]] top_net bottom_net
+        dict for {column devices} [dict get $plans $cell columns] {
+            if {$name ni $devices} continue
+            if {[dict exists $plate top] && [dict get $plate top] eq $column} { set riser $top_net }
+            if {[dict get $plate bottom] eq $column} { set riser $bottom_net }
+        }
+    }
+    sides [dict get $nodes $name] $riser
+}
+
 # CELL PLAN
 
 proc heimap::layout::drawable {cell} {

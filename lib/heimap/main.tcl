@@ -2,7 +2,8 @@ namespace eval heimap {
     variable usage "usage: heimap tables ?-into DIR? ?CORNER ...?
        heimap size ?-into DIR? ?SPEC?
        heimap netlist ?-into DIR? ?-sizes FILE?
-       heimap layout ?-into DIR? ?-sizes FILE?"
+       heimap layout ?-into DIR? ?-sizes FILE?
+       heimap wiring ?-into DIR? CELL EXTRACTED"
 }
 
 proc heimap::options {arguments defaults} {
@@ -42,6 +43,7 @@ proc heimap::main {arguments} {
             size    { command_size $arguments }
             netlist { command_netlist $arguments }
             layout  { command_layout $arguments }
+            wiring  { command_wiring $arguments }
             default { fail $usage }
         }
     } message options]
@@ -51,6 +53,21 @@ proc heimap::main {arguments} {
         INVARIANT { puts stderr $message; return 3 }
         default   { puts stderr "heimap: internal error: [dict get $options -errorinfo]"; return 2 }
     }
+}
+
+# WIRING
+
+proc heimap::command_wiring {arguments} {
+    lassign [options $arguments [list into $wiring::folder]] options rest
+    if {[llength $rest] != 2} { fail "wiring takes a cell and its extracted netlist" }
+    lassign $rest cell extracted
+    if {![dict exists $netlist::cells $cell]} { fail "unknown cell $cell" }
+    set pairs [wiring::from_extraction $extracted [netlist::nets $cell]]
+    set path [file join [dict get $options into] $cell.tsv]
+    wiring::write_table $cell $pairs $path [relative $extracted]
+    set total 0.0
+    dict for {pair value} $pairs { set total [expr {$total + $value}] }
+    say [format "wrote %s: %d pairs of nets, %.2f fF in all" [relative $path] [dict size $pairs] [expr {$total * 1e15}]]
 }
 
 # SIZE

@@ -7,9 +7,13 @@ namespace eval heimap::release {
     variable lead  0.5e-9
     variable lag   2.5e-9
     variable folder [file join $heimap::root build release]
+    # The drawn cell with its lumped wiring read up to 6% under the extracted
+    # cell at tt, ss and ff, which spreads the wiring over its resistance, so
+    # the estimate is raised by a tenth.
+    variable margin 1.1
 }
 
-# SCHEMATIC TRANSIENT
+# TRANSIENT OF THE DRAWN CELL
 
 proc heimap::release::pulse {points} {
     set words {}
@@ -17,7 +21,7 @@ proc heimap::release::pulse {points} {
     return "pwl([join $words])"
 }
 
-# The sampler's own schematic releases each switch in turn, in the order of
+# The sampler as drawn releases each switch in turn, in the order of
 # the sampler bench: S1 while S2 holds PL at VREF, then S2, then the steering
 # switch with PL at VREF and at its lowest level. The source is off except
 # while it samples, so that no drift crosses a release.
@@ -60,11 +64,13 @@ proc heimap::release::lines {spec corner sample} {
     list $lines $names
 }
 
-# Each release's step in LSB, signed, from a run of the cell's schematic
-proc heimap::release::steps {spec sizes corner sample} {
+# Each release's step in LSB, signed, from a run of the cell as drawn, with
+# the wiring capacitance of the cell's table
+proc heimap::release::steps {spec sizes corner sample {wiring {}}} {
     variable folder
+    if {$wiring eq {}} { set wiring [heimap::wiring::table cscg_sampler] }
     set run [heimap::spice_folder [file join $folder $corner]]
-    heimap::netlist::write cscg_sampler $sizes [file join $run cscg_sampler.spice] "heimap size"
+    heimap::netlist::write cscg_sampler $sizes [file join $run cscg_sampler.spice] "heimap size" drawn [heimap::wiring::cards $wiring]
     lassign [lines $spec $corner $sample] body names
     set c [heimap::corners::get $corner]
     heimap::write_file [file join $run release.sp] [join [concat [list "* sampler releases at $corner" \
@@ -88,11 +94,12 @@ proc heimap::release::read_steps {log names lsb} {
 }
 
 # The release of each switch in LSB, the steering switch's the larger of its
-# two levels
-proc heimap::release::estimates {steps} {
+# two levels, with the margin
+proc heimap::release::estimates {steps {margin {}}} {
+    if {$margin eq {}} { set margin $heimap::release::margin }
     foreach name {s1 s2 steer_vref steer_low} {
         if {![dict exists $steps $name]} { heimap::fail "no $name release was measured" }
     }
-    dict create s1 [expr {abs([dict get $steps s1])}] s2 [expr {abs([dict get $steps s2])}] \
-        steer [expr {max(abs([dict get $steps steer_vref]), abs([dict get $steps steer_low]))}]
+    dict create s1 [expr {$margin * abs([dict get $steps s1])}] s2 [expr {$margin * abs([dict get $steps s2])}] \
+        steer [expr {$margin * max(abs([dict get $steps steer_vref]), abs([dict get $steps steer_low]))}]
 }

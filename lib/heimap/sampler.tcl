@@ -12,12 +12,10 @@ namespace eval heimap::sampler {
     # saturation invariant reports what is missing.
     variable width_limit     20.0
     # The steering PMOS is drawn wider than its NMOS, so that the overlap
-    # charge of its rising gate cancels that of the falling NMOS gate. Equal
-    # widths left 1.15 LSB on C2 at ff in a release transient of the
-    # schematic. The extracted layout adds some 0.5 LSB of coupling from the
-    # gate lines and sd, and 1.8 centres the steps taken with PL at VREF and
-    # at its lowest level.
-    variable steering_balance 1.8
+    # charge of its rising gate cancels that of the falling NMOS gate. On the
+    # cell as drawn, with its wiring, 1.9 gives the least of the larger
+    # steering step over the corners and the crossings.
+    variable steering_balance 1.9
     # PL's wiring and plate parasitic to ground, VREF and sd, as extracted
     # from the first layout of the cell
     variable wiring          8e-15

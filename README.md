@@ -23,7 +23,7 @@ The list of what is not met or not built yet is `signoff/pending`.
 - C2 is one cap_cmim plate sized for `c2_pf` at tt.
 - The sampling source (L = 1 um) is sized on charge. Its reach, Isrc(top of the gate range) times the sampling window over (C2 + Cpl) times the swing, must be at least 1.2 at every corner of the tables. The crossing of slow devices at -40 C and 1.32 V sets the width.
 - S1 and the steering switch carry the whole sample current, so their drops come off the source's VDS. They take the smallest width that leaves the source 50 mV above VDSsat at the lowest PL at tt, ss and ff, and above zero at the two crossings.
-- The steering PMOS is drawn 1.8 times as wide as its NMOS, so that the overlap charge of the two gates cancels on release.
+- The steering PMOS is drawn 1.9 times as wide as its NMOS, so that the overlap charge of the two gates cancels on release in the cell as drawn.
 - S2 settles PL to a quarter LSB in 0.75 ns.
 - The sampling window at each corner is the PPM generator's predicted dt.
 - The predicted noise on C2 is kT/C times the thermal noise factor of S1 and S2 in series, weighted by their resistances, with each gate's factor that of its halves weighted by conductance. The tables measure each device's factor at VDS = 0, where the kit's PMOS reads about 1.85 and the NMOS about 1.0.
@@ -62,7 +62,7 @@ The cell's note is doc/comparator.md.
 | invariant | limit |
 |---|---|
 | saturation | source at least 50 mV above VDSsat at the lowest PL at tt, ss, ff, above 0 V at the crossings, and reach at least 1.2 at every corner |
-| injection | the release of S1, S2 and the steering switch onto C2, in a transient of the sampler's schematic that the tool runs at every corner, under one LSB at 6 bits |
+| injection | the release of S1, S2 and the steering switch onto C2, in a transient of the sampler as drawn with its extracted wiring, which the tool runs at every corner, raised by a tenth and under one LSB at 6 bits |
 | restart | the comparator reads no crossing when the ramp starts, and a zero sample gives a pulse of at least 1.25 times the sampling window at every corner |
 | window_fraction | dt at the slowest corner of the tables times the update rate, under 0.1 |
 
@@ -77,7 +77,7 @@ Two commands set up and check everything on a fresh machine.
 
 A test that fails and is listed with its reason in tests/misses.txt is printed as a listed miss and does not fail `make test`.
 
-Other targets are `make tables` (regenerates tables/ from the kit's models), `make views` (copies the built netlists into cells/ for committing) and `make signoff`.
+Other targets are `make tables` (regenerates tables/ from the kit's models), `make wiring` (extracts the sampler's layout with `signoff extract` and writes its wiring table), `make views` (copies the built netlists into cells/ for committing) and `make signoff`.
 
 The tool's commands are these.
 
@@ -87,6 +87,7 @@ The tool's commands are these.
 | `bin/heimap size ?SPEC?` | specification, tables | build/heimap/sizes.tcl, build/heimap/predicted.json |
 | `bin/heimap netlist` | sizes | build/cells/CELL.spice |
 | `bin/heimap layout` | sizes | build/layout/CELL.tcl, build/gds/CELL.gds |
+| `bin/heimap wiring CELL EXTRACTED` | an extracted netlist of the cell | tables/wiring/CELL.tsv, the wiring capacitance per pair of nets |
 
 A bad specification stops the tool with one line before anything is written. It is refused for a missing or unknown key, a garbled dict, a value of the wrong kind, a gate range outside the tables, a window that the delay stages cannot give, a kit other than ihp-sg13g2, a timing budget that does not fit one cycle, or a VREF and swing that put PM less than 100 mV under the lowest supply or PL at or below VSS. Auto-zero with the start of the ramp takes 12.5% of the cycle and the hold 11.5%, and the remaining 76% must hold a ramp window of 1.4 times full_scale_ns followed by the sampling window window_ns.
 
