@@ -1,60 +1,6 @@
 namespace eval heimap::layout {
-    # Columns run from left to right. Each holds an NMOS below the routing
-    # channel, a PMOS above it, or both. The plate, where a
-    # cell has one, lies above the PMOS row and is reached by the odd-side
-    # lines of the columns named. A top plate that no column reaches gets a
-    # TopMetal1 tab of its own to carry its label.
-    variable plans {
-        cscg_sampler {
-            columns {
-                ppm_inverter {ppm_inverter_n ppm_inverter_p}
-                source       {source}
-                dump         {dump_n dump_p}
-                steer        {steer_n steer_p}
-                s2           {s2_n s2_p}
-                s2_inverter  {s2_inverter_n s2_inverter_p}
-                s1           {s1_n s1_p}
-                s1_inverter  {s1_inverter_n s1_inverter_p}
-            }
-            plate {device c2 top steer bottom s1}
-        }
-        cscg_comparator {
-            columns {
-                bias_cap      {bias_cap_n}
-                offset        {offset_n}
-                input         {sink_n input_p}
-                offset_switch {offset_switch_n}
-                s0            {s0_n s0_p}
-                rst_inverter  {rst_inverter_n rst_inverter_p}
-                load          {load_n}
-                hold          {hold_n}
-                restore       {restore_n restore_p}
-                out           {out_n out_p}
-            }
-        }
-        cscg_ramp {
-            columns {
-                bias   {bias_n}
-                mirror {mirror_n}
-                enable {enable_n idle_p}
-            }
-            plate {device c1 bottom enable}
-        }
-        cscg_ppm {
-            columns {
-                nor_late_p {nor_late_p}
-                nor_late_n {nor_late_n}
-                nor_pwm    {nor_pwm_n nor_pwm_p}
-                slow1      {slow1_n slow1_p}
-                load1      {load1_p}
-                restore1   {restore1_n restore1_p}
-                slow2      {slow2_n slow2_p}
-                load2      {load2_p}
-                restore2   {restore2_n restore2_p}
-                late       {late_n late_p}
-            }
-        }
-    }
+    # Layout plans by cell
+    variable plans [dict create]
 
     # ROUTING GRID
     variable grid         0.005
@@ -240,6 +186,16 @@ proc heimap::layout::sides {nodes riser} {
 }
 
 # CELL PLAN
+
+# Columns run from left to right. Each holds an NMOS below the routing
+# channel, a PMOS above it, or both. The plate, where a cell has one, lies
+# above the PMOS row and is reached by the odd-side lines of the columns
+# named. A top plate that no column reaches gets a TopMetal1 tab of its own
+# to carry its label.
+proc heimap::layout::plan {cell description} {
+    variable plans
+    dict set plans $cell $description
+}
 
 proc heimap::layout::drawable {cell} {
     variable plans
@@ -595,7 +551,7 @@ proc heimap::layout::draw_plate {cell plate sizes nodes risen width floor} {
     cut via4 $bottom_x $bottom_via
 }
 
-# C2 top plate to PL
+# TopMetal1 from the top plate's landing to the plate
 proc heimap::layout::plate_wire {x via_y plate_edge} {
     rect m6 [expr {$x - 0.82}] [expr {$via_y - 0.82}] [expr {$x + 0.82}] $plate_edge
 }

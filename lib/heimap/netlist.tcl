@@ -1,78 +1,16 @@
 namespace eval heimap::netlist {
-    variable cells {
-        cscg_sampler {
-            ports {VNON PPM S1 S2 PL PM VREF VDD VSS}
-            devices {
-                "sampling source"                    {source         {sd VNON VSS VSS}}
-                "steering pair, PL or dump at VREF"  {steer_n        {PL PPM sd VSS}
-                                                      steer_p        {PL ppm_b sd VDD}
-                                                      dump_n         {VREF ppm_b sd VSS}
-                                                      dump_p         {VREF PPM sd VDD}}
-                "S1 from PM to VREF"                 {s1_n           {PM S1 VREF VSS}
-                                                      s1_p           {PM s1_b VREF VDD}}
-                "S2 from PL to VREF"                 {s2_n           {PL S2 VREF VSS}
-                                                      s2_p           {PL s2_b VREF VDD}}
-                "control inverters"                  {ppm_inverter_n {ppm_b PPM VSS VSS}
-                                                      ppm_inverter_p {ppm_b PPM VDD VDD}
-                                                      s1_inverter_n  {s1_b S1 VSS VSS}
-                                                      s1_inverter_p  {s1_b S1 VDD VDD}
-                                                      s2_inverter_n  {s2_b S2 VSS VSS}
-                                                      s2_inverter_p  {s2_b S2 VDD VDD}}
-                "C2, top plate on PL"                {c2             {PL PM}}
-            }
-        }
-        cscg_comparator {
-            ports {PR SW_RST SW_INV OUT NBIAS VDD VSS}
-            devices {
-                "I1, PMOS input over the bias sink"  {input_p        {P1 PR VDD VDD}
-                                                      sink_n         {P1 NBIAS VSS VSS}}
-                "offset sink, off during auto-zero"  {offset_n       {off NBIAS VSS VSS}
-                                                      offset_switch_n {P1 rst_b off VSS}}
-                "S0 from PR to P1"                   {s0_n           {PR SW_RST P1 VSS}
-                                                      s0_p           {PR rst_b P1 VDD}}
-                "load of P1"                         {load_n         {VSS P1 VSS VSS}}
-                "bias line decoupling"               {bias_cap_n     {VSS NBIAS VSS VSS}}
-                "SW_INV hold"                        {hold_n         {P1 SW_INV VSS VSS}}
-                "restoring inverters"                {restore_n      {q P1 VSS VSS}
-                                                      restore_p      {q P1 VDD VDD}
-                                                      out_n          {OUT q VSS VSS}
-                                                      out_p          {OUT q VDD VDD}}
-                "control inverter"                   {rst_inverter_n {rst_b SW_RST VSS VSS}
-                                                      rst_inverter_p {rst_b SW_RST VDD VDD}}
-            }
-        }
-        cscg_ramp {
-            ports {IBIAS EN PM PR VDD VSS}
-            devices {
-                "bias diode and ramp mirror"         {bias_n         {IBIAS IBIAS VSS VSS}
-                                                      mirror_n       {rd IBIAS VSS VSS}}
-                "enable into PM, else from VDD"      {enable_n       {PM EN rd VSS}
-                                                      idle_p         {rd EN VDD VDD}}
-                "C1, top plate on PR"                {c1             {PR PM}}
-            }
-        }
-        cscg_ppm {
-            ports {PWM PPM VDD VSS}
-            devices {
-                "first delay stage"                  {slow1_n        {slow1 PWM VSS VSS}
-                                                      slow1_p        {slow1 PWM VDD VDD}
-                                                      load1_p        {VDD slow1 VDD VDD}
-                                                      restore1_n     {delayed1 slow1 VSS VSS}
-                                                      restore1_p     {delayed1 slow1 VDD VDD}}
-                "second delay stage"                 {slow2_n        {slow2 delayed1 VSS VSS}
-                                                      slow2_p        {slow2 delayed1 VDD VDD}
-                                                      load2_p        {VDD slow2 VDD VDD}
-                                                      restore2_n     {delayed2 slow2 VSS VSS}
-                                                      restore2_p     {delayed2 slow2 VDD VDD}}
-                "inverter of the delayed edge"       {late_n         {late delayed2 VSS VSS}
-                                                      late_p         {late delayed2 VDD VDD}}
-                "NOR of PWM and the late edge"       {nor_pwm_n      {PPM PWM VSS VSS}
-                                                      nor_late_n     {PPM late VSS VSS}
-                                                      nor_late_p     {stack late VDD VDD}
-                                                      nor_pwm_p      {PPM PWM stack VDD}}
-            }
-        }
-    }
+    # Device lists by cell
+    variable cells [dict create]
+}
+
+# CELL DEVICE LISTS
+
+# A description holds the cell's ports and its devices, grouped under the
+# label that heads each group in the netlist. A device's nodes are drain,
+# gate, source and bulk, or a capacitor's top and bottom plate.
+proc heimap::netlist::define {cell description} {
+    variable cells
+    dict set cells $cell $description
 }
 
 proc heimap::netlist::read_sizes {path} {

@@ -538,3 +538,43 @@ proc heimap::comparator::judge {all} {
     }
     return $lines
 }
+
+# DEVICE LIST
+
+heimap::netlist::define cscg_comparator {
+    ports {PR SW_RST SW_INV OUT NBIAS VDD VSS}
+    devices {
+        "I1, PMOS input over the bias sink"  {input_p        {P1 PR VDD VDD}
+                                              sink_n         {P1 NBIAS VSS VSS}}
+        "offset sink, off during auto-zero"  {offset_n       {off NBIAS VSS VSS}
+                                              offset_switch_n {P1 rst_b off VSS}}
+        "S0 from PR to P1"                   {s0_n           {PR SW_RST P1 VSS}
+                                              s0_p           {PR rst_b P1 VDD}}
+        "load of P1"                         {load_n         {VSS P1 VSS VSS}}
+        "bias line decoupling"               {bias_cap_n     {VSS NBIAS VSS VSS}}
+        "SW_INV hold"                        {hold_n         {P1 SW_INV VSS VSS}}
+        "restoring inverters"                {restore_n      {q P1 VSS VSS}
+                                              restore_p      {q P1 VDD VDD}
+                                              out_n          {OUT q VSS VSS}
+                                              out_p          {OUT q VDD VDD}}
+        "control inverter"                   {rst_inverter_n {rst_b SW_RST VSS VSS}
+                                              rst_inverter_p {rst_b SW_RST VDD VDD}}
+    }
+}
+
+# LAYOUT PLAN
+
+heimap::layout::plan cscg_comparator {
+    columns {
+        bias_cap      {bias_cap_n}
+        offset        {offset_n}
+        input         {sink_n input_p}
+        offset_switch {offset_switch_n}
+        s0            {s0_n s0_p}
+        rst_inverter  {rst_inverter_n rst_inverter_p}
+        load          {load_n}
+        hold          {hold_n}
+        restore       {restore_n restore_p}
+        out           {out_n out_p}
+    }
+}

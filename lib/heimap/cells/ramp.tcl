@@ -111,3 +111,27 @@ proc heimap::ramp::figures {spec sizes sampler_sizes corner c_pr} {
         slope_pm_mv_ns [expr {$slope_pm * 1e-6}] slope_pr_mv_ns [expr {$slope_pm * $c1 / ($c1 + $c_pr) * 1e-6}] \
         ramp_supply_ua [expr {[dict get $spec ibias_ua] + $iramp * 1e6}]
 }
+
+# DEVICE LIST
+
+heimap::netlist::define cscg_ramp {
+    ports {IBIAS EN PM PR VDD VSS}
+    devices {
+        "bias diode and ramp mirror"         {bias_n         {IBIAS IBIAS VSS VSS}
+                                              mirror_n       {rd IBIAS VSS VSS}}
+        "enable into PM, else from VDD"      {enable_n       {PM EN rd VSS}
+                                              idle_p         {rd EN VDD VDD}}
+        "C1, top plate on PR"                {c1             {PR PM}}
+    }
+}
+
+# LAYOUT PLAN
+
+heimap::layout::plan cscg_ramp {
+    columns {
+        bias   {bias_n}
+        mirror {mirror_n}
+        enable {enable_n idle_p}
+    }
+    plate {device c1 bottom enable}
+}

@@ -304,3 +304,43 @@ proc heimap::sampler::judge {all} {
     }
     return $lines
 }
+
+# DEVICE LIST
+
+heimap::netlist::define cscg_sampler {
+    ports {VNON PPM S1 S2 PL PM VREF VDD VSS}
+    devices {
+        "sampling source"                    {source         {sd VNON VSS VSS}}
+        "steering pair, PL or dump at VREF"  {steer_n        {PL PPM sd VSS}
+                                              steer_p        {PL ppm_b sd VDD}
+                                              dump_n         {VREF ppm_b sd VSS}
+                                              dump_p         {VREF PPM sd VDD}}
+        "S1 from PM to VREF"                 {s1_n           {PM S1 VREF VSS}
+                                              s1_p           {PM s1_b VREF VDD}}
+        "S2 from PL to VREF"                 {s2_n           {PL S2 VREF VSS}
+                                              s2_p           {PL s2_b VREF VDD}}
+        "control inverters"                  {ppm_inverter_n {ppm_b PPM VSS VSS}
+                                              ppm_inverter_p {ppm_b PPM VDD VDD}
+                                              s1_inverter_n  {s1_b S1 VSS VSS}
+                                              s1_inverter_p  {s1_b S1 VDD VDD}
+                                              s2_inverter_n  {s2_b S2 VSS VSS}
+                                              s2_inverter_p  {s2_b S2 VDD VDD}}
+        "C2, top plate on PL"                {c2             {PL PM}}
+    }
+}
+
+# LAYOUT PLAN
+
+heimap::layout::plan cscg_sampler {
+    columns {
+        ppm_inverter {ppm_inverter_n ppm_inverter_p}
+        source       {source}
+        dump         {dump_n dump_p}
+        steer        {steer_n steer_p}
+        s2           {s2_n s2_p}
+        s2_inverter  {s2_inverter_n s2_inverter_p}
+        s1           {s1_n s1_p}
+        s1_inverter  {s1_inverter_n s1_inverter_p}
+    }
+    plate {device c2 top steer bottom s1}
+}

@@ -230,3 +230,44 @@ proc heimap::ppm::judge {spec all} {
     set fault [window_fault $windows [dict get $spec update_rate_mhz]]
     expr {$fault eq {} ? {} : [list $fault]}
 }
+
+# DEVICE LIST
+
+heimap::netlist::define cscg_ppm {
+    ports {PWM PPM VDD VSS}
+    devices {
+        "first delay stage"                  {slow1_n        {slow1 PWM VSS VSS}
+                                              slow1_p        {slow1 PWM VDD VDD}
+                                              load1_p        {VDD slow1 VDD VDD}
+                                              restore1_n     {delayed1 slow1 VSS VSS}
+                                              restore1_p     {delayed1 slow1 VDD VDD}}
+        "second delay stage"                 {slow2_n        {slow2 delayed1 VSS VSS}
+                                              slow2_p        {slow2 delayed1 VDD VDD}
+                                              load2_p        {VDD slow2 VDD VDD}
+                                              restore2_n     {delayed2 slow2 VSS VSS}
+                                              restore2_p     {delayed2 slow2 VDD VDD}}
+        "inverter of the delayed edge"       {late_n         {late delayed2 VSS VSS}
+                                              late_p         {late delayed2 VDD VDD}}
+        "NOR of PWM and the late edge"       {nor_pwm_n      {PPM PWM VSS VSS}
+                                              nor_late_n     {PPM late VSS VSS}
+                                              nor_late_p     {stack late VDD VDD}
+                                              nor_pwm_p      {PPM PWM stack VDD}}
+    }
+}
+
+# LAYOUT PLAN
+
+heimap::layout::plan cscg_ppm {
+    columns {
+        nor_late_p {nor_late_p}
+        nor_late_n {nor_late_n}
+        nor_pwm    {nor_pwm_n nor_pwm_p}
+        slow1      {slow1_n slow1_p}
+        load1      {load1_p}
+        restore1   {restore1_n restore1_p}
+        slow2      {slow2_n slow2_p}
+        load2      {load2_p}
+        restore2   {restore2_n restore2_p}
+        late       {late_n late_p}
+    }
+}
