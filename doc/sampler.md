@@ -74,7 +74,7 @@ The drawn cell's transient gives these steps, and the estimates with the margin,
 
 ## Results after extraction
 
-The figures below were measured by `signoff sim signoff/cscg.toml sampler ktc --corner tt,ss,ff` on the layout of steering ratio 1.9, extracted with R and C, in the working tree of the commit that set the ratio. The CI run of that commit measures them again in full.
+The figures below were measured by `signoff run signoff/cscg.toml` on commit 4e3d56b, on the netlist extracted with R and C.
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
