@@ -191,7 +191,7 @@ proc heimap::command_netlist {arguments} {
     set sizes [netlist::read_sizes [dict get $options sizes]]
     dict for {cell devices} $sizes {
         set path [file join [dict get $options into] $cell.spice]
-        netlist::write $cell $devices $path [relative [dict get $options sizes]]
+        netlist::write $cell $devices $path [relative [dict get $options sizes]] schematic {} $sizes
         say "wrote [relative $path]"
     }
 }
