@@ -88,14 +88,14 @@ proc heimap::layout::at {row offset} {
     expr {$base + $sign * $offset}
 }
 
-# A rectangle of one layer. A net's first rectangle of lowest rank is where
-# its port label goes.
+# A rectangle of one layer, kept with its net where the caller names one. A
+# net's first rectangle of lowest rank is where its port label goes.
 proc heimap::layout::rect {layer x1 y1 x2 y2 {net {}} {rank 1}} {
     variable shapes
     variable spots
     set box [list [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
                   [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]]
-    lappend shapes [list $layer {*}$box]
+    lappend shapes [list $layer {*}$box $net]
     if {$net ne {} && [regexp {^m[1-6]$} $layer]} {
         if {![dict exists $spots $net] || [lindex [dict get $spots $net] 0] > $rank} {
             lassign $box left bottom right top
@@ -236,9 +236,14 @@ proc heimap::layout::columns {cell sizes nodes risers} {
     variable pitch
     variable slot_edge
     variable active_edge
+    # A port counts as used twice, so that it always has a slot to be
+    # reached from the cell above.
     set uses [dict create]
     dict for {name terminals} $nodes {
         foreach net [lrange $terminals 0 2] { dict incr uses $net }
+    }
+    foreach port [dict get $heimap::netlist::cells $cell ports] {
+        if {[dict exists $uses $port]} { dict incr uses $port }
     }
     set columns {}
     dict for {column names} [dict get $plans $cell columns] {
@@ -442,7 +447,11 @@ proc heimap::layout::draw_device {entry kind rail} {
 
 # Metal2 lines for even sides and gates, Metal4 lines for odd sides, and the
 # tracks. Returns the top end of each plate net's line.
-proc heimap::layout::draw_channel {columns tracks} {
+#
+# A port with no track has only its own line, and the tracks above it leave
+# no room for a stack onto it. Where the column holds one device, that line
+# therefore runs on across the channel into the empty row opposite.
+proc heimap::layout::draw_channel {columns tracks {ports {}}} {
     variable pitch
     variable gate_via
     variable strap
@@ -483,6 +492,8 @@ proc heimap::layout::draw_channel {columns tracks} {
                 set y [dict get $track_y $net]
                 lappend ys [expr {$y - $cut_reach}] [expr {$y + $cut_reach}]
                 cut [expr {$layer eq "m2" ? "via2" : "via3"}] $x $y
+            } elseif {$net in $ports && [dict exists $entry n] != [dict exists $entry p]} {
+                lappend ys [at [expr {[dict exists $entry n] ? "p" : "n"}] -1.1]
             }
 
             # A lone stub is lengthened to Metal2's least area.
@@ -633,7 +644,7 @@ proc heimap::layout::script {cell sizes} {
             if {[dict exists $entry $kind]} { draw_device $entry $kind [dict get $rails $kind] }
         }
     }
-    set risen [draw_channel $columns $tracks]
+    set risen [draw_channel $columns $tracks [dict get $heimap::netlist::cells $cell ports]]
     set well_top [draw_supplies $rails $width [expr {($bottom_row + $top_row) / 2.0}]]
     set floor [expr {max($well_top, [at p [expr {[dict get $rails p] - 0.28}]])}]
     if {[llength $plate]} { draw_plate $cell $plate $sizes $nodes $risen $width $floor }
