@@ -708,43 +708,54 @@ proc heimap::layout::render {cell} {
 
 # COMMAND
 
+# Magic reads the script from the layout folder and writes ../gds.
+proc heimap::layout::run_magic {cell folder script_text into} {
+    set rc [file join [heimap::pdk_root] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set script [file join $folder $cell.tcl]
+    set gds [file join $into gds $cell.gds]
+    set log [file join $folder $cell.log]
+    heimap::write_file $script $script_text
+    file delete -force $gds
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc [file tail $script] < /dev/null >& $log} message]
+    cd $here
+
+    set text [heimap::read_file $log]
+    if {[regexp -line {^heimap layout error: (.*)$} $text -> line]} {
+        heimap::fail "Magic failed on [heimap::relative $script]: $line"
+    }
+    if {$status} {
+        heimap::fail "Magic failed on [heimap::relative $script]: [lindex [split [string trim $message] \n] 0]"
+    }
+    if {[regexp -line {^.*(Error|error:|couldn't|not found|Unknown).*$} $text line]} {
+        heimap::fail "Magic complained on [heimap::relative $script]: [string trim $line]; see [heimap::relative $log]"
+    }
+    if {![file exists $gds] || [file size $gds] == 0} {
+        heimap::fail "Magic left no [heimap::relative $gds]; see [heimap::relative $log]"
+    }
+    heimap::say "wrote [heimap::relative $gds]"
+}
+
+# The leaf cells are drawn first, since an assembly reads their GDS.
 proc heimap::command_layout {arguments} {
     lassign [options $arguments [list into [file join $heimap::root build] sizes [file join $heimap::output sizes.tcl]]] options rest
     if {[llength $rest]} { fail "layout takes no arguments but options" }
     set sizes [netlist::read_sizes [dict get $options sizes]]
     set into [file normalize [dict get $options into]]
-    set rc [file join [pdk_root] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set folder [file join $into layout]
     file mkdir $folder [file join $into gds]
     set drawn 0
     dict for {cell devices} $sizes {
         if {![layout::drawable $cell]} continue
-        set script [file join $folder $cell.tcl]
-        set gds [file join $into gds $cell.gds]
-        set log [file join $folder $cell.log]
-        write_file $script [layout::script $cell $devices]
-        file delete -force $gds
-
-        # Magic reads the script from the layout folder and writes ../gds.
-        set here [pwd]
-        cd $folder
-        set status [catch {exec magic -dnull -noconsole -rcfile $rc [file tail $script] < /dev/null >& $log} message]
-        cd $here
-
-        set text [read_file $log]
-        if {[regexp -line {^heimap layout error: (.*)$} $text -> line]} {
-            fail "Magic failed on [relative $script]: $line"
-        }
-        if {$status} {
-            fail "Magic failed on [relative $script]: [lindex [split [string trim $message] \n] 0]"
-        }
-        if {[regexp -line {^.*(Error|error:|couldn't|not found|Unknown).*$} $text line]} {
-            fail "Magic complained on [relative $script]: [string trim $line]; see [relative $log]"
-        }
-        if {![file exists $gds] || [file size $gds] == 0} {
-            fail "Magic left no [relative $gds]; see [relative $log]"
-        }
-        say "wrote [relative $gds]"
+        layout::run_magic $cell $folder [layout::script $cell $devices] $into
+        incr drawn
+    }
+    dict for {cell devices} $sizes {
+        if {![assembly::drawable $cell]} continue
+        layout::run_magic $cell $folder [assembly::script $cell $sizes] $into
+        say [assembly::summary $cell]
         incr drawn
     }
     if {!$drawn} { fail "no cell in [relative [dict get $options sizes]] has a layout" }
