@@ -15,9 +15,12 @@ layout: netlist
 	$(HEIMAP) layout
 
 # Committed netlists are refreshed from the build with make views, and signoff's
-# rebuilt check holds them equal to what CI builds.
+# rebuilt check holds them equal to what CI builds. The stand-ins for the logic
+# and the init switch are left out, and reach cells/ only inside cscg.spice.
+VIEWS = cscg_sampler cscg_comparator cscg_ramp cscg_ppm cscg
+
 views: netlist
-	cp build/cells/*.spice cells/
+	cp $(VIEWS:%=build/cells/%.spice) cells/
 
 tables:
 	$(HEIMAP) tables

@@ -1,0 +1,59 @@
+namespace eval heimap::cscg {
+    # Sub-cell of each instance
+    variable instances {
+        sampler    cscg_sampler
+        ramp       cscg_ramp
+        comparator cscg_comparator
+        ppm        cscg_ppm
+        logic      cscg_logic
+        init       cscg_init
+    }
+}
+
+# SIZES
+
+# The whole cell is sized by its sub-cells, so its own sizes name only the
+# cell of each instance.
+proc heimap::cscg::size {sizes} {
+    variable instances
+    set whole [dict create]
+    dict for {name cell} $instances {
+        if {![dict exists $sizes $cell]} { heimap::fail "the whole cell needs the sizes of $cell" }
+        dict set whole $name [dict create model $cell]
+    }
+    return $whole
+}
+
+# INSTANCE LIST
+
+# The comparator's sinks are as long as the ramp's bias diode, so that diode
+# is also the input of the comparator's bias mirror.
+heimap::netlist::define cscg {
+    ports {VDD VSS IBIAS VREF VINIT VNON SW_RST SW_INIT SW_STT SW_COMP SW_INV PWM_OUT PPM_OUT}
+    devices {
+        "sampler with S1, S2 and C2"         {sampler        {VNON PPM_OUT S1 S2 PL PM VREF VDD VSS}}
+        "ramp sink with C1"                  {ramp           {IBIAS PWM_OUT PM PR VDD VSS}}
+        "comparator"                         {comparator     {PR SW_RST SW_INV cmp_out IBIAS VDD VSS}}
+        "PPM generator"                      {ppm            {PWM_OUT PPM_OUT VDD VSS}}
+        "PWM latch and gating"               {logic          {SW_RST SW_STT SW_COMP cmp_out PWM_OUT S1 S2 VDD VSS}}
+        "init switch onto PL"                {init           {SW_INIT VINIT PL VDD VSS}}
+    }
+}
+
+# FLOOR PLAN
+
+# The sampler and the ramp carry their plates at the top, so their pins face
+# the comparator's row. PR, PM and PL, the nodes on the plates, are routed
+# first and so take the shortest ways.
+heimap::assembly::plan cscg {
+    rows {
+        {ppm logic}
+        {comparator}
+        {init sampler ramp}
+    }
+    ports {
+        left  {VINIT SW_INIT VNON VREF IBIAS SW_RST SW_STT SW_COMP SW_INV}
+        right {PWM_OUT PPM_OUT}
+    }
+    first {PR PM PL}
+}
