@@ -1,0 +1,118 @@
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# The default sizes of every cell, the whole cell's among them
+proc whole_sizes {} {
+    set cells [default_cells]
+    set sizes [dict create]
+    foreach cell {cscg_sampler cscg_ramp cscg_comparator cscg_ppm} { dict set sizes $cell [dict get $cells $cell] }
+    set sizes [dict merge $sizes [heimap::standin::sizes]]
+    dict set sizes cscg [heimap::cscg::size $sizes]
+}
+
+proc whole_netlist {name} {
+    set sizes [whole_sizes]
+    set path [file join [fresh_folder $name] cscg.spice]
+    heimap::netlist::write cscg [dict get $sizes cscg] $path test schematic {} $sizes
+    heimap::read_file $path
+}
+
+# The connections of the whole cell, sub-cell port to net
+set connections {
+    XSAMPLER    {VNON VNON PPM PPM_OUT S1 S1 S2 S2 PL PL PM PM VREF VREF VDD VDD VSS VSS}
+    XRAMP       {IBIAS IBIAS EN PWM_OUT PM PM PR PR VDD VDD VSS VSS}
+    XCOMPARATOR {PR PR SW_RST SW_RST SW_INV SW_INV OUT cmp_out NBIAS IBIAS VDD VDD VSS VSS}
+    XPPM        {PWM PWM_OUT PPM PPM_OUT VDD VDD VSS VSS}
+    XLOGIC      {SW_RST SW_RST SW_STT SW_STT SW_COMP SW_COMP OUT cmp_out PWM PWM_OUT S1 S1 S2 S2 VDD VDD VSS VSS}
+    XINIT       {SW_INIT SW_INIT VINIT VINIT PL PL VDD VDD VSS VSS}
+}
+
+# NETLIST
+test cscg-1 {the netlist holds each sub-cell once, then cscg with every port and each instance's nodes in its cell's port order, and no m=} -body {
+    set text [whole_netlist cscg_netlist]
+    set ports [dict create]
+    foreach {line cell names} [regexp -all -inline -line {^\.subckt (\S+) (.*)$} $text] { dict lappend ports $cell {*}$names }
+    set found [list [lsort [dict keys $ports]] [dict get $ports cscg] [regexp {\mm=} $text]]
+    dict for {card expected} $::connections {
+        regexp -line "^$card (.*) (\\S+)\$" $text -> nodes cell
+        set wired {}
+        foreach port [dict get $ports $cell] node $nodes { lappend wired $port $node }
+        lappend found [expr {$wired eq $expected}]
+    }
+    return $found
+} -result {{cscg cscg_comparator cscg_init cscg_logic cscg_ppm cscg_ramp cscg_sampler} {VDD VSS IBIAS VREF VINIT VNON SW_RST SW_INIT SW_STT SW_COMP SW_INV PWM_OUT PPM_OUT} 0 1 1 1 1 1 1}
+
+test cscg-2 {an instance of a cell that is not registered is refused} -body {
+    set sizes [whole_sizes]
+    dict set sizes cscg logic model cscg_latch
+    heimap::netlist::write cscg [dict get $sizes cscg] [file join [fresh_folder cscg_unknown] cscg.spice] test schematic {} $sizes
+} -returnCodes error -result {logic of cscg is of cscg_latch, which is neither a registered cell nor a device model}
+
+test cscg-3 {an instance with one node too few is refused} -setup {
+    heimap::netlist::define cscg_short {ports {PWM PPM VDD VSS} devices {"generator" {ppm {PWM PPM VDD}}}}
+} -body {
+    set sizes [whole_sizes]
+    dict set sizes cscg_short ppm model cscg_ppm
+    heimap::netlist::write cscg_short [dict get $sizes cscg_short] [file join [fresh_folder cscg_short] cscg_short.spice] test schematic {} $sizes
+} -cleanup {
+    dict unset heimap::netlist::cells cscg_short
+} -returnCodes error -result {instance ppm of cscg_short has 3 nodes, but cscg_ppm has 4 ports (PWM PPM VDD VSS)}
+
+test cscg-4 {sizes without a sub-cell of the whole cell are refused} -body {
+    set sizes [dict remove [whole_sizes] cscg_init]
+    heimap::netlist::write cscg [dict get $sizes cscg] [file join [fresh_folder cscg_missing] cscg.spice] test schematic {} $sizes
+} -returnCodes error -result {sizes hold no cell cscg_init}
+
+# ASSEMBLY
+test cscg-5 {the assembly refuses a net on a pin that its sub-cell does not have} -body {
+    set sizes [whole_sizes]
+    set nets [heimap::assembly::nets cscg $sizes]
+    dict lappend nets PM {ramp PL}
+    heimap::assembly::script cscg $sizes $nets
+} -returnCodes error -result {assembly of cscg: net PM takes pin PL of ramp, which cscg_ramp does not have}
+
+test cscg-6 {a floor plan that leaves out an instance is refused} -setup {
+    set kept $heimap::assembly::plans
+    dict set heimap::assembly::plans cscg rows {{ppm logic} {comparator} {sampler ramp}}
+} -body {
+    heimap::assembly::script cscg [whole_sizes]
+} -cleanup {
+    set heimap::assembly::plans $kept
+} -returnCodes error -result {assembly of cscg: the floor plan does not place init}
+
+test cscg-7 {every net's metal is one piece with its pins' metal and its port label, and a cut wire is found} -body {
+    heimap::assembly::script cscg [whole_sizes]
+    set clean [heimap::assembly::check]
+    set kept $heimap::assembly::shapes
+    lassign [dict get $heimap::assembly::routes PR] wires
+    set wire {}
+    foreach shape [lsearch -all -inline -regexp $wires {^m[45] }] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$wire eq {} || $x2 - $x1 + $y2 - $y1 > [lindex $wire 3] - [lindex $wire 1] + [lindex $wire 4] - [lindex $wire 2]} { set wire $shape }
+    }
+    set drawn [list [lindex $wire 0] {*}[lmap value [lrange $wire 1 4] { heimap::assembly::snap $value }] PR]
+    set heimap::assembly::shapes [lsearch -all -inline -not -exact $kept $drawn]
+    set removed [expr {[llength $kept] - [llength $heimap::assembly::shapes]}]
+    set cut [heimap::assembly::check]
+    set heimap::assembly::shapes $kept
+    list $clean $removed [string match {net PR is in * pieces} [join $cut]]
+} -result {{} 1 1}
+
+test cscg-8 {nothing of the top level lies over a plate, and every port label lies on the die's edge} -body {
+    heimap::assembly::script cscg [whole_sizes]
+    set over 0
+    foreach name {sampler ramp} {
+        set leaf [heimap::assembly::leaf [dict get [heimap::assembly::instances cscg [whole_sizes]] $name cell] [whole_sizes]]
+        set plate [heimap::assembly::moved [dict get $leaf plate] {*}[dict get $heimap::assembly::placed $name]]
+        foreach shape $heimap::assembly::shapes {
+            if {[lindex $shape 0] in {m4 m5 via4 via5} && [heimap::assembly::gap [lrange $shape 1 4] $plate] <= 0.0} { incr over }
+        }
+    }
+    lassign [heimap::assembly::extent] x1 y1 x2 y2
+    set edges [lmap label $heimap::assembly::labels {
+        lassign $label text layer x y
+        expr {abs($x - $x1) < 0.35 || abs($x - $x2) < 0.35 ? [continue] : $text}
+    }]
+    list $over [llength $heimap::assembly::labels] $edges
+} -result {0 13 {}}
+
+cleanupTests
