@@ -4,11 +4,12 @@ namespace eval heimap::assembly {
 
     # FLOOR PLAN
     variable gap         1.0
-    variable channel     2.0
-    variable margins     {left 2.5 right 2.0 bottom 1.5 top 1.0}
+    variable channel     1.5
     variable spine       0.6
-    # The VDD rail of a row runs this far under the row's baseline.
+    # The VDD rail of a row runs this far under the row's baseline, and the
+    # lowest row's rail lies on the die's lower edge.
     variable supply_drop 0.75
+    variable margins     {left 2.0 right 1.2 bottom 0.895 top 0.0}
 
     # ROUTING
     # Metal4 runs up and down and Metal5 across, both on the leaf engine's
@@ -20,14 +21,15 @@ namespace eval heimap::assembly {
     variable rail        0.28
     variable costs       {along 2 across 5 via 6}
     variable attempts    6
+    variable bin         2.0
 
     # A MIM's bottom plate is wider than 10 um, so Metal5 keeps the wide-metal
     # space of 0.6 um from it. Nothing of the top level is drawn over a plate.
     variable plate_space 0.6
 
     # The leaf engine's TopMetal1 tab carries a top plate's label. Its TopVia1
-    # landing sits 0.82 um over the tab's lower edge, where the sampler's
-    # landing is, 1.2 um from the plate.
+    # goes 0.82 um over the tab's lower edge, the place of the sampler's own
+    # landing, which keeps the kit's space from the MIM.
     variable tab_via     0.82
     variable tab_pad     0.36
     variable tab_cut     0.31
@@ -110,9 +112,9 @@ proc heimap::assembly::moved {box x y} {
 
 # LEAF CELLS
 
-# A leaf as the leaf engine draws it: its shapes with their nets, its plate
-# and its outline. The outline takes in the plate's bottom Metal5 and the
-# generators' implants, which reach 0.13 um under the substrate tie.
+# A leaf as the leaf engine draws it: its shapes with their nets, its plate,
+# its rails and its outline. The outline takes in the plate's bottom Metal5
+# and the generators' implants, which Magic draws 0.1 um under the origin.
 proc heimap::assembly::leaf {cell sizes} {
     heimap::layout::script $cell [dict get $sizes $cell]
     set shapes $heimap::layout::shapes
@@ -128,7 +130,7 @@ proc heimap::assembly::leaf {cell sizes} {
         set outline [merge_box $outline $plate]
     }
     lassign $outline x1 y1 x2 y2
-    set outline [list [expr {min($x1, 0.0)}] [expr {min($y1, -0.13)}] $x2 $y2]
+    set outline [list [expr {min($x1, 0.0)}] [expr {min($y1, -0.1)}] $x2 $y2]
     set rails [dict create]
     foreach supply {VSS VDD} {
         set widest {}
@@ -254,10 +256,6 @@ proc heimap::assembly::claim {layer box net} {
 
 # Obstacles are kept by layer in square bins, so that a shape is checked
 # only against the metal near it.
-namespace eval heimap::assembly {
-    variable bin 2.0
-}
-
 proc heimap::assembly::bins {layer box margin} {
     variable bin
     lassign $box x1 y1 x2 y2
@@ -354,7 +352,7 @@ proc heimap::assembly::supplies {cell plan leaves placed instances die} {
     set vss_bottom {}
     foreach row [dict get $plan rows] {
         set first [lindex $row 0]
-        lassign [dict get $placed $first] x0 baseline
+        lassign [dict get $placed $first] left baseline
         lassign [dict get $leaves $first rails VSS] rx1 ry1 rx2 ry2
         set y1 [expr {$baseline + $ry1}]
         set y2 [expr {$baseline + $ry2}]
@@ -542,7 +540,6 @@ proc heimap::assembly::search {net sources goals edge} {
     set plane [expr {$nx * $ny}]
     set points {}
     foreach id [dict keys $goals] {
-        set level [expr {$id / $plane}]
         set rest [expr {$id % $plane}]
         lappend points [expr {$rest % $nx}] [expr {$rest / $nx}]
     }
@@ -796,14 +793,10 @@ proc heimap::assembly::joined {a b} {
 proc heimap::assembly::script {cell sizes {nets {}}} {
     variable plans
     variable labels
-    variable shapes
-    variable accesses
     variable routes
-    variable plate_space
-    variable space
     variable die
     variable placed
-    variable grid
+    variable outlines
     if {![drawable $cell]} { heimap::fail "cell $cell has no assembly plan" }
     set plan [dict get $plans $cell]
     set instances [instances $cell $sizes]
@@ -824,36 +817,70 @@ proc heimap::assembly::script {cell sizes {nets {}}} {
             }
         }
     }
+
+    # FLOOR PLAN
     lassign [place $cell $leaves $instances] placed die
     set die [grid $die]
     reset
+    set outlines [lmap {name origin} $placed { moved [dict get $leaves $name outline] {*}$origin }]
+    block_leaves $leaves $instances
 
-    # OBSTACLES
-    # Metal of a sub-cell's port belongs to the net on that port. All other
-    # metal, and the plates, close the nodes around them to every net.
+    # SUPPLIES AND PINS
+    set supply_nets [supplies $cell $plan $leaves $placed $instances $die]
+    set sides [sides $cell $plan $nets $supply_nets]
+    set routed [dict create]
+    set pins [dict create]
+    dict for {net members} $nets {
+        if {$net in $supply_nets} continue
+        dict set routed $net [lmap pin $members { join $pin . }]
+        set pins [dict merge $pins [pins $cell $net $members $leaves $sides]]
+    }
+    choose_accesses $cell $pins
+
+    # ROUTES
+    set first [expr {[dict exists $plan first] ? [dict get $plan first] : {}}]
+    foreach net $first {
+        if {![dict exists $routed $net]} { heimap::fail "assembly of $cell: the plan routes $net first, but $cell has no such net" }
+    }
+    route $cell $routed $sides $first
+    dict for {net result} $routes {
+        lassign $result found edge
+        foreach shape $found { draw [lindex $shape 0] [lrange $shape 1 4] $net }
+        if {$edge ne ""} { lappend labels [list $net m5 {*}[node_place $edge]] }
+    }
+    fill_notches $cell
+
+    # CHECK
+    set faults [check]
+    if {[llength $faults]} { heimap::fail "assembly of $cell: [join $faults {; }]" }
+    render $cell $instances $placed
+}
+
+# Metal of a sub-cell's port belongs to the net on that port. All other
+# metal, and the plates, close the nodes around them to every net.
+proc heimap::assembly::block_leaves {leaves instances} {
+    variable placed
+    variable plate_space
+    variable space
     dict for {name instance} $instances {
         lassign [dict get $placed $name] x y
         set ports [dict get $heimap::netlist::cells [dict get $instance cell] ports]
         foreach shape [dict get $leaves $name shapes] {
-            lassign $shape layer
-            set net [lindex $shape 5]
-            set index [lsearch -exact $ports $net]
-            set top [expr {$index < 0 ? "" : [lindex [dict get $instance nodes] $index]}]
-            obstacle $layer [moved [lrange $shape 1 4] $x $y] $top
+            set index [lsearch -exact $ports [lindex $shape 5]]
+            set net [expr {$index < 0 ? "" : [lindex [dict get $instance nodes] $index]}]
+            obstacle [lindex $shape 0] [moved [lrange $shape 1 4] $x $y] $net
         }
         set plate [dict get $leaves $name plate]
-        if {[llength $plate]} {
-            set wide [expr {$plate_space - $space}]
-            lassign [moved $plate $x $y] px1 py1 px2 py2
-            obstacle m5 [list [expr {$px1 - $wide}] [expr {$py1 - $wide}] [expr {$px2 + $wide}] [expr {$py2 + $wide}]] ""
-            obstacle m4 [list $px1 $py1 $px2 $py2] ""
-        }
+        if {![llength $plate]} continue
+        set wide [expr {$plate_space - $space}]
+        lassign [moved $plate $x $y] px1 py1 px2 py2
+        obstacle m5 [list [expr {$px1 - $wide}] [expr {$py1 - $wide}] [expr {$px2 + $wide}] [expr {$py2 + $wide}]] ""
+        obstacle m4 [list $px1 $py1 $px2 $py2] ""
     }
+}
 
-    # SUPPLIES
-    set supply_nets [supplies $cell $plan $leaves $placed $instances $die]
-
-    # PINS
+# The side of the die that each port reaches; the supplies have their spines
+proc heimap::assembly::sides {cell plan nets supply_nets} {
     set sides [dict create]
     if {[dict exists $plan ports]} {
         dict for {side names} [dict get $plan ports] {
@@ -867,74 +894,54 @@ proc heimap::assembly::script {cell sizes {nets {}}} {
     foreach port [dict get $heimap::netlist::cells $cell ports] {
         if {$port ni $supply_nets && ![dict exists $sides $port]} { heimap::fail "assembly of $cell: the plan gives port $port no side" }
     }
-    set pins [dict create]
-    set routed [dict create]
-    dict for {net members} $nets {
-        if {$net in $supply_nets} continue
-        set spots {}
-        foreach pin $members {
-            lassign $pin name port
-            lassign [dict get $placed $name] x y
-            set found {}
-            foreach shape [dict get $leaves $name shapes] {
-                if {[lindex $shape 5] ne $port || [lindex $shape 0] ni {m1 m2 m3 m4 m6}} continue
-                lappend found [list [lindex $shape 0] {*}[moved [lrange $shape 1 4] $x $y]]
-            }
-            if {![llength $found]} { heimap::fail "assembly of $cell: $name has no metal on its pin $port" }
-            dict set pins "$name.$port" [dict create net $net shapes $found]
-            lassign [lindex $found 0] layer x1 y1 x2 y2
-            lappend spots [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
-        }
-        dict set routed $net [lmap pin $members { join $pin . }]
-        foreach pin [dict get $routed $net] {
-            set others {}
-            set count 0
-            set sx 0.0
-            set sy 0.0
-            foreach other [dict get $routed $net] {x y} $spots {
-                if {$other eq $pin} continue
-                set sx [expr {$sx + $x}]
-                set sy [expr {$sy + $y}]
-                incr count
-            }
-            if {[dict exists $sides $net]} {
-                lassign $die dx1 dy1 dx2 dy2
-                set cy [lindex $spots [expr {2 * [lsearch -exact [dict get $routed $net] $pin] + 1}]]
-                set sx [expr {$sx + ([dict get $sides $net] eq "left" ? $dx1 : $dx2)}]
-                set sy [expr {$sy + $cy}]
-                incr count
-            }
-            if {!$count} { heimap::fail "assembly of $cell: net $net has only the pin $pin" }
-            dict set pins $pin toward [list [expr {$sx / $count}] [expr {$sy / $count}]]
-            set candidates {}
-            foreach shape [dict get $pins $pin shapes] { lappend candidates {*}[candidates $net $shape] }
-            dict set pins $pin candidates $candidates
-        }
-    }
-    choose_accesses $cell $pins
+    return $sides
+}
 
-    # ROUTES
-    set first [expr {[dict exists $plan first] ? [dict get $plan first] : {}}]
-    foreach net $first {
-        if {![dict exists $routed $net]} { heimap::fail "assembly of $cell: the plan routes $net first, but $cell has no such net" }
-    }
-    route $cell $routed $sides $first
-    dict for {net result} $routes {
-        lassign $result found edge
-        foreach shape $found { draw [lindex $shape 0] [lrange $shape 1 4] $net }
-        if {$edge ne ""} {
-            set plane [expr {[dict get $grid nx] * [dict get $grid ny]}]
-            set rest [expr {$edge % $plane}]
-            set i [expr {$rest % [dict get $grid nx]}]
-            set j [expr {$rest / [dict get $grid nx]}]
-            lappend labels [list $net m5 [node_x $i] [node_y $j]]
+# Each pin of a net with its metal, its candidates and the place it leans
+# toward: the middle of the net's other pins and of its side of the die.
+proc heimap::assembly::pins {cell net members leaves sides} {
+    variable placed
+    variable die
+    set found [dict create]
+    set middles {}
+    foreach pin $members {
+        lassign $pin name port
+        lassign [dict get $placed $name] x y
+        set metal {}
+        foreach shape [dict get $leaves $name shapes] {
+            if {[lindex $shape 5] ne $port || [lindex $shape 0] ni {m1 m2 m3 m4 m6}} continue
+            lappend metal [list [lindex $shape 0] {*}[moved [lrange $shape 1 4] $x $y]]
         }
+        if {![llength $metal]} { heimap::fail "assembly of $cell: $name has no metal on its pin $port" }
+        lassign [lindex $metal 0] layer x1 y1 x2 y2
+        dict set found [join $pin .] [dict create net $net metal $metal middle [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]]
     }
-    fill_notches $cell
+    dict for {pin entry} $found {
+        set points [lmap {other item} $found { expr {$other eq $pin ? [continue] : [dict get $item middle]} }]
+        if {[dict exists $sides $net]} {
+            lassign $die dx1 dy1 dx2 dy2
+            lappend points [list [expr {[dict get $sides $net] eq "left" ? $dx1 : $dx2}] [lindex [dict get $entry middle] 1]]
+        }
+        if {![llength $points]} { heimap::fail "assembly of $cell: net $net has only the pin $pin" }
+        set sx 0.0
+        set sy 0.0
+        foreach point $points {
+            set sx [expr {$sx + [lindex $point 0]}]
+            set sy [expr {$sy + [lindex $point 1]}]
+        }
+        dict set found $pin toward [list [expr {$sx / [llength $points]}] [expr {$sy / [llength $points]}]]
+        set candidates {}
+        foreach shape [dict get $entry metal] { lappend candidates {*}[candidates $net $shape] }
+        dict set found $pin candidates $candidates
+    }
+    return $found
+}
 
-    set faults [check]
-    if {[llength $faults]} { heimap::fail "assembly of $cell: [join $faults {; }]" }
-    render $cell $instances $placed
+proc heimap::assembly::node_place {id} {
+    variable grid
+    set nx [dict get $grid nx]
+    set rest [expr {$id % ($nx * [dict get $grid ny])}]
+    list [node_x [expr {$rest % $nx}]] [node_y [expr {$rest / $nx}]]
 }
 
 # Two pieces of one net on one layer that come nearer than the space without
@@ -968,6 +975,7 @@ proc heimap::assembly::fill_notches {cell} {
             lappend added [list $layer {*}$bridge $net]
         }
     }
+    set added [lsort -unique $added]
     foreach shape $added { draw [lindex $shape 0] [lrange $shape 1 4] [lindex $shape 5] }
     return [llength $added]
 }
@@ -1012,10 +1020,19 @@ proc heimap::assembly::render {cell instances placed} {
     return [join $lines \n]\n
 }
 
+# The outline of all that is drawn, sub-cells and top level
+proc heimap::assembly::extent {} {
+    variable shapes
+    variable outlines
+    set box {}
+    foreach outline $outlines { set box [expr {[llength $box] ? [merge_box $box $outline] : $outline}] }
+    foreach shape $shapes { set box [merge_box $box [lrange $shape 1 4]] }
+    return $box
+}
+
 proc heimap::assembly::summary {cell} {
-    variable die
     variable routes
-    lassign $die x1 y1 x2 y2
-    format "assembled %s: %.2f um by %.2f um, %.0f um2, %d nets routed" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+    lassign [extent] x1 y1 x2 y2
+    format "assembled %s: %.2f um by %.2f um, %.1f um2, %d nets routed" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
         [expr {($x2 - $x1) * ($y2 - $y1)}] [dict size $routes]
 }
