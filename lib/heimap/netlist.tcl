@@ -116,6 +116,7 @@ proc heimap::netlist::cell_instance {cell name nodes model} {
 # The cells below a cell, deepest first, each once
 proc heimap::netlist::subcells {cell library {above {}}} {
     variable cells
+    if {![dict exists $cells $cell]} { heimap::fail "unknown cell $cell" }
     if {$cell in $above} { heimap::fail "cell $cell holds itself through [join $above { and }]" }
     if {![dict exists $library $cell]} { heimap::fail "sizes hold no cell $cell" }
     set found {}
