@@ -14,7 +14,7 @@ The tool is written in Tcl. It reads a short specification, looks up its own gm/
 | cscg_comparator | sized, netlisted, drawn | PMOS input stage I1 over sinks from the bias line, auto-zero switch S0, an offset sink that is off during auto-zero, a load on P1, restoring inverters, SW_INV hold |
 | cscg_ramp | sized, netlisted, drawn | bias diode, ramp mirror, enable and idle switches, C1 |
 | cscg_ppm | sized, netlisted, drawn | two delay stages of a slow inverter on a PMOS capacitor and a restoring inverter, an inverter and a NOR |
-| cscg | not built yet | the whole cell |
+| cscg | netlisted, drawn, with stand-ins for the logic and the init switch | the four cells, the PWM logic and the init switch, placed and routed as one cell |
 
 The list of what is not met or not built yet is `signoff/pending`.
 
@@ -55,6 +55,15 @@ The cell's note is doc/ramp.md.
 
 The cell's note is doc/comparator.md.
 
+### Whole cell
+
+- The instance list and the floor plan of cscg are in lib/heimap/cells/cscg.tcl. Its sizes name only the cell of each instance.
+- The netlist writer takes instances of registered cells, and cscg.spice holds the subcircuit of every sub-cell ahead of cscg's own.
+- The assembly engine, lib/heimap/assembly.tcl, places the sub-cells' GDS in rows, ties their supplies to VDD and VSS rails, and routes each net on Metal4 and Metal5 from stacks on the sub-cells' pins.
+- The PWM logic and the init switch are stand-ins in lib/heimap/cells/standin_logic_init.tcl until the real cells arrive.
+
+The cell's note is doc/cscg.md.
+
 ### Invariants
 
 `heimap size` stops with status 3 and one line per violated invariant.
@@ -77,7 +86,7 @@ Two commands set up and check everything on a fresh machine.
 
 A test that fails and is listed with its reason in tests/misses.txt is printed as a listed miss and does not fail `make test`.
 
-Other targets are `make tables` (regenerates tables/ from the kit's models), `make wiring` (extracts the sampler's layout with `signoff extract` and writes its wiring table), `make views` (copies the built netlists into cells/ for committing) and `make signoff`.
+Other targets are `make tables` (regenerates tables/ from the kit's models), `make wiring` (extracts the sampler's layout with `signoff extract` and writes its wiring table), `make views` (copies the built netlists of the four cells and of cscg into cells/ for committing) and `make signoff`.
 
 The tool's commands are these.
 
@@ -86,7 +95,7 @@ The tool's commands are these.
 | `bin/heimap tables ?CORNER ...?` | the kit's PSP and MIM models | tables/CORNER/*.tsv |
 | `bin/heimap size ?SPEC?` | specification, tables | build/heimap/sizes.tcl, build/heimap/predicted.json |
 | `bin/heimap netlist` | sizes | build/cells/CELL.spice |
-| `bin/heimap layout` | sizes | build/layout/CELL.tcl, build/gds/CELL.gds |
+| `bin/heimap layout` | sizes | build/layout/CELL.tcl, build/gds/CELL.gds, the whole cell after its sub-cells |
 | `bin/heimap wiring CELL EXTRACTED` | an extracted netlist of the cell | tables/wiring/CELL.tsv, the wiring capacitance per pair of nets |
 
 A bad specification stops the tool with one line before anything is written. It is refused for a missing or unknown key, a garbled dict, a value of the wrong kind, a gate range outside the tables, a window that the delay stages cannot give, a kit other than ihp-sg13g2, a timing budget that does not fit one cycle, or a VREF and swing that put PM less than 100 mV under the lowest supply or PL at or below VSS. Auto-zero with the start of the ramp takes 12.5% of the cycle and the hold 11.5%, and the remaining 76% must hold a ramp window of 1.4 times full_scale_ns followed by the sampling window window_ns.

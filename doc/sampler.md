@@ -66,11 +66,11 @@ The drawn cell's transient gives these steps, and the estimates with the margin,
 
 | corner | S1 | S2 | steering, PL at VREF | steering, PL at its lowest | S1 estimate | S2 estimate | steering estimate |
 |---|---|---|---|---|---|---|---|
-| tt | 0.236 | -0.171 | 0.664 | -0.491 | 0.260 | 0.188 | 0.730 |
-| ss | 0.284 | -0.218 | 0.733 | -0.240 | 0.312 | 0.240 | 0.807 |
-| ff | 0.134 | -0.075 | 0.703 | -0.435 | 0.148 | 0.083 | 0.773 |
-| ss, -40 C, 1.32 V | 0.061 | -0.025 | 0.185 | -0.750 | 0.067 | 0.028 | 0.825 |
-| ff, 125 C, 1.08 V | 0.339 | -0.260 | 0.717 | 0.211 | 0.373 | 0.286 | 0.789 |
+| tt | 0.236 | -0.171 | 0.671 | -0.490 | 0.260 | 0.188 | 0.738 |
+| ss | 0.284 | -0.218 | 0.742 | -0.239 | 0.312 | 0.240 | 0.816 |
+| ff | 0.134 | -0.075 | 0.711 | -0.435 | 0.148 | 0.083 | 0.783 |
+| ss, -40 C, 1.32 V | 0.061 | -0.025 | 0.186 | -0.751 | 0.067 | 0.028 | 0.826 |
+| ff, 125 C, 1.08 V | 0.339 | -0.260 | 0.733 | 0.215 | 0.373 | 0.286 | 0.807 |
 
 ## Results after extraction
 
@@ -98,13 +98,13 @@ The steps of the same run, in LSB, against the tool's estimates above:
 
 | corner | S1 | estimate | S2 | estimate | steering, PL at VREF | steering, PL at its lowest | estimate |
 |---|---|---|---|---|---|---|---|
-| tt | 0.230 | 0.260 | -0.173 | 0.188 | 0.645 | -0.568 | 0.730 |
-| ss | 0.278 | 0.312 | -0.218 | 0.240 | 0.719 | -0.313 | 0.807 |
-| ff | 0.130 | 0.148 | -0.080 | 0.083 | 0.674 | -0.487 | 0.773 |
-| ss, -40 C, 1.32 V | 0.057 | 0.067 | -0.025 | 0.028 | 0.179 | -0.749 | 0.825 |
-| ff, 125 C, 1.08 V | 0.330 | 0.373 | -0.265 | 0.286 | 0.681 | 0.063 | 0.789 |
+| tt | 0.230 | 0.260 | -0.173 | 0.188 | 0.645 | -0.568 | 0.738 |
+| ss | 0.278 | 0.312 | -0.218 | 0.240 | 0.719 | -0.313 | 0.816 |
+| ff | 0.130 | 0.148 | -0.080 | 0.083 | 0.674 | -0.487 | 0.783 |
+| ss, -40 C, 1.32 V | 0.057 | 0.067 | -0.025 | 0.028 | 0.179 | -0.749 | 0.826 |
+| ff, 125 C, 1.08 V | 0.330 | 0.373 | -0.265 | 0.286 | 0.681 | 0.063 | 0.807 |
 
-Every estimate lies at or above its step, by at most 1.13 times at tt. Test sampler-24 holds this against the steps of this run at tt, ss and ff. The steering estimate is the larger of the two levels, and at tt the level with PL at its lowest reads 0.54 LSB in the tool against 0.57 LSB after extraction.
+The estimates are those of the layout in which VNON has its own Metal2 line for the whole cell to reach. The steps were extracted before that line was drawn, and the line adds about 1% to the steering estimate. Every estimate lies at or above its step, by at most 1.14 times at tt. Test sampler-24 holds this against the steps of this run at tt, ss and ff. The steering estimate is the larger of the two levels, and at tt the level with PL at its lowest reads 0.54 LSB in the tool against 0.57 LSB after extraction.
 
 The largest release is that of the steering switch with PL at VREF. The difference between its two levels depends on the sample only, so the transfer calibration takes it out.
 
