@@ -15,12 +15,11 @@ layout: netlist
 	$(HEIMAP) layout
 
 # Committed netlists are refreshed from the build with make views, and signoff's
-# rebuilt check holds them equal to what CI builds. The stand-ins for the logic
-# and the init switch are left out, and reach cells/ only inside cscg.spice.
-VIEWS = cscg_sampler cscg_comparator cscg_ramp cscg_ppm cscg
-
+# rebuilt check holds them equal to what CI builds, cscg.spice among them. The
+# check wants every built netlist committed, so the stand-ins' netlists are
+# committed too until the real logic and init switch replace them.
 views: netlist
-	cp $(VIEWS:%=build/cells/%.spice) cells/
+	cp build/cells/*.spice cells/
 
 tables:
 	$(HEIMAP) tables

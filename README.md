@@ -86,7 +86,7 @@ Two commands set up and check everything on a fresh machine.
 
 A test that fails and is listed with its reason in tests/misses.txt is printed as a listed miss and does not fail `make test`.
 
-Other targets are `make tables` (regenerates tables/ from the kit's models), `make wiring` (extracts the sampler's layout with `signoff extract` and writes its wiring table), `make views` (copies the built netlists of the four cells and of cscg into cells/ for committing) and `make signoff`.
+Other targets are `make tables` (regenerates tables/ from the kit's models), `make wiring` (extracts the sampler's layout with `signoff extract` and writes its wiring table), `make views` (copies the built netlists, cscg's included, into cells/ for committing) and `make signoff`.
 
 The tool's commands are these.
 

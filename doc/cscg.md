@@ -2,7 +2,7 @@
 
 The whole cell cscg joins the sampler, the ramp, the comparator, the PPM generator, the PWM logic and the init switch. Its instance list and floor plan are in lib/heimap/cells/cscg.tcl. The netlist writer and the assembly engine read them and know nothing of this cell in particular.
 
-The logic and the init switch are stand-ins for now. They have the real cells' ports but not their function, and they live in lib/heimap/cells/standin_logic_init.tcl until the real cells replace them. The layout figures below are those of the stand-ins and will change when the real cells arrive.
+The logic and the init switch are stand-ins for now. They have the real cells' ports but not their function, and they live in lib/heimap/cells/standin_logic_init.tcl until the real cells replace them. Their netlists are committed as cells/cscg_logic.spice and cells/cscg_init.spice, since signoff's rebuilt check wants every built netlist committed. The layout figures below are those of the stand-ins and will change when the real cells arrive.
 
 ## Ports
 
