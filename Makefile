@@ -15,7 +15,9 @@ layout: netlist
 	$(HEIMAP) layout
 
 # Committed netlists are refreshed from the build with make views, and signoff's
-# rebuilt check holds them equal to what CI builds.
+# rebuilt check holds them equal to what CI builds, cscg.spice among them. The
+# check wants every built netlist committed, so the stand-ins' netlists are
+# committed too until the real logic and init switch replace them.
 views: netlist
 	cp build/cells/*.spice cells/
 

@@ -88,14 +88,14 @@ proc heimap::layout::at {row offset} {
     expr {$base + $sign * $offset}
 }
 
-# A rectangle of one layer. A net's first rectangle of lowest rank is where
-# its port label goes.
+# A rectangle of one layer, kept with its net where the caller names one. A
+# net's first rectangle of lowest rank is where its port label goes.
 proc heimap::layout::rect {layer x1 y1 x2 y2 {net {}} {rank 1}} {
     variable shapes
     variable spots
     set box [list [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
                   [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]]
-    lappend shapes [list $layer {*}$box]
+    lappend shapes [list $layer {*}$box $net]
     if {$net ne {} && [regexp {^m[1-6]$} $layer]} {
         if {![dict exists $spots $net] || [lindex [dict get $spots $net] 0] > $rank} {
             lassign $box left bottom right top
@@ -236,9 +236,14 @@ proc heimap::layout::columns {cell sizes nodes risers} {
     variable pitch
     variable slot_edge
     variable active_edge
+    # A port counts as used twice, so that it always has a slot to be
+    # reached from the cell above.
     set uses [dict create]
     dict for {name terminals} $nodes {
         foreach net [lrange $terminals 0 2] { dict incr uses $net }
+    }
+    foreach port [dict get $heimap::netlist::cells $cell ports] {
+        if {[dict exists $uses $port]} { dict incr uses $port }
     }
     set columns {}
     dict for {column names} [dict get $plans $cell columns] {
@@ -442,7 +447,11 @@ proc heimap::layout::draw_device {entry kind rail} {
 
 # Metal2 lines for even sides and gates, Metal4 lines for odd sides, and the
 # tracks. Returns the top end of each plate net's line.
-proc heimap::layout::draw_channel {columns tracks} {
+#
+# A port with no track has only its own line, and the tracks above it leave
+# no room for a stack onto it. Where the column holds one device, that line
+# therefore runs on across the channel into the empty row opposite.
+proc heimap::layout::draw_channel {columns tracks {ports {}}} {
     variable pitch
     variable gate_via
     variable strap
@@ -483,6 +492,8 @@ proc heimap::layout::draw_channel {columns tracks} {
                 set y [dict get $track_y $net]
                 lappend ys [expr {$y - $cut_reach}] [expr {$y + $cut_reach}]
                 cut [expr {$layer eq "m2" ? "via2" : "via3"}] $x $y
+            } elseif {$net in $ports && [dict exists $entry n] != [dict exists $entry p]} {
+                lappend ys [at [expr {[dict exists $entry n] ? "p" : "n"}] -1.1]
             }
 
             # A lone stub is lengthened to Metal2's least area.
@@ -633,7 +644,7 @@ proc heimap::layout::script {cell sizes} {
             if {[dict exists $entry $kind]} { draw_device $entry $kind [dict get $rails $kind] }
         }
     }
-    set risen [draw_channel $columns $tracks]
+    set risen [draw_channel $columns $tracks [dict get $heimap::netlist::cells $cell ports]]
     set well_top [draw_supplies $rails $width [expr {($bottom_row + $top_row) / 2.0}]]
     set floor [expr {max($well_top, [at p [expr {[dict get $rails p] - 0.28}]])}]
     if {[llength $plate]} { draw_plate $cell $plate $sizes $nodes $risen $width $floor }
@@ -697,43 +708,54 @@ proc heimap::layout::render {cell} {
 
 # COMMAND
 
+# Magic reads the script from the layout folder and writes ../gds.
+proc heimap::layout::run_magic {cell folder script_text into} {
+    set rc [file join [heimap::pdk_root] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set script [file join $folder $cell.tcl]
+    set gds [file join $into gds $cell.gds]
+    set log [file join $folder $cell.log]
+    heimap::write_file $script $script_text
+    file delete -force $gds
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc [file tail $script] < /dev/null >& $log} message]
+    cd $here
+
+    set text [heimap::read_file $log]
+    if {[regexp -line {^heimap layout error: (.*)$} $text -> line]} {
+        heimap::fail "Magic failed on [heimap::relative $script]: $line"
+    }
+    if {$status} {
+        heimap::fail "Magic failed on [heimap::relative $script]: [lindex [split [string trim $message] \n] 0]"
+    }
+    if {[regexp -line {^.*(Error|error:|couldn't|not found|Unknown).*$} $text line]} {
+        heimap::fail "Magic complained on [heimap::relative $script]: [string trim $line]; see [heimap::relative $log]"
+    }
+    if {![file exists $gds] || [file size $gds] == 0} {
+        heimap::fail "Magic left no [heimap::relative $gds]; see [heimap::relative $log]"
+    }
+    heimap::say "wrote [heimap::relative $gds]"
+}
+
+# The leaf cells are drawn first, since an assembly reads their GDS.
 proc heimap::command_layout {arguments} {
     lassign [options $arguments [list into [file join $heimap::root build] sizes [file join $heimap::output sizes.tcl]]] options rest
     if {[llength $rest]} { fail "layout takes no arguments but options" }
     set sizes [netlist::read_sizes [dict get $options sizes]]
     set into [file normalize [dict get $options into]]
-    set rc [file join [pdk_root] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set folder [file join $into layout]
     file mkdir $folder [file join $into gds]
     set drawn 0
     dict for {cell devices} $sizes {
         if {![layout::drawable $cell]} continue
-        set script [file join $folder $cell.tcl]
-        set gds [file join $into gds $cell.gds]
-        set log [file join $folder $cell.log]
-        write_file $script [layout::script $cell $devices]
-        file delete -force $gds
-
-        # Magic reads the script from the layout folder and writes ../gds.
-        set here [pwd]
-        cd $folder
-        set status [catch {exec magic -dnull -noconsole -rcfile $rc [file tail $script] < /dev/null >& $log} message]
-        cd $here
-
-        set text [read_file $log]
-        if {[regexp -line {^heimap layout error: (.*)$} $text -> line]} {
-            fail "Magic failed on [relative $script]: $line"
-        }
-        if {$status} {
-            fail "Magic failed on [relative $script]: [lindex [split [string trim $message] \n] 0]"
-        }
-        if {[regexp -line {^.*(Error|error:|couldn't|not found|Unknown).*$} $text line]} {
-            fail "Magic complained on [relative $script]: [string trim $line]; see [relative $log]"
-        }
-        if {![file exists $gds] || [file size $gds] == 0} {
-            fail "Magic left no [relative $gds]; see [relative $log]"
-        }
-        say "wrote [relative $gds]"
+        layout::run_magic $cell $folder [layout::script $cell $devices] $into
+        incr drawn
+    }
+    dict for {cell devices} $sizes {
+        if {![assembly::drawable $cell]} continue
+        layout::run_magic $cell $folder [assembly::script $cell $sizes] $into
+        say [assembly::summary $cell]
         incr drawn
     }
     if {!$drawn} { fail "no cell in [relative [dict get $options sizes]] has a layout" }
