@@ -37,6 +37,16 @@ proc bench::settings {} {
     return $found
 }
 
+# The row's rate_mhz, else the update rate of the specification
+proc bench::rate {spec} {
+    if {![info exists ::env(SIGNOFF_RATE_MHZ)]} { return [dict get $spec update_rate_mhz] }
+    set rate $::env(SIGNOFF_RATE_MHZ)
+    if {![heimap::is_number $rate] || $rate <= 0} {
+        heimap::fail "SIGNOFF_RATE_MHZ is '$rate', not a positive number"
+    }
+    return $rate
+}
+
 # PREDICTION
 
 # The whole of predicted.json as a dict
@@ -65,10 +75,10 @@ proc bench::prediction {path corner keys} {
     return $figures
 }
 
-# The corner of predicted.json that has the run's process, temperature and
+# The corners of predicted.json that have the run's process, temperature and
 # supply. A row's own conditions move a signed corner onto a crossing, whose
 # prediction is held under the crossing's name.
-proc bench::predicted_corner {path settings} {
+proc bench::matching_corners {path settings} {
     set whole [read_prediction $path]
     if {[catch {dict get $whole corners} corners]} {
         heimap::fail "prediction [heimap::relative $path] holds no corners"
@@ -84,6 +94,12 @@ proc bench::predicted_corner {path settings} {
         }
         if {$same} { lappend found $name }
     }
+    return $found
+}
+
+# The one corner of predicted.json with the run's conditions
+proc bench::predicted_corner {path settings} {
+    set found [matching_corners $path $settings]
     if {[llength $found] != 1} {
         heimap::fail "prediction [heimap::relative $path] has [llength $found] corners at [dict get $settings process], [dict get $settings temp] C and [dict get $settings vdd] V, not one"
     }

@@ -84,22 +84,12 @@ proc ppm::worst_error {widths predicted} {
     tcl::mathfunc::max {*}[lmap width $widths { bench::error_pct $width $predicted }]
 }
 
-# The row's rate_mhz, else the update rate of the specification
-proc ppm::rate {spec} {
-    if {![info exists ::env(SIGNOFF_RATE_MHZ)]} { return [dict get $spec update_rate_mhz] }
-    set rate $::env(SIGNOFF_RATE_MHZ)
-    if {![heimap::is_number $rate] || $rate <= 0} {
-        heimap::fail "SIGNOFF_RATE_MHZ is '$rate', not a positive number"
-    }
-    return $rate
-}
-
 # MAIN
 
 proc ppm::run {} {
     variable cell
     set settings [bench::settings]
-    set rate [rate [bench::specification $bench::predicted]]
+    set rate [bench::rate [bench::specification $bench::predicted]]
     set folder [dict get $settings dir]
     set corner [bench::predicted_corner $bench::predicted $settings]
     set predicted [dict get [bench::prediction $bench::predicted $corner {dt_ns}] dt_ns]

@@ -191,12 +191,14 @@ proc sampler::drift {rows from to time} {
 # side, as a dict of step, drift (LSB/ns) and bend (LSB) on each side. The
 # line fitted over the lead interval on each side is carried to the middle of
 # the edge. A bend there of more than the stillness, or a change of drift
-# that could move the step by as much, fails.
-proc sampler::release_step {rows name time lsb} {
-    variable edge
+# that could move the step by as much, fails. The whole cell's edges are
+# slower than this bench's and its next edge may come sooner, so a caller
+# may give its own edge and lag.
+proc sampler::release_step {rows name time lsb {timing {}}} {
     variable lead
-    variable lag
     variable stillness
+    set edge [expr {[dict exists $timing edge] ? [dict get $timing edge] : $sampler::edge}]
+    set lag [expr {[dict exists $timing lag] ? [dict get $timing lag] : $sampler::lag}]
     set middle [expr {$time + $edge / 2.0}]
     set windows [dict create \
         before [list [expr {$time - 2.0 * $lead}] [expr {$time - $lead}]] \

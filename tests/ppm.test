@@ -256,9 +256,9 @@ test ppm-6.4 {no windows fail} -body {
 test ppm-6.5 {the rate comes from the row, else from the specification} -body {
     set saved [array get ::env SIGNOFF_RATE_MHZ]
     unset -nocomplain ::env(SIGNOFF_RATE_MHZ)
-    set plain [ppm::rate {update_rate_mhz 5}]
+    set plain [bench::rate {update_rate_mhz 5}]
     set ::env(SIGNOFF_RATE_MHZ) 10
-    set given [ppm::rate {update_rate_mhz 5}]
+    set given [bench::rate {update_rate_mhz 5}]
     unset ::env(SIGNOFF_RATE_MHZ)
     array set ::env $saved
     list $plain $given
@@ -267,7 +267,7 @@ test ppm-6.5 {the rate comes from the row, else from the specification} -body {
 test ppm-6.6 {a garbled rate fails} -body {
     set saved [array get ::env SIGNOFF_RATE_MHZ]
     set ::env(SIGNOFF_RATE_MHZ) fast
-    set status [catch {ppm::rate {update_rate_mhz 5}} message]
+    set status [catch {bench::rate {update_rate_mhz 5}} message]
     unset ::env(SIGNOFF_RATE_MHZ)
     array set ::env $saved
     list $status $message

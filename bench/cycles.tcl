@@ -1,0 +1,244 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval cycles {
+    variable cell cscg
+    # Phase controls at 5 MHz as {rise fall} in ns. They keep their share of
+    # the cycle at any rate.
+    variable phases {
+        SW_RST  {0 20}
+        SW_STT  {22 165}
+        SW_COMP {25 165}
+        SW_INV  {175 198}
+    }
+    variable reference_ns 200.0
+    variable edge 100e-12
+    variable step 10e-12
+    # The floating plates move by tens of millivolts at each edge of the
+    # cell, and ngspice's default reltol of 1e-3 lost enough of that charge
+    # to shorten the pulse after a zero sample by over 2 ns at tt. The bounded step
+    # and the tighter tolerance keep every pulse within 0.1 ns of a run with
+    # 0.2 ns steps. The 1 TOhm shunts give the source's drain a path to
+    # ground while both steering halves are off, where ngspice otherwise
+    # stopped on a time step too small.
+    variable longest 1e-9
+    variable options {reltol=1e-4 rshunt=1e12}
+    # Each testbench node of a port
+    variable nodes {
+        VDD vdd VSS 0 IBIAS ibias VREF vref VINIT vinit VNON vnon
+        SW_RST sw_rst SW_INIT sw_init SW_STT sw_stt SW_COMP sw_comp SW_INV sw_inv
+        PWM_OUT pwm_out PPM_OUT ppm_out
+    }
+    variable simulated 0
+}
+
+# TIMING
+
+proc cycles::period {rate} {
+    expr {1e-6 / $rate}
+}
+
+# Rise and fall of a phase control in one cycle, in seconds from its start
+proc cycles::phase {name period} {
+    variable phases
+    variable reference_ns
+    if {![dict exists $phases $name]} { heimap::fail "no phase control $name" }
+    lmap time [dict get $phases $name] { expr {$time * $period / $reference_ns} }
+}
+
+proc cycles::indices {count} {
+    set numbers {}
+    for {set index 0} {$index < $count} {incr index} { lappend numbers $index }
+    return $numbers
+}
+
+# WAVEFORMS
+
+# A PWL source from a starting level and {time level} changes, each made
+# over one edge
+proc cycles::pwl {start changes} {
+    variable edge
+    set points [list 0 $start]
+    set level $start
+    foreach change $changes {
+        lassign $change time next
+        lappend points [format %.6g $time] $level [format %.6g [expr {$time + $edge}]] $next
+        set level $next
+    }
+    return "pwl([join $points])"
+}
+
+# A phase control that is high in the listed cycles, or in all of them
+proc cycles::control {name period count {cycles all}} {
+    if {$cycles eq "all"} { set cycles [indices $count] }
+    lassign [phase $name $period] rise fall
+    set start 0
+    set changes {}
+    foreach index [lsort -integer $cycles] {
+        if {$index < 0 || $index >= $count} { heimap::fail "cycle [expr {$index + 1}] lies outside the run of $count cycles" }
+        set base [expr {$index * $period}]
+        if {$rise == 0 && $index == 0} {
+            set start "{vdd}"
+        } else {
+            lappend changes [list [expr {$base + $rise}] "{vdd}"]
+        }
+        lappend changes [list [expr {$base + $fall}] 0]
+    }
+    pwl $start $changes
+}
+
+# A level held through each cycle, changed at the start of the next
+proc cycles::held {levels period} {
+    set changes {}
+    foreach level [lrange $levels 1 end] index [indices [expr {[llength $levels] - 1}]] {
+        lappend changes [list [expr {($index + 1) * $period}] $level]
+    }
+    pwl [lindex $levels 0] $changes
+}
+
+# THE CELL
+
+# Ports of the cell in the netlist's order
+proc cycles::ports {text cell} {
+    set text [regsub -all {\n\+} [string map {\r ""} $text] " "]
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [regsub {(\s\$|;).*$} $line ""]]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $cell]} {
+            lappend found [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+        }
+    }
+    if {[llength $found] != 1} {
+        heimap::fail "the netlist defines subcircuit $cell [llength $found] times, not once"
+    }
+    lindex $found 0
+}
+
+# The instance card, with each port on its testbench node
+proc cycles::instance {ports} {
+    variable cell
+    variable nodes
+    set wanted [dict keys $nodes]
+    set upper [lmap port $ports { string toupper $port }]
+    foreach port $upper {
+        if {$port ni $wanted} { heimap::fail "$cell has a port $port that the testbench does not drive" }
+    }
+    foreach port $wanted {
+        if {$port ni $upper} { heimap::fail "$cell has no port $port" }
+    }
+    return "xdut [join [lmap port $upper { dict get $nodes $port }]] $cell"
+}
+
+# The name under which ngspice knows a net inside the cell: the net itself,
+# or one of its pieces after an "rc" extraction
+proc cycles::inner {text net} {
+    variable cell
+    set pieces {}
+    foreach words [bench::subcircuit $text $cell] {
+        foreach node [lrange $words 1 end] {
+            if {[string match *=* $node]} continue
+            if {[string equal -nocase $node $net]} { return "xdut.[string tolower $net]" }
+            if {[bench::on_net $node $net]} { lappend pieces $node }
+        }
+    }
+    if {![llength $pieces]} { heimap::fail "found no net $net inside $cell" }
+    return "xdut.[string tolower [lindex [lsort $pieces] 0]]"
+}
+
+# DECKS
+
+# Lines of a run. The plan is a dict of
+#   count   cycles in the run
+#   vnon    the gate level held in each cycle
+#   init    a dict of cycle index to VINIT for the cycles with SW_INIT
+#   vref    a PWL for VREF, else the specification's level
+#   vectors what wrdata records besides PWM_OUT and PPM_OUT
+# IBIAS hangs from a supply of its own at VDD, so that the bias current is
+# counted once in the supply sum and apart from the VDD source.
+proc cycles::lines {spec ports period plan name} {
+    variable step
+    variable longest
+    variable options
+    set count [dict get $plan count]
+    if {[llength [dict get $plan vnon]] != $count} {
+        heimap::fail "the plan holds [llength [dict get $plan vnon]] gate levels for $count cycles"
+    }
+    set init [expr {[dict exists $plan init] ? [dict get $plan init] : {}}]
+    set vinit [lmap index [indices $count] {
+        expr {[dict exists $init $index] ? [dict get $init $index] : [dict get $spec vref]}
+    }]
+    set vref [expr {[dict exists $plan vref] ? [dict get $plan vref] : [dict get $spec vref]}]
+    set stop [expr {$count * $period}]
+
+    set lines [list [instance $ports] \
+        "vdd vdd 0 {vdd}" \
+        "vref vref 0 $vref" \
+        "vbias bias_supply 0 {vdd}" \
+        "ibias bias_supply ibias [dict get $spec ibias_ua]u" \
+        "vvinit vinit 0 [held $vinit $period]" \
+        "vvnon vnon 0 [held [dict get $plan vnon] $period]" \
+        "vsw_rst sw_rst 0 [control SW_RST $period $count]" \
+        "vsw_init sw_init 0 [control SW_RST $period $count [dict keys $init]]" \
+        "vsw_stt sw_stt 0 [control SW_STT $period $count]" \
+        "vsw_comp sw_comp 0 [control SW_COMP $period $count]" \
+        "vsw_inv sw_inv 0 [control SW_INV $period $count]" \
+        ".options $options"]
+    lappend lines .control "set wr_singlescale" "set wr_vecnames" \
+        [format "tran %.6g %.6g 0 %.6g" $step $stop $longest] \
+        "wrdata $name.txt [join [vectors $plan]]" .endc
+    return $lines
+}
+
+# Runs one plan on the cell and returns its record
+proc cycles::run {settings spec ports period plan name title} {
+    variable simulated
+    set folder [dict get $settings dir]
+    set lines [lines $spec $ports $period $plan $name]
+    bench::run_spice $folder $name [bench::deck $settings $title $lines]
+    incr simulated [dict get $plan count]
+    bench::read_columns [file join $folder $name.txt] [vectors $plan]
+}
+
+# What a run records: PWM_OUT and PPM_OUT, then the plan's own vectors
+proc cycles::vectors {plan} {
+    concat {v(pwm_out) v(ppm_out)} [expr {[dict exists $plan vectors] ? [dict get $plan vectors] : {}}]
+}
+
+# PULSES
+
+# PWM_OUT and PPM_OUT pulses of each cycle of a record, as a list of
+# {pwm ppm} with the pulses that start in that cycle
+proc cycles::pulses {rows period count vdd} {
+    set half [expr {$vdd / 2.0}]
+    set pwm [bench::pulses $rows 1 $half PWM_OUT]
+    set ppm [bench::pulses $rows 2 $half PPM_OUT]
+    lmap index [indices $count] {
+        set from [expr {$index * $period}]
+        set to [expr {($index + 1) * $period}]
+        list [bench::pulses_in $pwm $from $to] [bench::pulses_in $ppm $from $to]
+    }
+}
+
+# The one PWM_OUT pulse of each listed cycle as {start end}. A cycle with
+# no pulse or with two fails.
+proc cycles::single {cycles indices} {
+    lmap index $indices {
+        set pwm [lindex $cycles $index 0]
+        if {[llength $pwm] != 1} {
+            heimap::fail "cycle [expr {$index + 1}] holds [llength $pwm] PWM_OUT pulses, not one"
+        }
+        lindex $pwm 0
+    }
+}
+
+proc cycles::widths {pulses} {
+    lmap pulse $pulses { expr {[lindex $pulse 1] - [lindex $pulse 0]} }
+}
+
+# CPU
+
+proc cycles::account {} {
+    variable simulated
+    if {$simulated <= 0} { heimap::fail "no cycle was simulated" }
+    bench::figure cycles $simulated
+    bench::figure cpu_per_cycle_s [expr {$bench::cpu / $simulated}]
+}

@@ -1,0 +1,2 @@
+.temp 27
+.param vdd=1.2
