@@ -55,6 +55,13 @@ The cell's note is doc/ramp.md.
 
 The cell's note is doc/comparator.md.
 
+### Supply prediction
+
+- The predicted supply current is the mean current that VDD, VREF and IBIAS deliver together at the update rate, as the supply bench measures it.
+- It adds the comparator's I1, the ramp's IBIAS and mirror, two copies of IBIAS in the bias copy, the sampling source's mean current over the supply bench's 16 gate levels from the tables, and C V^2 f of the gates that the PPM generator and the gating logic switch.
+- IBIAS is counted once, in the ramp's figure.
+- The gating logic is not sized by the tool yet, so the device widths of its prototype stand in.
+
 ### Invariants
 
 `heimap size` stops with status 3 and one line per violated invariant.
@@ -94,6 +101,8 @@ A bad specification stops the tool with one line before anything is written. It 
 ## Sign-off
 
 The project is signed off by `signoff`, the machine's sign-off command, which must be installed for `make signoff` and CI. `signoff run signoff/cscg.toml` checks DRC, LVS and extraction of every drawn cell, runs the benches of bench/ on the extracted netlists at tt, ss and ff, compares the locked limits of `signoff/cscg.limits.toml`, and plants the faults of tests/faults/. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+The benches ramp, supply and whole_cases run the whole cell through its own phase logic. Until the cell is built they are run by hand on a stand-in schematic, and their figures there are in doc/whole_cell_benches.md.
 
 ## Tools and packages
 

@@ -87,3 +87,4 @@ The row comparator_noise_prediction allows 10%. The cell is clean in DRC and LVS
 - The trajectory model lumps the output inverter's gate-drain overlap into q with that inverter's gain, and leaves OUT out. With I1 at four times IBIAS it landed up to 10% under the bench at ff, which is why I1 runs at six times IBIAS.
 - The wiring of P1, q and PR is taken from the first extraction of the cell: 13.5 fF on P1 with the offset sink's drain, 2.6 fF on q and 2.8 fF on PR. A later layout that moves these nets needs the figures read again.
 - The restoring inverter conducts while auto-zero holds P1 near its switching point: 2.6 uA at ss, 12.8 uA at tt and 37.9 uA at ff by the tool, for 20 ns of each cycle.
+- On the stand-in schematic of the whole cell the comparator draws 17.2 uA at tt, 12.5 uA at ss and 36.2 uA at ff, against the supply figures above. At tt it takes 23.6 uA during auto-zero, 5 uA to 15 uA while the ramp runs before the crossing, where the tool counts nothing, 15 uA to 19 uA from the crossing to the hold and 17.0 uA during the hold. The supply bench's figures are in doc/whole_cell_benches.md.

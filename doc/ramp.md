@@ -48,7 +48,7 @@ The full-scale width follows C2 over the capacitor corners. The calibration refe
 ## Verification
 
 - Test ramp-1 holds Iramp against the closed-form figure C2 swing / Tfs. Test ramp-3 runs a transient of the ramp cell with C2, 60 fF more on PM and 20 fF on PR. The width it measures lies within 3% of C2 swing / Iramp and more than 10% away from the whole PM capacitance times the swing over Iramp.
-- The cell is clean in DRC and LVS and is extracted with R and C by `signoff run`. The full-scale width is judged by the ramp bench on the whole cell, which is not built yet (`cscg:spec:ramp_prediction`).
+- The cell is clean in DRC and LVS and is extracted with R and C by `signoff run`. The full-scale width is judged by the ramp bench on the whole cell, which waits for the cell (`cscg:spec:ramp_prediction`). On the stand-in schematic of the whole cell it lies 3.5% over the tool at tt, 6.8% at ss and 1.4% under it at ff, and test cycles-4.7 holds the tool's Iramp within 5% of C2 swing / Tfs there at tt.
 
 ## Known weaknesses
 
