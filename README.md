@@ -14,6 +14,9 @@ The tool is written in Tcl. It reads a short specification, looks up its own gm/
 | cscg_comparator | sized, netlisted, drawn | PMOS input stage I1 over sinks from the bias line, auto-zero switch S0, an offset sink that is off during auto-zero, a load on P1, restoring inverters, SW_INV hold |
 | cscg_ramp | sized, netlisted, drawn | bias diode, ramp mirror, enable and idle switches, C1 |
 | cscg_ppm | sized, netlisted, drawn | two delay stages of a slow inverter on a PMOS capacitor and a restoring inverter, an inverter and a NOR |
+| cscg_logic | sized, netlisted, drawn | the started and armed latches, the reset of armed, and the drivers of S1, S2 and PWM |
+| cscg_init | sized, netlisted, drawn | the SW_INIT transmission gate from VINIT to PL and its control inverter |
+| cscg_bias | sized, netlisted, drawn | a copy of the ramp's diode on IBIAS, a PMOS mirror and the comparator's own bias diode |
 | cscg | not built yet | the whole cell |
 
 The list of what is not met or not built yet is `signoff/pending`.
@@ -55,6 +58,14 @@ The cell's note is doc/ramp.md.
 
 The cell's note is doc/comparator.md.
 
+### Logic, init switch and bias mirror sizing
+
+- The logic's gates have fixed sizes: 0.5/0.5 um gates, 1/2 um drivers of S1 and S2, and a 0.5/1 um driver of PWM, all 0.13 um long. Its supply current is a charge per cycle measured on the schematic at tt, scaled with the supply.
+- The SW_INIT switch takes the least width, equal in its halves, that settles PL on C2 and Cpl from a step of one swing to a quarter LSB within a quarter of auto-zero at tt, ss and ff, for VINIT anywhere from VREF - swing to VREF. The settling is exponential through the gate's on-resistance at the worst VINIT.
+- The bias mirror copies the ramp's diode, as the ramp sized it, onto a PMOS mirror of 2/4 um devices, which feeds the comparator's diode of the same size. The predicted NBIAS and the mirror's current come from the tables.
+
+The cells' note is doc/logic.md.
+
 ### Invariants
 
 `heimap size` stops with status 3 and one line per violated invariant.
@@ -65,6 +76,7 @@ The cell's note is doc/comparator.md.
 | injection | the release of S1, S2 and the steering switch onto C2, in a transient of the sampler as drawn with its extracted wiring, which the tool runs at every corner, raised by a tenth and under one LSB at 6 bits |
 | restart | the comparator reads no crossing when the ramp starts, and a zero sample gives a pulse of at least 1.25 times the sampling window at every corner |
 | window_fraction | dt at the slowest corner of the tables times the update rate, under 0.1 |
+| settling | the SW_INIT switch settles PL to a quarter LSB within a quarter of auto-zero at tt, ss and ff |
 
 ## Use
 
