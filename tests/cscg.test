@@ -4,8 +4,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 proc whole_sizes {} {
     set cells [default_cells]
     set sizes [dict create]
-    foreach cell {cscg_sampler cscg_ramp cscg_comparator cscg_ppm} { dict set sizes $cell [dict get $cells $cell] }
-    set sizes [dict merge $sizes [heimap::standin::sizes]]
+    foreach cell {cscg_sampler cscg_ramp cscg_comparator cscg_ppm cscg_logic cscg_init cscg_bias} { dict set sizes $cell [dict get $cells $cell] }
     dict set sizes cscg [heimap::cscg::size $sizes]
 }
 

@@ -97,7 +97,9 @@ proc default_cells {} {
         set windows [dict map {corner figures} [heimap::sampler::all_figures $spec $sampler] { dict get $figures dt_ns }]
         set comparator [heimap::comparator::size $spec $ramp $sampler $windows]
         set ppm [heimap::ppm::size $spec]
-        set ::default_cells [dict create spec $spec cscg_sampler $sampler cscg_ramp $ramp cscg_comparator $comparator cscg_ppm $ppm windows $windows]
+        set init [heimap::init::size $spec [heimap::sampler::all_figures $spec $sampler]]
+        set ::default_cells [dict create spec $spec cscg_sampler $sampler cscg_ramp $ramp cscg_comparator $comparator cscg_ppm $ppm \
+            cscg_logic [heimap::logic::size $spec $sampler] cscg_init $init cscg_bias [heimap::bias::size $ramp] windows $windows]
     }
     return $::default_cells
 }

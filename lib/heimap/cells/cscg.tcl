@@ -7,6 +7,7 @@ namespace eval heimap::cscg {
         ppm        cscg_ppm
         logic      cscg_logic
         init       cscg_init
+        bias       cscg_bias
     }
 }
 
@@ -26,16 +27,17 @@ proc heimap::cscg::size {sizes} {
 
 # INSTANCE LIST
 
-# The comparator's sinks are as long as the ramp's bias diode, so that diode
-# is also the input of the comparator's bias mirror.
+# The comparator has its own bias diode, fed by a copy of IBIAS, because
+# its kicks on a shared line moved Iramp by 7% within a cycle.
 heimap::netlist::define cscg {
     ports {VDD VSS IBIAS VREF VINIT VNON SW_RST SW_INIT SW_STT SW_COMP SW_INV PWM_OUT PPM_OUT}
     devices {
         "sampler with S1, S2 and C2"         {sampler        {VNON PPM_OUT S1 S2 PL PM VREF VDD VSS}}
         "ramp sink with C1"                  {ramp           {IBIAS PWM_OUT PM PR VDD VSS}}
-        "comparator"                         {comparator     {PR SW_RST SW_INV cmp_out IBIAS VDD VSS}}
-        "PPM generator"                      {ppm            {PWM_OUT PPM_OUT VDD VSS}}
-        "PWM latch and gating"               {logic          {SW_RST SW_STT SW_COMP cmp_out PWM_OUT S1 S2 VDD VSS}}
+        "comparator"                         {comparator     {PR SW_RST SW_INV cmp_out nbias VDD VSS}}
+        "bias mirror of the comparator"      {bias           {IBIAS nbias VDD VSS}}
+        "PPM generator"                      {ppm            {sample PPM_OUT VDD VSS}}
+        "PWM latch and gating"               {logic          {SW_RST SW_STT SW_COMP cmp_out PWM_OUT S1 S2 sample VDD VSS}}
         "init switch onto PL"                {init           {SW_INIT VINIT PL VDD VSS}}
     }
 }
@@ -47,9 +49,10 @@ heimap::netlist::define cscg {
 # first and so take the shortest ways.
 heimap::assembly::plan cscg {
     rows {
-        {ppm logic}
+        {logic}
+        {ppm bias}
         {comparator}
-        {init sampler ramp}
+        {sampler ramp init}
     }
     ports {
         left  {VINIT SW_INIT VNON VREF IBIAS SW_RST SW_STT SW_COMP SW_INV}
