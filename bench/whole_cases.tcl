@@ -11,7 +11,7 @@ namespace eval cases {
     # holds PM at VREF after the sample, so PM and, through C1, PR take the
     # step and keep it.
     variable kick_lsb 0.3
-    variable kick_share 0.6
+    variable kick_share 0.75
 
     # RESTART FROM A ZERO SAMPLE
     # The first cycle starts from SW_INIT at half the swing and samples at
@@ -193,7 +193,7 @@ proc cases::release_step {state name edge next lsb} {
 
 # MAIN
 
-proc cases::run {} {
+proc cases::run {mode} {
     set settings [bench::settings]
     set vdd [dict get $settings vdd]
     set spec [bench::specification $bench::predicted]
@@ -203,6 +203,21 @@ proc cases::run {} {
     set text [heimap::read_file [dict get $settings netlist]]
     set ports [cycles::ports $text $cycles::cell]
     set lsb [expr {[dict get $spec swing] / (1 << $heimap::sampler::lsb_bits)}]
+
+    if {$mode eq "release"} {
+        # RELEASE STEPS
+        set inner [dict create]
+        foreach net {PM PL S1 S2} { dict set inner $net [cycles::inner $text $net] }
+        set plan [release_plan $spec $inner]
+        set rows [cycles::run $settings $spec $ports $period $plan release "release steps of $cycles::cell"]
+        set steps [release_steps $rows $period $vdd $lsb]
+        dict for {name step} $steps { bench::figure injection_own_${name}_lsb $step }
+        set largest [sampler::largest_step $steps]
+        bench::figure injection_own_lsb [expr {abs([lindex $largest 1])}]
+        cycles::account
+        return
+    }
+    if {$mode ne "cases"} { heimap::fail "whole_cases takes cases or release, not $mode" }
 
     # ONE PULSE PER CYCLE
     set plan [pulse_plan $spec $period]
@@ -223,25 +238,15 @@ proc cases::run {} {
     }
     lassign [restart_margin $restarted $window] least margin
 
-    # RELEASE STEPS
-    set inner [dict create]
-    foreach net {PM PL S1 S2} { dict set inner $net [cycles::inner $text $net] }
-    set plan [release_plan $spec $inner]
-    set rows [cycles::run $settings $spec $ports $period $plan release "release steps of $cycles::cell"]
-    set steps [release_steps $rows $period $vdd $lsb]
-    dict for {name step} $steps { bench::figure injection_own_${name}_lsb $step }
-    set largest [sampler::largest_step $steps]
-
     # FIGURES
     bench::figure pulses_per_cycle [most_pulses $found]
     bench::figure extra_pulses [extra_pulses $found]
     bench::figure restart_least_cycle $least
     bench::figure predicted_dt_ns [expr {$window * 1e9}]
     bench::figure restart_margin_ns [expr {$margin * 1e9}]
-    bench::figure injection_own_lsb [expr {abs([lindex $largest 1])}]
     cycles::account
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    exit [bench::main { cases::run }]
+    exit [bench::main { cases::run [expr {[llength $::argv] ? [lindex $::argv 0] : "cases"}] }]
 }

@@ -19,10 +19,11 @@ proc whole_netlist {name} {
 set connections {
     XSAMPLER    {VNON VNON PPM PPM_OUT S1 S1 S2 S2 PL PL PM PM VREF VREF VDD VDD VSS VSS}
     XRAMP       {IBIAS IBIAS EN PWM_OUT PM PM PR PR VDD VDD VSS VSS}
-    XCOMPARATOR {PR PR SW_RST SW_RST SW_INV SW_INV OUT cmp_out NBIAS IBIAS VDD VDD VSS VSS}
-    XPPM        {PWM PWM_OUT PPM PPM_OUT VDD VDD VSS VSS}
-    XLOGIC      {SW_RST SW_RST SW_STT SW_STT SW_COMP SW_COMP OUT cmp_out PWM PWM_OUT S1 S1 S2 S2 VDD VDD VSS VSS}
+    XCOMPARATOR {PR PR SW_RST SW_RST SW_INV SW_INV OUT cmp_out NBIAS nbias VDD VDD VSS VSS}
+    XPPM        {PWM sample PPM PPM_OUT VDD VDD VSS VSS}
+    XLOGIC      {SW_RST SW_RST SW_STT SW_STT SW_COMP SW_COMP OUT cmp_out PWM PWM_OUT S1 S1 S2 S2 SAMPLE sample VDD VDD VSS VSS}
     XINIT       {SW_INIT SW_INIT VINIT VINIT PL PL VDD VDD VSS VSS}
+    XBIAS       {IBIAS IBIAS NBIAS nbias VDD VDD VSS VSS}
 }
 
 # NETLIST
@@ -38,7 +39,7 @@ test cscg-1 {the netlist holds each sub-cell once, then cscg with every port and
         lappend found [expr {$wired eq $expected}]
     }
     return $found
-} -result {{cscg cscg_comparator cscg_init cscg_logic cscg_ppm cscg_ramp cscg_sampler} {VDD VSS IBIAS VREF VINIT VNON SW_RST SW_INIT SW_STT SW_COMP SW_INV PWM_OUT PPM_OUT} 0 1 1 1 1 1 1}
+} -result {{cscg cscg_bias cscg_comparator cscg_init cscg_logic cscg_ppm cscg_ramp cscg_sampler} {VDD VSS IBIAS VREF VINIT VNON SW_RST SW_INIT SW_STT SW_COMP SW_INV PWM_OUT PPM_OUT} 0 1 1 1 1 1 1 1}
 
 test cscg-2 {an instance of a cell that is not registered is refused} -body {
     set sizes [whole_sizes]
@@ -71,7 +72,7 @@ test cscg-5 {the assembly refuses a net on a pin that its sub-cell does not have
 
 test cscg-6 {a floor plan that leaves out an instance is refused} -setup {
     set kept $heimap::assembly::plans
-    dict set heimap::assembly::plans cscg rows {{ppm logic} {comparator} {sampler ramp}}
+    dict set heimap::assembly::plans cscg rows {{logic} {ppm bias} {comparator} {sampler ramp}}
 } -body {
     heimap::assembly::script cscg [whole_sizes]
 } -cleanup {

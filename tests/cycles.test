@@ -194,8 +194,8 @@ test cycles-3.7 {a record that starts with PWM_OUT high fails} -body {
 } -result {1 REFUSED}
 
 test cycles-3.8 {a pulse that ends after the step on PM fails, since the case then tests nothing} -body {
-    cases::before_kick [cycles::pulses [pulse_record {{{{25 60}} {{60.5 65.5}}} {{{25 118}} {{118.5 123.5}}}}] $period 2 1.2] $period
-} -returnCodes error -result {the first PPM_OUT pulse of cycle 2 ends at 123.45 ns, after the step on PM at 120.00 ns}
+    cases::before_kick [cycles::pulses [pulse_record {{{{25 60}} {{60.5 65.5}}} {{{25 148}} {{148.5 153.5}}}}] $period 2 1.2] $period
+} -returnCodes error -result {the first PPM_OUT pulse of cycle 2 ends at 153.45 ns, after the step on PM at 150.00 ns}
 
 test cycles-3.9 {pulses that end before the step on PM pass} -body {
     cases::before_kick [cycles::pulses [pulse_record {{{{25 60}} {{60.5 65.5}}} {{{25 110}} {{110.5 115.5}}}}] $period 2 1.2] $period

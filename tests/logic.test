@@ -17,8 +17,8 @@ proc steps {start pairs edge} {
 # ff, and rises twice more after the crossing. The third has no crossing.
 variable truth_out {20.3 0 80 1 84 0 90 1 96 0 130 1 175 0 300 1 304 0 320 1 375 0 570 1 572 0}
 
-# Read 1 ns after each edge
-variable truth_times {10 21 23.5 26 60 81 85 91 97 131 166 210 221 226 301 305 321 426 560 566 571 590}
+# Read 1 ns after each edge, and 6.5 ns after a crossing, once S2 has opened
+variable truth_times {10 21 23.5 26 60 81 86.5 91 97 131 166 210 221 226 301 306.5 321 426 560 566 571 590}
 
 # Real loads on their own supply
 proc truth_deck {name corner} {
@@ -26,7 +26,8 @@ proc truth_deck {name corner} {
     variable truth_times
     set folder [fresh_folder $name]
     file mkdir $folder
-    heimap::netlist::write cscg_logic [heimap::logic::size] [file join $folder cscg_logic.spice] test
+    lassign [default_sizing] spec sampler
+    heimap::netlist::write cscg_logic [heimap::logic::size $spec $sampler] [file join $folder cscg_logic.spice] test
     set vdd [heimap::corners::get $corner vdd]
     set half [expr {$vdd / 2.0}]
     set rst {}
@@ -53,7 +54,7 @@ VRST sw_rst 0 [steps $vdd $rst 0.1]
 VSTT sw_stt 0 [steps 0 $stt 0.1]
 VCOMP sw_comp 0 [steps 0 $comp 0.1]
 VOUT out 0 [steps $vdd [join $out] 0.2]
-XLOGIC sw_rst sw_stt sw_comp out pwm s1 s2 vdd 0 cscg_logic
+XLOGIC sw_rst sw_stt sw_comp out pwm s1 s2 sample vdd 0 cscg_logic
 VLOAD vload 0 $vdd
 VREF vref 0 0.75
 VPL pl 0 0.75
@@ -63,7 +64,7 @@ IBIAS vload ibias 2u
 RPR pr 0 1g
 XSAMPLER vnon ppm s1 s2 pl pm vref vload 0 cscg_sampler
 XRAMP ibias pwm pm pr vload 0 cscg_ramp
-XPPM pwm ppm vload 0 cscg_ppm
+XPPM sample ppm vload 0 cscg_ppm
 CPWM_OUT pwm 0 10f
 CPPM_OUT ppm 0 10f
 .control
@@ -110,8 +111,8 @@ test logic-1.1 {the latch's truth table at tt: set, reset, blocked, re-armed and
 23.5 001
 26 101
 60 101
-81 010
-85 010
+81 011
+86.5 010
 91 010
 97 010
 131 010
@@ -119,8 +120,8 @@ test logic-1.1 {the latch's truth table at tt: set, reset, blocked, re-armed and
 210 010
 221 000
 226 101
-301 010
-305 010
+301 011
+306.5 010
 321 010
 426 101
 560 101
@@ -133,17 +134,32 @@ test logic-1.2 {OUT rising again while SW_COMP is high, or after the window, giv
     list [expr {[printed $log pwm_blocked] < 0.05}] [expr {[printed $log pwm_stray] < 0.05}]
 } -result {1 1}
 
-test logic-1.3 {at the crossing S2 opens, then S1 closes, then PWM falls and the sample starts} -body {
+test logic-1.3 {at the crossing S1 closes, then PWM falls, then S2 opens and the sample starts} -body {
     set log [truth_log]
-    set order [lmap name {reset_s2 reset_s1 reset_pwm reset_ppm} { printed $log $name }]
-    list [expr {[lsort -real $order] eq $order}] [expr {[lindex $order 0] > 0 && [lindex $order end] < 1e-9}]
+    set order [lmap name {reset_s1 reset_pwm reset_s2 reset_ppm} { printed $log $name }]
+    list [expr {[lsort -real $order] eq $order}] [expr {[lindex $order 0] > 0 && [lindex $order end] < 10e-9}]
+} -result {1 1}
+
+# The schematic has no wiring on the slow node, where the tool counts the
+# PPM generator's extracted 4.4 fF, so it runs some 10% faster.
+test logic-1.3.1 {S2 opens after S1 closes by the tool's delay-stage delay within 15% at tt} -body {
+    set log [truth_log]
+    set gap [expr {([printed $log reset_s2] - [printed $log reset_s1]) * 1e9}]
+    set cells [default_cells]
+    set figures [heimap::logic::figures [dict get $cells spec] [dict get $cells cscg_logic] [dict get $cells cscg_sampler] tt]
+    list [within $gap [dict get $figures s2_delay_ns] 0.15] [expr {[dict get $figures s2_delay_ns] >= [dict get $figures s2_settling_ns]}]
 } -result {1 1}
 
 test logic-1.4 {without a crossing the fall of SW_STT opens S2 and closes S1 before PWM falls} -body {
     set log [truth_log]
-    set order [lmap name {overrange_s2 overrange_s1 overrange_pwm overrange_ppm} { printed $log $name }]
+    set order [lmap name {overrange_s2 overrange_s1 overrange_pwm} { printed $log $name }]
     list [expr {[lsort -real $order] eq $order}] [expr {[lindex $order 0] > 0 && [lindex $order end] < 1e-9}]
 } -result {1 1}
+
+test logic-1.4.1 {without a crossing the sample starts only after S1 has closed} -body {
+    set log [truth_log]
+    expr {[printed $log overrange_ppm] > [printed $log overrange_s1]}
+} -result 1
 
 test logic-1.5 {PWM follows SW_COMP within half a nanosecond at tt} -body {
     set delay [printed [truth_log] set_pwm]
@@ -153,7 +169,8 @@ test logic-1.5 {PWM follows SW_COMP within half a nanosecond at tt} -body {
 # The tool's constant was measured on the same devices and loads.
 test logic-1.6 {the logic's supply current over a plain cycle is the tool's at tt within 10%} -body {
     set measured [expr {-[printed [truth_log] supply] * 1e6}]
-    set predicted [dict get [heimap::logic::figures [dict get [default_cells] spec] tt] logic_supply_ua]
+    set cells [default_cells]
+    set predicted [dict get [heimap::logic::figures [dict get $cells spec] [dict get $cells cscg_logic] [dict get $cells cscg_sampler] tt] logic_supply_ua]
     within $measured $predicted 0.1
 } -result 1
 
@@ -272,7 +289,7 @@ print offset
 
 # REFUSALS
 test logic-2.1 {sizes of the logic without a device are refused by the writer} -body {
-    heimap::netlist::write cscg_logic [dict remove [heimap::logic::size] open_armed_p] [file join [fresh_folder logic_short] cscg_logic.spice] test
+    heimap::netlist::write cscg_logic [dict remove [heimap::logic::size {*}[default_sizing]] open_armed_p] [file join [fresh_folder logic_short] cscg_logic.spice] test
 } -returnCodes error -result {sizes of cscg_logic hold no device open_armed_p}
 
 test logic-2.2 {sizes of the init switch without a device are refused by the layout} -body {
@@ -280,7 +297,7 @@ test logic-2.2 {sizes of the init switch without a device are refused by the lay
 } -returnCodes error -result {sizes of cscg_init hold no device init_inverter_p}
 
 test logic-2.3 {a finger of the logic under the least width is refused by the layout} -body {
-    set sizes [heimap::logic::size]
+    set sizes [heimap::logic::size {*}[default_sizing]]
     dict set sizes pwm_s1_n w 0.40
     heimap::layout::script cscg_logic $sizes
 } -returnCodes error -match glob -result {layout of pwm_s1_n: a finger of 0.40 um is under the 0.5 um*}

@@ -19,8 +19,9 @@ namespace eval heimap::logic {
     # C2 through S1 and S2 alone, for the capacitance of PM and PL.
     variable settling_factor 1.2
     # The charge per cycle was measured on the schematic at tt with its real
-    # loads and 10 fF on PWM_OUT. Other corners scale it with the supply.
-    variable cycle_charge 145.4e-15
+    # loads and 10 fF on PWM_OUT, in test logic-1.6's testbench. Other
+    # corners scale it with the supply.
+    variable cycle_charge 281.0e-15
     variable charge_vdd   1.2
 }
 

@@ -14,7 +14,7 @@ The tool is written in Tcl. It reads a short specification, looks up its own gm/
 | cscg_comparator | sized, netlisted, drawn | PMOS input stage I1 over sinks from the bias line, auto-zero switch S0, an offset sink that is off during auto-zero, a load on P1, restoring inverters, SW_INV hold |
 | cscg_ramp | sized, netlisted, drawn | bias diode, ramp mirror, enable and idle switches, C1 |
 | cscg_ppm | sized, netlisted, drawn | two delay stages of a slow inverter on a PMOS capacitor and a restoring inverter, an inverter and a NOR |
-| cscg_logic | sized, netlisted, drawn | the started and armed latches, the reset of armed, and the drivers of S1, S2 and PWM |
+| cscg_logic | sized, netlisted, drawn | the started and armed latches, the reset of armed, a delay stage before S2 opens, and the drivers of S1, S2, PWM and SAMPLE |
 | cscg_init | sized, netlisted, drawn | the SW_INIT transmission gate from VINIT to PL and its control inverter |
 | cscg_bias | sized, netlisted, drawn | a copy of the ramp's diode on IBIAS, a PMOS mirror and the comparator's own bias diode |
 | cscg | netlisted, drawn | the seven cells placed and routed as one cell |
@@ -60,7 +60,8 @@ The cell's note is doc/comparator.md.
 
 ### Logic, init switch and bias mirror sizing
 
-- The logic's gates have fixed sizes: 0.5/0.5 um gates, 1/2 um drivers of S1 and S2, and a 0.5/1 um driver of PWM, all 0.13 um long. Its supply current is a charge per cycle measured on the schematic at tt, scaled with the supply.
+- The logic's gates have fixed sizes: 0.5/0.5 um gates, 1/2 um drivers of S1 and S2, and 0.5/1 um drivers of PWM and SAMPLE, all 0.13 um long. Its supply current is a charge per cycle measured on the schematic at tt, scaled with the supply.
+- S2 opens one delay stage after S1 closes at the crossing. The stage's PMOS capacitor takes the least width whose delay covers the settling of PM and PL through S1 and S2 at tt, ss and ff.
 - The SW_INIT switch takes the least width, equal in its halves, that settles PL on C2 and Cpl from a step of one swing to a quarter LSB within a quarter of auto-zero at tt, ss and ff, for VINIT anywhere from VREF - swing to VREF. The settling is exponential through the gate's on-resistance at the worst VINIT.
 - The bias mirror copies the ramp's diode, as the ramp sized it, onto a PMOS mirror of 2/4 um devices, which feeds the comparator's diode of the same size. The predicted NBIAS and the mirror's current come from the tables.
 

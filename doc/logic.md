@@ -11,15 +11,28 @@ The logic holds two state bits, each a cross-coupled NOR pair.
 - started is set by SW_COMP and cleared by SW_RST. It marks that the ramp window of the cycle has opened.
 - armed is set by SW_RST and cleared by the reset, which is started AND (OUT OR NOT SW_STT). The reset comes at the first crossing, or at the fall of SW_STT when no crossing came.
 
-The outputs follow from the two bits.
+The outputs follow from the two bits and from armed_late, armed delayed on its fall by one delay stage of the PPM generator's kind.
 
 | output | function | high |
 |---|---|---|
-| S2 | SW_STT AND armed | from SW_STT until the crossing |
 | S1 | SW_RST OR NOT armed | through auto-zero, and from the crossing until the end of the next auto-zero |
 | PWM | NOR(NOT started, S1), buffered twice | from SW_COMP until the crossing |
+| S2 | SW_STT AND armed_late | from SW_STT until a delay stage after the crossing |
+| SAMPLE | NOR(NOT started, NOT S2), buffered twice | from SW_COMP until S2 has opened |
 
-PWM is taken from S1 rather than from the latch, so it can only fall after S1 has closed, and the two inverters after the NOR delay it past S2. Once armed is cleared it stays cleared until the next SW_RST, so a second rise of OUT in the same cycle restarts neither the ramp nor the PPM generator.
+At the crossing PM lies some 20 mV under VREF, by the comparator's offset and its delay on the ramp. S1 closes first and, with S2 still closed, brings both plates back to VREF, so that the sample starts from a state of zero. S2 opens only after the delay stage, and SAMPLE, which drives the PPM generator's input, falls after S2 has opened. PWM_OUT and the ramp's enable fall at the crossing, so the pulse width is not lengthened and the ramp does not pull PM through S1 while it settles. Once armed is cleared it stays cleared until the next SW_RST, so a second rise of OUT in the same cycle restarts neither the ramp nor the PPM generator.
+
+The delay stage's PMOS capacitor takes the least width whose delay, from the tables' delay-stage characterisation, covers the settling at tt, ss and ff. The settling is taken as 1.2 times C2 through S1 and S2 in series at VREF, from an undershoot of one eighth of the swing down to half an LSB. The factor 1.2 covers the capacitance of PM and PL, which made the schematic settle 1.11 times slower than C2 alone at tt and 1.16 times at ss. For the default specification the capacitor is 3.94 um wide at L 2 um, and tt binds.
+
+| corner | settling (ns) | delay stage (ns) |
+|---|---|---|
+| tt | 4.66 | 4.68 |
+| ss | 5.45 | 7.09 |
+| ff | 2.78 | 3.28 |
+| ss, -40 C, 1.32 V | 7.94 | 3.74 |
+| ff, 125 C, 1.08 V | 2.89 | 5.71 |
+
+In the first layout S2 opened before S1 closed. The whole-cell benches then found that PL kept only part of PM's recovery to VREF, which left the state 14 mV to 25 mV under zero at the start of the sample, and that the pulse after a zero sample fell 0.30 ns short of dt at ss. A schematic run at tt and ss of the logic with the delay stage left 0.3 mV to 0.6 mV of undershoot when S2 opened.
 
 A testbench must start with SW_RST high, as the phase table does. SW_RST defines both latches, and a NOR pair with both inputs low has no defined operating point.
 
@@ -37,26 +50,28 @@ The intended logic reset armed with OUT AND NOT SW_RST and took PWM as SW_COMP A
 |---|---|---|
 | SW_RST, SW_STT, SW_COMP | input | phase controls |
 | OUT | input | comparator output, rises at the crossing |
-| PWM | output | PWM_OUT, drives the ramp's EN and the PPM generator's PWM |
+| PWM | output | PWM_OUT, drives the ramp's EN |
 | S1, S2 | output | the sampler's S1 and S2 inputs, high when closed |
+| SAMPLE | output | the PPM generator's input, falls once S2 has opened |
 | VDD, VSS | supply | |
 
 ### Devices
 
-All 46 devices are 0.13 um long and have one finger.
+All 63 devices but the delay stage's are 0.13 um long and have one finger.
 
 | group | devices | NMOS (um) | PMOS (um) |
 |---|---|---|---|
 | started and armed latches, four NOR gates | 16 | 0.5 | 0.5 |
 | reset of armed, the SW_STT inverter and two NOR gates | 10 | 0.5 | 0.5 |
-| NAND of S2, NOR of S1 and NOR of PWM | 12 | 0.5 | 0.5 |
-| PWM buffer | 2 | 0.5 | 0.5 |
+| NAND of S2, NOR of S1, NOR of PWM and NOR of SAMPLE | 16 | 0.5 | 0.5 |
+| PWM and SAMPLE buffers, inverter of S2 | 6 | 0.5 | 0.5 |
 | S1 and S2 drivers | 4 | 1.0 | 2.0 |
-| PWM driver | 2 | 0.5 | 1.0 |
+| PWM and SAMPLE drivers | 4 | 0.5 | 1.0 |
+| delay stage: slow inverter, PMOS capacitor, restoring inverter | 5 | 0.5 at 0.13 | 0.5 at 1.0, 3.94 at 2.0, 1.0 at 0.13 |
 
-The S1 and S2 drivers are the size of the sampler's control inverters, so that its switch gates see edges close to those of its release characterisation. The PWM driver is smaller, since its edges move only the pedestal and dt.
+The S1 and S2 drivers are the size of the sampler's control inverters, so that its switch gates see edges close to those of its release characterisation.
 
-The layout is one row of 32 columns with seven Metal3 tracks in the channel. A two-input gate takes three columns, since only the devices that share a drain net can share one. The cell measures 50.2 um by 8.5 um, 427.1 um2 as signoff reports it, and its extraction holds 77.5 fF of wiring.
+The layout is one row of columns with the Metal3 tracks in the channel. A two-input gate takes three columns, since only the devices that share a drain net can share one. The cell measures 619.7 um2 as signoff reports it.
 
 ### Truth table
 
@@ -66,7 +81,7 @@ The testbench of tests/logic.test drives the logic with the 5 MHz phases for thr
 - The second cycle is plain, with the crossing at 300 ns and a second rise of OUT at 320 ns.
 - The third cycle has no crossing, and a stray OUT pulse at 570 ns after the window.
 
-The levels are read at fixed times, 1 ns after each edge. The table gives them at tt.
+The levels are read at fixed times, 1 ns after each edge and 6.5 ns after a crossing, once S2 has opened. The table gives them at tt.
 
 | t (ns) | event | PWM | S1 | S2 |
 |---|---|---|---|---|
@@ -74,48 +89,41 @@ The levels are read at fixed times, 1 ns after each edge. The table gives them a
 | 21 | SW_RST falls, OUT still high until 20.3 ns | 0 | 0 | 0 |
 | 23.5 | SW_STT rises | 0 | 0 | 1 |
 | 26 | SW_COMP rises, set | 1 | 0 | 1 |
-| 81 | OUT rises, reset | 0 | 1 | 0 |
+| 81 | OUT rises, reset: S1 closes, S2 still closed | 0 | 1 | 1 |
+| 86.5 | S2 open | 0 | 1 | 0 |
 | 91, 131 | OUT rises again, blocked | 0 | 1 | 0 |
 | 166 | SW_STT and SW_COMP fall | 0 | 1 | 0 |
 | 210 | auto-zero of cycle 2 | 0 | 1 | 0 |
 | 226 | SW_COMP rises, re-armed | 1 | 0 | 1 |
-| 301 | OUT rises, reset | 0 | 1 | 0 |
+| 301 | OUT rises, reset | 0 | 1 | 1 |
+| 306.5 | S2 open | 0 | 1 | 0 |
 | 321 | OUT rises again, blocked | 0 | 1 | 0 |
 | 426, 560 | overrange ramp | 1 | 0 | 1 |
 | 566 | SW_STT and SW_COMP fall | 0 | 1 | 0 |
 | 571 | stray OUT pulse | 0 | 1 | 0 |
 
-PWM stays under 3 mV from 82 ns to 200 ns and after 567 ns, so each cycle holds one PWM pulse. The same testbench at ss and ff gives the same levels, except that at ss PWM is still falling 1 ns after OUT rises.
+PWM stays under 3 mV from 82 ns to 200 ns and after 567 ns, so each cycle holds one PWM pulse.
 
 ### Delays
 
-All times are between half-supply crossings, in ns, from the same testbench.
+The same testbench gives these delays at tt, between half-supply crossings. The corners ss and ff were not run on this version of the logic.
 
-| delay | tt | ss | ff |
-|---|---|---|---|
-| SW_COMP rise to PWM rise | 0.257 | 0.393 | 0.175 |
-| OUT rise to S2 fall | 0.289 | 0.439 | 0.196 |
-| OUT rise to S1 rise | 0.367 | 0.566 | 0.243 |
-| OUT rise to PWM fall | 0.539 | 0.839 | 0.360 |
-| OUT rise to PPM rise | 0.639 | 1.003 | 0.424 |
-| SW_STT fall to S2 fall, overrange | 0.122 | 0.176 | 0.088 |
-| SW_STT fall to S1 rise, overrange | 0.389 | 0.601 | 0.257 |
-| SW_STT fall to PWM fall, overrange | 0.559 | 0.874 | 0.373 |
-| SW_STT fall to PPM rise, overrange | 0.660 | 1.038 | 0.437 |
+| delay | tt (ns) |
+|---|---|
+| OUT rise to S1 rise | 0.383 |
+| OUT rise to PWM fall | 0.521 |
+| OUT rise to S2 fall | 4.654 |
+| OUT rise to PPM rise | 4.910 |
+| SW_STT fall to S2 fall, overrange | 0.125 |
+| SW_STT fall to PPM rise, overrange | 0.378 |
+| SW_STT fall to S1 rise, overrange | 0.404 |
+| SW_STT fall to PWM fall, overrange | 0.544 |
 
-At the crossing and in overrange S2 opens first, S1 closes next, and then PWM falls and the sample starts.
+At the crossing S1 closes, PWM falls, and S2 opens 4.27 ns after S1 closed, within 10% of the tool's stage delay of 4.68 ns, which counts the slow node's extracted wiring. In overrange the fall of SW_STT opens S2 at once, and the PPM pulse starts 0.03 ns before S1 closes (listed miss logic-1.4.1).
 
 ### Supply
 
-The tool predicts the logic's mean current from a charge per cycle of 145.4 fC at tt, measured on the prototype of the same devices and loads, scaled with the supply and multiplied by the update rate. The static current, about 1 nA, is left out. The testbench measures the mean current of VDD over cycle 2.
-
-| corner | tool (uA) | testbench (uA) |
-|---|---|---|
-| tt | 0.727 | 0.727 |
-| ss | 0.654 | 0.641 |
-| ff | 0.800 | 0.833 |
-
-Of the 145.4 fC, the prototype found 38.5 fC in the gates that the logic drives in the other cells and 12 fC in the 10 fF on PWM_OUT.
+The tool predicts the logic's mean current from a charge per cycle of 281.0 fC at tt, measured in test logic-1.6's testbench on the same devices and loads, scaled with the supply and multiplied by the update rate. That testbench reads 1.405 uA at tt. The static current, about 1 nA, is left out, and ss and ff were not measured on this version.
 
 ## SW_INIT switch
 
@@ -217,10 +225,12 @@ A 5 mV offset of NBIAS moves the comparator's sinks by about 4% at the diode's g
 
 ## Known weaknesses
 
-- The logic's charge per cycle is a measured constant. It holds only for these devices and loads, and reads 2% high at ss and 4% low at ff.
-- The logic's layout takes 427 um2, more than the PPM generator's 146 um2, because each two-input gate spreads over three columns. A column that carried two drain nets would save about a fifth.
+- The logic's charge per cycle is a measured constant. It holds only for these devices and loads, and was measured at tt only.
+- The logic's layout takes 620 um2, more than four times the PPM generator's 146 um2, because each two-input gate spreads over three columns. A column that carried two drain nets would save about a fifth.
 - The open init switch adds its junctions to PL, about 12 fF at 10.2 um, scaled from the 11.3 fF that the prototype measured at 9.7 um. The sampler's Cpl does not count them, so the sample and the reach fall by about 2%.
 - The init switch's release onto C2 depends on VINIT. The prototype measured -0.47 LSB to +0.88 LSB at 9.7 um. It was not measured again at 10.2 um, where it will be a little larger.
 - The bias mirror draws 4.1 uA at tt, so the bias and the ramp take 7.1 uA against the 6 uA of the budget table.
 - NBIAS stands 6.9 mV above the ramp's diode at ff. The prototype found the comparator's current 7.4% above that on a tied line there.
-- Only schematics were simulated. The extracted netlists exist, but no bench uses them yet.
+- The delay stage is sized at tt, ss and ff. At the crossing of slow devices at -40 C and 1.32 V it gives 3.7 ns against the 7.9 ns that the settling wants, so PM - PL still holds about 2 LSB of the undershoot when S2 opens there.
+- The wait for S2 delays the sample by 4.9 ns at tt and some 7.5 ns at ss. A pulse at the top of the range at ss then ends its PPM pulse a few ns after SW_INV rises.
+- The figures above are of the schematic. The whole cell's extracted benches are in doc/cscg.md.
