@@ -24,17 +24,17 @@ First review
      - serious
      - After the sample S1 returns PR to the trip point while SW_COMP is still high, so the comparator can fire again and add a second sample.
      - A PWM latch set by SW_COMP, reset at the first crossing and blocked until SW_RST. It drives S2, the ramp enable and the PPM generator.
-     - *Built, later for the cell.* The case one pulse of the bench whole_cases steps VREF by 0.3 LSB at 0.6 of each cycle, after the pulse and its sample, while S1 holds PM at VREF and SW_COMP is high, and the row one_pulse expects no pulse beyond one PWM_OUT and one PPM_OUT per cycle. Tests cycles-3.1 to cycles-3.9 hold the counter on records with zero, one and two pulses per cycle. On the stand-in schematic every cycle holds one pulse of each at tt, ss and ff.
+     - *Covered.* The case one pulse of the bench whole_cases steps VREF by 0.3 LSB at 0.75 of each cycle, after the pulse and its sample, while S1 holds PM at VREF and SW_COMP is high, and the row one_pulse expects no pulse beyond one PWM_OUT and one PPM_OUT per cycle. On the extracted cell every cycle holds one pulse of each at tt, ss and ff (``signoff sim`` on commit d047eb9). Tests cycles-3.1 to cycles-3.9 hold the counter on records with zero, one and two pulses per cycle, and logic-1.1 and logic-1.2 hold the latch's truth table on a transient of the schematic.
    * - R3
      - serious
      - Iramp was sized from the whole PM capacitance, which gave a full-scale width of 69 ns instead of 100 ns.
      - Iramp = C2 swing / Tfs, and the sample is Isrc dt / (C2 + Cpl).
-     - *Covered* in the tool. Test ramp-1 holds Iramp against the closed-form figure, and test ramp-3 runs a transient of the ramp cell with C1, 60 fF more on PM and 20 fF on PR, whose width matches C2 swing / Iramp within 3% and misses the whole-PM figure by more than 10%. The bench ramp measures the full scale on the whole cell, and test cycles-4.7 holds the tool's Iramp within 5% of C2 swing / Tfs of the stand-in schematic at tt, where C2 + C1 would miss it. The row ramp_prediction waits for the cell, and reads 3.5%, 6.8% and 1.4% at tt, ss and ff on the stand-in.
+     - *Covered* in the tool. Test ramp-1 holds Iramp against the closed-form figure, and test ramp-3 runs a transient of the ramp cell with C1, 60 fF more on PM and 20 fF on PR, whose width matches C2 swing / Iramp within 3% and misses the whole-PM figure by more than 10%. The bench ramp measures the full scale on the whole cell, and test cycles-4.7 holds the tool's Iramp within 5% of C2 swing / Tfs of the stand-in schematic at tt, where C2 + C1 would miss it. The row ramp_prediction reads 5.56%, 1.55% and 0.04% at tt, ss and ff on the extracted cell (``signoff sim`` on commit 01d8d82).
    * - R4
      - serious
      - The NMOS source draws from VREF, so I(VDD) alone read about 37% under the plan's total.
      - The supply figure is the mean current of VDD plus that of VREF plus IBIAS.
-     - *Built, later for the cell.* The bench supply sums the mean currents of VDD, VREF and a bias supply of its own, and the tool's supply_ua adds the same parts. Test cycles-5.7 holds the sum on a cell of known currents in which VREF sinks, cycles-5.8 holds IBIAS counted once, and cycles-5.9 holds the source's mean current against a DC sweep. The rows supply_current and supply_prediction wait for the cell. On the stand-in the supply reads 22% to 63% over the prediction, see W2.
+     - *Built, prediction open.* The bench supply sums the mean currents of VDD, VREF and a bias supply of its own, and the tool's supply_ua adds the same parts. Test cycles-5.7 holds the sum on a cell of known currents in which VREF sinks, cycles-5.8 holds IBIAS counted once, and cycles-5.9 holds the source's mean current against a DC sweep. On the extracted cell the row supply_current is met with 35.4 uA to 50.9 uA at 1.2 V, and supply_prediction reads 28% to 74% over the prediction, see W2 (``signoff sim`` on commit d047eb9).
    * - R5
      - serious
      - Sigma from 500 binary decisions scatters 6% to 7%, so a 10% row would fail about one run in ten.
@@ -64,7 +64,7 @@ First review
      - serious
      - 160 runs of 82 cycles of an 80-device circuit would take 79 CPU minutes.
      - Calibration and map in one session, 8 levels and 32 measured pairs in CI, one thread per run, counts instead of time-outs.
-     - *Measured on the stand-in.* Each whole-cell bench prints its cycles and its CPU time per cycle, 0.9 s to 1.5 s on the schematic, see W3. CI prints the CPU time of every bench run and of the table generation. One run of the bench ppm takes about 7 s of CPU.
+     - *Measured, does not hold.* Each whole-cell bench prints its cycles and its CPU time per cycle, 8.3 s to 11.3 s on the extracted cell and about 1.1 s on the schematic, see W3. CI prints the CPU time of every bench run. The budget of the map runs worked out from it is in doc/cscg.md.
    * - M1
      - minor
      - signoff renumbers devices, so the source can't be probed by name after extraction.
@@ -105,7 +105,7 @@ Second review
    * - S1
      - A sample at the bottom of the gate range leaves C2 near zero. The next cycle starts the comparator at its trip point and may give no pulse, so no PPM pulse follows and C2 keeps its zero until SW_INIT. The sign of the comparator offset decides, so it would show in some mismatch samples only.
      - The comparator is given an offset so that a zero sample still gives a PWM pulse longer than dt at every corner and mismatch sample, and a bench holds the recovery from VNON at 0.15 V without SW_INIT.
-     - Partly fixed. Part of I1's sink is switched off during auto-zero, so PR sits above the trip point afterwards by 6 mV to 19 mV over the corners. The ratio of two sinks of one length sets it, so mismatch moves it little. The tool's invariant restart follows P1 from the end of auto-zero and stops the tool unless a zero sample gives at least 1.25 times the sampling window at every corner (tests comparator-limit-inside to comparator-limit-unarmed, comparator-4 and comparator-8). The case restart of the bench whole_cases and the row restart_margin hold the recovery at tt, ss and ff. On the stand-in the pulse after a zero sample is 1.14 ns longer than dt at tt and 2.79 ns at ff, but 0.30 ns shorter at ss, see W1. The case under mismatch samples keeps its own pending row.
+     - Partly fixed. Part of I1's sink is switched off during auto-zero, so PR sits above the trip point afterwards by 6 mV to 19 mV over the corners. The ratio of two sinks of one length sets it, so mismatch moves it little. The tool's invariant restart follows P1 from the end of auto-zero and stops the tool unless a zero sample gives at least 1.25 times the sampling window at every corner (tests comparator-limit-inside to comparator-limit-unarmed, comparator-4 and comparator-8). The case restart of the bench whole_cases and the row restart_margin hold the recovery at tt, ss and ff. On the extracted cell the pulse after a zero sample is 20.7 ns, 26.3 ns and 17.3 ns longer than dt at tt, ss and ff, see W1. The case under mismatch samples keeps its own pending row.
    * - S2
      - The reach was sized over tt, ss and ff only. At ss, -40 C and 1.32 V the threshold stays high while the window shortens, so the calibration to x = 1.05 fails.
      - The sizing takes the reach over every corner of the tables, which now include ss at -40 C and 1.32 V with worst-case capacitors. That crossing sets the source width.
@@ -148,7 +148,7 @@ These cases were found by reading the sampler's first landing, its bench records
 Whole-cell benches
 ------------------
 
-These cases were found by running the whole-cell benches by hand on a stand-in schematic of the cell, assembled from the tool's four cells and the prototypes of the logic, the init switch and the bias copy.
+These cases were found by running the whole-cell benches by hand on a stand-in schematic of the cell, assembled from the tool's four cells and the prototypes of the logic, the init switch and the bias copy, and then on the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -160,17 +160,17 @@ These cases were found by running the whole-cell benches by hand on a stand-in s
      - State
    * - W1
      - At the crossing S1 closes while S2 is still opening, so PL follows PM only partly as S1 pulls PM back to VREF. The state keeps about -14 mV into the sample at tt, the step across S2's opening reads 3.1 LSB at tt, 2.7 LSB at ss and 4.4 LSB at ff, and the pulse after a zero sample, which the residue likely shortens, is 0.30 ns shorter than dt at ss.
-     - S1 closes and settles PM before S2 opens.
-     - Open, for the gating logic. The rows injection_own and restart_margin are listed in ``signoff/pending``.
+     - S1 closes and settles PM before S2 opens. The logic opens S2 one delay stage after the crossing, sized by the tool for the settling through S1 and S2 at tt, ss and ff, and the PPM generator starts at the fall of SAMPLE, which follows S2.
+     - *Fixed for the restart.* On the extracted cell the pulse after a zero sample is 20.7 ns, 26.3 ns and 17.3 ns longer than dt at tt, ss and ff, and the row restart_margin is met. Tests logic-1.3 and logic-1.3.1 hold the order and the delay against the tool. The release across S2 could not be read on the extracted cell, since the state still settles when S2 opens, so the row injection_own is a stretch row and listed in ``signoff/pending``.
    * - W2
      - The comparator draws 17.2 uA at tt, 12.5 uA at ss and 36.2 uA at ff, where the tool predicts 9.6, 7.9 and 12.8 uA. I1 conducts while the ramp runs and during the hold, and the restoring inverter conducts during auto-zero.
      - The comparator's supply is to follow I1 and the restoring inverter over the whole cycle.
      - Open. The row supply_prediction is listed in ``signoff/pending``.
    * - W3
-     - One cycle of the schematic costs 0.9 s to 1.5 s of CPU, three to four times the 0.35 s of the plan's probe, so the CI budget of R10 does not hold for the map runs.
-     - Not settled. The counts of the map runs or the tolerance are to be revisited on the extracted cell.
+     - One cycle of the extracted cell costs 8.3 s to 11.3 s of CPU, some 30 times the 0.35 s of the plan's probe, so the CI budget of R10 does not hold for the map runs.
+     - Not settled. doc/cscg.md works out the budget, and the counts of the map runs are to be set by it.
      - Open.
    * - W4
      - With ngspice's default reltol of 1e-3 the floating plates lost enough charge at the cell's edges to shorten the pulse after a zero sample from about 6.5 ns to between 3.7 ns and 4.2 ns at tt.
-     - The whole-cell decks set reltol=1e-4 and a longest step of 1 ns. Each pulse then lies within 0.1 ns of a run with 0.2 ns steps.
+     - The whole-cell decks set reltol=1e-4, a longest step of 1 ns and gear integration. Each pulse then lies within 0.1 ns of a run with 0.2 ns steps.
      - Fixed in ``bench/cycles.tcl``.

@@ -122,7 +122,7 @@ A bad specification stops the tool with one line before anything is written. It 
 
 The project is signed off by `signoff`, the machine's sign-off command, which must be installed for `make signoff` and CI. `signoff run signoff/cscg.toml` checks DRC, LVS and extraction of every drawn cell, runs the benches of bench/ on the extracted netlists at tt, ss and ff, compares the locked limits of `signoff/cscg.limits.toml`, and plants the faults of tests/faults/. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-The benches ramp, supply and whole_cases run the whole cell through its own phase logic. Until the cell is built they are run by hand on a stand-in schematic, and their figures there are in doc/whole_cell_benches.md.
+The benches ramp, supply, whole_cases and whole_release run the extracted whole cell through its own phase logic. Their plans and figures are in doc/whole_cell_benches.md, and the whole cell's note is doc/cscg.md.
 
 ## Tools and packages
 

@@ -1,8 +1,6 @@
 # Whole cell
 
-The whole cell cscg joins the sampler, the ramp, the comparator, the PPM generator, the PWM logic and the init switch. Its instance list and floor plan are in lib/heimap/cells/cscg.tcl. The netlist writer and the assembly engine read them and know nothing of this cell in particular.
-
-The logic and the init switch are stand-ins for now. They have the real cells' ports but not their function, and they live in lib/heimap/cells/standin_logic_init.tcl until the real cells replace them. Their netlists are committed as cells/cscg_logic.spice and cells/cscg_init.spice, since signoff's rebuilt check wants every built netlist committed. The layout figures below are those of the stand-ins and will change when the real cells arrive.
+The whole cell cscg joins the sampler, the ramp, the comparator, the PPM generator, the PWM logic, the init switch and the comparator's bias mirror. Its instance list and floor plan are in lib/heimap/cells/cscg.tcl. The netlist writer and the assembly engine read them and know nothing of this cell in particular.
 
 ## Ports
 
@@ -10,7 +8,7 @@ The logic and the init switch are stand-ins for now. They have the real cells' p
 |---|---|---|---|
 | VDD | supply | right spine | every sub-cell's VDD rail |
 | VSS | supply | left spine | every sub-cell's VSS rail |
-| IBIAS | input | left | the ramp's bias diode, which is also the input of the comparator's bias mirror |
+| IBIAS | input | left | the ramp's bias diode and the copy of the comparator's bias mirror |
 | VREF | input | left | reference of PL and PM |
 | VINIT | input | left | initial level of PL |
 | VNON | input | left | gate of the sampling source |
@@ -26,27 +24,29 @@ The netlist is build/cells/cscg.spice, committed as cells/cscg.spice. It holds t
 |---|---|---|
 | sampler | cscg_sampler | PPM to PPM_OUT, S1, S2, PL and PM to internal nets |
 | ramp | cscg_ramp | EN to PWM_OUT, PM and PR to internal nets |
-| comparator | cscg_comparator | OUT to cmp_out, NBIAS to IBIAS, PR to an internal net |
-| ppm | cscg_ppm | PWM to PWM_OUT, PPM to PPM_OUT |
-| logic | cscg_logic | OUT to cmp_out, PWM to PWM_OUT, S1 and S2 to internal nets |
+| comparator | cscg_comparator | OUT to cmp_out, NBIAS to nbias, PR to an internal net |
+| ppm | cscg_ppm | PWM to sample, PPM to PPM_OUT |
+| logic | cscg_logic | OUT to cmp_out, PWM to PWM_OUT, S1, S2 and SAMPLE to internal nets |
 | init | cscg_init | PL to an internal net |
+| bias | cscg_bias | NBIAS to nbias |
 
-The internal nets are S1, S2, PL, PM, PR and cmp_out.
+The internal nets are S1, S2, PL, PM, PR, cmp_out, nbias and sample. The PPM generator starts its pulse at the fall of SAMPLE, which follows S2's opening a delay stage after the crossing, so that S1 has settled PM and PL first.
 
 ## Floor plan
 
-The sub-cells stand in three rows, 1.5 um apart. Each row's cells share one baseline, where their substrate-tie rails line up, and stand 1 um apart. The sampler and the ramp have their plates at the top, so that their pins face the comparator's row.
+The sub-cells stand in four rows, 1.5 um apart. Each row's cells share one baseline, where their substrate-tie rails line up, and stand 1 um apart. The sampler and the ramp have their plates at the top, so that their pins face the comparator's row.
 
-| row | instance | origin (um) | width (um) | height (um) |
-|---|---|---|---|---|
-| top | init | 2.00, 21.21 | 3.61 | 5.05 |
-| top | sampler | 6.61, 21.21 | 19.40 | 29.40 |
-| top | ramp | 27.01, 21.21 | 12.69 | 19.31 |
-| middle | comparator | 2.00, 9.46 | 41.31 | 10.35 |
-| bottom | ppm | 2.00, 0.90 | 20.60 | 7.17 |
-| bottom | logic | 23.60, 0.90 | 5.64 | 4.81 |
+| row | instance | origin (um) |
+|---|---|---|
+| top | sampler | 2.00, 31.72 |
+| top | ramp | 22.40, 31.72 |
+| top | init | 36.09, 31.72 |
+| second | comparator | 2.00, 19.97 |
+| third | ppm | 2.00, 11.40 |
+| third | bias | 23.60, 11.40 |
+| bottom | logic | 2.00, 0.90 |
 
-The cell measures 44.79 um by 50.52 um, or 2262.6 um2 as signoff reports it. The limit is 3000 um2. The comparator's row sets the width. In the bottom row the real logic can take 19.7 um of width and the PPM generator's 7.17 um of height before the die grows.
+The cell measures 72.29 um by 61.02 um, or 4410.8 um2 as signoff reports it, against the limit of 3000 um2. The logic is one row of columns about 69 um long and sets the width. Of the floor plans tried, with the logic beside the PPM generator, the bias beside the comparator or the init switch first in the top row, only this one was routed to the end. The others stopped on two pieces of S1 on Metal2 that came too close to join or to keep apart.
 
 ## Supplies
 
@@ -67,20 +67,28 @@ The leaf engine gives every port a slot. Where a port's only line lies in a colu
 
 ## Verification
 
-The run below judges DRC, LVS and extraction of every cell, cscg among them.
+`signoff run signoff/cscg.toml --only drc,lvs,pex` on the tree of commit 01d8d82 passed DRC, LVS and extraction of all eight cells, cscg among them.
 
-    signoff run signoff/cscg.toml --only drc,lvs,pex
+The benches ramp, supply, whole_cases and whole_release run the extracted cell at tt, ss and ff. Their plans and figures are in doc/whole_cell_benches.md. In short, from the runs named there:
 
-| check | cscg |
-|---|---|
-| drc | no violation |
-| lvs | 64 devices and 13 ports match |
-| pex | 173.9 fF and 695 resistors of wiring |
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| supply_current at 1.2 V (uA) | 40.6 | 35.4 | 50.9 | at most 100 |
+| supply_prediction (%) | 36.4 | 28.5 | 73.9 | at most 10 |
+| ramp_prediction (%) | 5.56 | 1.55 | 0.04 | at most 10 |
+| one_pulse, extra pulses | 0 | 0 | 0 | 0 |
+| restart_margin (ns) | 20.7 | 26.3 | 17.3 | at least 0 |
+| injection_own (LSB) | not measured | not measured | not measured | at most 1, stretch |
 
 Tests cscg-1 to cscg-8 hold the netlist's connections, the writer's and the assembly's refusals, the one-piece check and the keep-out over the plates.
 
+## CPU time and the budget of the map runs
+
+One update cycle of the extracted cell costs 8.3 s to 11.3 s of CPU in these benches, with reltol 1e-4, a longest step of 1 ns and gear integration, against the 0.35 s of the plan's probe. On the schematic the same settings cost about 1.1 s per cycle. A map run of the plan, with calibration, 3 settling and 32 measured updates, is about 45 cycles, or some 470 s of CPU on the extracted cell. The map rows at three corners, the 10 MHz rows and 40 mismatch samples make about 160 such runs, some 21 CPU hours, where CI has at most 40 CPU minutes left on its two cores after the 40 minutes or so that it takes now. The map runs therefore cannot all run on the extracted cell in CI. Either the cycle count of CI's map runs falls by about 15 times, or most of them run on the schematic, where the budget would be about 2.2 CPU hours, still over.
+
 ## Known weaknesses
 
-- The logic and the init switch are stand-ins, so the area and the wiring of cmp_out, S1, S2 and PL will change.
-- The comparator's bias mirror takes the ramp's diode as its input. A separate diode would need its own port or a split of IBIAS.
-- The wiring figures that the ramp, the comparator and the PPM generator take from their own extractions are not yet read from the whole cell.
+- The area is 4410.8 um2 against 3000 um2. The logic's column layout puts each two-input gate in three columns.
+- S2 waits one delay stage after the crossing, 4.7 ns at tt and 7.1 ns at ss in the tool's figures. At ss a pulse at the top of the range then ends its PPM pulse after SW_INV rises.
+- The extracted pedestal is about twice the tool's, 22.1 ns against 11.9 ns at tt.
+- The wiring figures that the ramp, the comparator and the PPM generator take from their own extractions are not yet read from the whole cell. PR carries 7.24 fF of wiring in the whole cell against the 2.8 fF of the comparator's prediction.

@@ -1,6 +1,6 @@
 # Whole-cell benches
 
-Three command benches, ramp, supply and whole_cases, run the whole cell cscg through its own phase logic. They share the testbench and the cycle code of `bench/cycles.tcl`, read the cell's ports from its `.subckt` line, and connect each port by name. Each prints its figures, the number of cycles it simulated, the CPU time per cycle and the CPU time of its ngspice runs.
+Four command benches, ramp, supply, whole_cases and whole_release, run the whole cell cscg through its own phase logic. They share the testbench and the cycle code of `bench/cycles.tcl`, read the cell's ports from its `.subckt` line, and connect each port by name. Each prints its figures, the number of cycles it simulated, the CPU time per cycle and the CPU time of its ngspice runs.
 
 ## Testbench
 
@@ -23,7 +23,7 @@ Three command benches, ramp, supply and whole_cases, run the whole cell cscg thr
 
 The phases keep their share of the cycle at other rates. The rate is the row's `rate_mhz` where signoff sets one, else the specification's update rate.
 
-The decks set `reltol=1e-4`, a longest step of 1 ns and 1 TOhm shunts on every node. The tighter tolerance is needed because PM and PL float at several edges of each cycle, and with the default tolerance the pulse after a zero sample came out 2 ns short at tt. With these settings each pulse lies within 0.1 ns of a run with 0.2 ns steps. The shunts give the source's drain a path while both steering halves are off, where ngspice had stopped on a time step too small.
+The decks set `reltol=1e-4`, a longest step of 1 ns, 1 TOhm shunts on every node and gear integration. The tighter tolerance is needed because PM and PL float at several edges of each cycle, and with the default tolerance the pulse after a zero sample came out 2 ns short at tt. With these settings each pulse lies within 0.1 ns of a run with 0.2 ns steps. The shunts give the source's drain a path while both steering halves are off, where ngspice had stopped on a time step too small. The extracted cell joins its substrate pieces of VSS through tens of megaohms, and the trapezoidal rule still stopped there at tt, which gear does not.
 
 ## Benches
 
@@ -31,7 +31,8 @@ The decks set `reltol=1e-4`, a longest step of 1 ns and 1 TOhm shunts on every n
 |---|---|---|---|
 | ramp | 4 | a lead cycle at VREF - 0.5 swing, then SW_INIT sets PL to VREF - 0.1, 0.2 and 1.0 swing, one cycle each, VNON at the bottom of the gate range | pedestal_ns, full_scale_ns, full_scale_error_pct |
 | supply | 16 | SW_INIT in the first cycle at VREF - 0.5 swing, then 16 gate levels spread evenly over the gate range in bit-reversed order | idd_vdd_ua, idd_vref_ua, idd_bias_ua, idd_ua, idd_error_pct, valid_cycles, window_overruns |
-| whole_cases | 9 | the three cases below | pulses_per_cycle, extra_pulses, restart_margin_ns, injection_own_lsb and each release step |
+| whole_cases | 7 | the first two cases below | pulses_per_cycle, extra_pulses, restart_margin_ns |
+| whole_release | 2 | the release steps below | injection_own_lsb and each release step |
 
 The pedestal is the intercept of the widths at 0.1 and 0.2 swing, and the full scale is the width at one swing less the pedestal. The lead cycle is there because the first cycle starts from the operating point, and its pulse ran about 1 ns longer at tt than the same step in a later cycle.
 
@@ -39,33 +40,38 @@ The supply figure is the mean current that VDD, VREF and the bias supply deliver
 
 ### Cases
 
-- One pulse per cycle. SW_INIT sets steps of 0.5, 0.2 and 0.05 swing in three cycles. At 0.6 of each cycle, after the pulse and its sample and while SW_COMP is high, VREF rises by 0.3 LSB and falls back as the next cycle starts. S1 holds PM at VREF after the sample, so PM and PR keep the step. PM is not a port, so the step is forced through VREF. The comparator has already returned past its trip point by then, so without the latch the ramp would run again. The figure extra_pulses counts the pulses beyond or short of one PWM_OUT and one PPM_OUT pulse per cycle.
+- One pulse per cycle. SW_INIT sets steps of 0.5, 0.2 and 0.05 swing in three cycles. At 0.75 of each cycle, after the pulse and its sample and while SW_COMP is high, VREF rises by 0.3 LSB and falls back as the next cycle starts. S1 holds PM at VREF after the sample, so PM and PR keep the step. PM is not a port, so the step is forced through VREF. The comparator has already returned past its trip point by then, so without the latch the ramp would run again. The figure extra_pulses counts the pulses beyond or short of one PWM_OUT and one PPM_OUT pulse per cycle.
 - Restart from a zero sample. SW_INIT sets half the swing in the first cycle, whose window samples at the bottom of the gate range. The next three cycles run on without SW_INIT at the middle of the range. The margin is the least of their PWM_OUT widths less the corner's predicted dt.
 - Release steps. Two cycles sample at the bottom of the gate range, the first from SW_INIT at half the swing. The state V(PM) - V(PL) is read across S1's opening in the second cycle and across S2's opening and the steering release in both, with the drift-corrected step of the sampler bench. Each edge is taken from the cell's own S1, S2 and PPM_OUT, from 90% to 10% of the supply, plus 0.1 ns for the switch's own inverter. The step is read before the next edge of the cell.
 
 PM, PL, S1 and S2 are probed inside the cell by name, or on one of their pieces after an "rc" extraction.
 
-## Figures on the stand-in
+## Figures of the extracted cell
 
-Until cells/cscg.spice is built, the benches were run by hand on a stand-in schematic assembled from the four cells of the tool and the prototypes of the logic, the init switch and the bias copy. The figures are those of that schematic, without wiring.
+The figures below were measured by `signoff sim signoff/cscg.toml supply whole_cases whole_release --corner tt,ss,ff` on commit d047eb9, and the ramp's by `signoff sim signoff/cscg.toml ramp supply whole_cases --corner tt,ss,ff` on commit 01d8d82, whose cell and ramp bench are the same. All ran on the netlist extracted with R and C.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pedestal_ns | 10.74 | 15.72 | 7.10 |
-| full_scale_ns (predicted) | 104.12 (100.61) | 121.39 (113.65) | 86.22 (87.49) |
-| full_scale_error_pct | 3.48 | 6.81 | 1.45 |
-| idd_vdd_ua | 23.80 | 18.64 | 43.33 |
-| idd_vref_ua | 12.43 | 8.74 | 18.66 |
-| idd_ua (predicted supply_ua) | 38.23 (29.77) | 29.38 (24.18) | 63.99 (39.36) |
-| idd_error_pct | 28.4 | 21.5 | 62.6 |
+| pedestal_ns | 22.13 | 29.22 | 16.97 |
+| full_scale_ns (predicted) | 106.20 (100.61) | 111.89 (113.65) | 87.53 (87.49) |
+| full_scale_error_pct | 5.56 | 1.55 | 0.04 |
+| idd_vdd_ua | 26.11 | 20.25 | 47.79 |
+| idd_vref_ua | 12.48 | 8.82 | 18.66 |
+| idd_ua (predicted supply_ua) | 40.59 (29.77) | 31.07 (24.18) | 68.45 (39.36) |
+| idd_error_pct | 36.4 | 28.5 | 73.9 |
+| idd_ua at 1.2 V | 40.59 | 35.43 | 50.91 |
 | extra_pulses | 0 | 0 | 0 |
-| restart_margin_ns | 1.14 | -0.30 | 2.79 |
-| injection_own_lsb | 3.12 | 2.68 | 4.36 |
-| CPU per cycle, ramp (s) | 1.07 | 1.22 | 1.13 |
-| CPU per cycle, supply (s) | 1.15 | 0.88 | 1.08 |
-| CPU per cycle, whole_cases (s) | 1.47 | 0.98 | 1.17 |
+| restart_margin_ns (predicted dt) | 20.72 (4.99) | 26.35 (7.61) | 17.31 (3.47) |
+| injection_own_lsb | not measured | not measured | not measured |
+| CPU per cycle, ramp (s) | 9.16 | 8.27 | 9.01 |
+| CPU per cycle, supply (s) | 10.53 | 10.53 | 11.08 |
+| CPU per cycle, whole_cases (s) | 10.65 | 10.85 | 10.76 |
 
-The supply current of the stand-in split by block, each block on a supply of its own, is this.
+The rows supply_current, ramp_prediction, one_pulse and restart_margin are met at every corner. supply_prediction is open. The release bench stops at every corner on its stillness check before S2's release, where the state bends 0.21 LSB at tt, 0.18 LSB at ss and 0.24 LSB at ff from its line. PM and PL are still settling through S1 and S2 when S2 opens, so the step cannot be told from the tail. The row injection_own is therefore a stretch row.
+
+On the schematic with prototype logic, where S2 opened before S1 closed, the restart margin was -0.30 ns at ss and the release across S2 read 2.7 LSB to 4.4 LSB. The delay stage of the logic removed both.
+
+The supply current of the stand-in schematic split by block, each block on a supply of its own, was this. It shows where the prediction falls short.
 
 | block | tt (uA) | ss (uA) | ff (uA) | tool at tt (uA) |
 |---|---|---|---|---|
@@ -78,14 +84,12 @@ The supply current of the stand-in split by block, each block on a supply of its
 
 ## Known weaknesses
 
-- At the crossing S1 closes while S2 is still opening. S2 reaches 10% of the supply only 1 ps to 31 ps before S1 starts to close, so PL follows PM only partly as S1 pulls PM back to VREF. The state keeps about -14 mV at tt into the sample, and the step across S2's opening reads 3.1 LSB at tt, 2.7 LSB at ss and 4.4 LSB at ff. We expect S1 to close and settle PM before S2 opens, which leaves the state at zero.
-- The pulse after a zero sample is 0.30 ns shorter than dt at ss. The negative state that the crossing leaves likely takes most of the comparator's offset.
-- The comparator draws far more than the tool predicts. I1 conducts while the ramp runs and during the hold, and the restoring inverter conducts during auto-zero. The tool counts none of the first and too little of the others, so the supply reads 22% to 63% over its prediction.
-- The switching estimate of the tool counts C V^2 f of the gates that the PPM generator and the logic drive, and leaves out the crowbar current of gates with slow inputs, such as the restoring inverters of the delay stages. It reads 56% to 61% of the measured current.
-- SW_INIT releases a charge onto C2 that depends on VINIT. The state moves by -2.8 mV at VREF - 0.1 swing and by +1.5 mV at VREF - 1.0 swing at tt. The pedestal from the intercept therefore reads 1.2 ns under the pedestal of the state itself, and the full scale 2.4% long.
-- The slope of the width between 0.1 and 0.2 swing matches C2 swing / Iramp within 0.4% at tt, but the full scale is 3.5% longer at tt and 6.8% at ss. Part of it is the SW_INIT release. The rest is not explained yet.
-- With levels up to the top of the gate range the supply bench asks for samples over full scale. One cycle of 16 is cut at the end of the ramp window at every corner, and the bench counts it.
-- One cycle costs 0.9 s to 1.5 s of CPU on the schematic, three to four times the probe of the plan. The tighter tolerance accounts for about 1.6 times, and the extracted netlist will add its wiring.
+- The comparator draws far more than the tool predicts. I1 conducts while the ramp runs and during the hold, and the restoring inverter conducts during auto-zero. The tool counts none of the first and too little of the others, so the supply reads 28% to 74% over its prediction.
+- The switching estimate of the tool counts C V^2 f of the gates that the PPM generator and the logic drive, and leaves out the crowbar current of gates with slow inputs. It read 56% to 61% of the measured current on the stand-in.
+- The extracted pedestal is 22.1 ns at tt, 29.2 ns at ss and 17.0 ns at ff, against 11.9, 18.4 and 6.9 ns in the tool. At ss a pulse of 1.05 full scale then needs 146.7 ns of the 140 ns window.
+- SW_INIT releases a charge onto C2 that depends on VINIT. On the stand-in the state moved by -2.8 mV at VREF - 0.1 swing and by +1.5 mV at VREF - 1.0 swing at tt, which makes the pedestal from the intercept read low and the full scale long.
+- With levels up to the top of the gate range the supply bench asks for samples over full scale. Two cycles of 16 are cut at the end of the ramp window at tt and ff, and the bench counts them.
+- One cycle of the extracted cell costs 8 s to 11 s of CPU, some 30 times the probe of the plan. The whole-cell benches take about 1400 s of CPU in a signoff run, which CI spreads over two cores.
 
 ## Tests
 
