@@ -24,17 +24,17 @@ First review
      - serious
      - After the sample S1 returns PR to the trip point while SW_COMP is still high, so the comparator can fire again and add a second sample.
      - A PWM latch set by SW_COMP, reset at the first crossing and blocked until SW_RST. It drives S2, the ramp enable and the PPM generator.
-     - *Covered.* The case one pulse of the bench whole_cases steps VREF by 0.3 LSB at 0.75 of each cycle, after the pulse and its sample, while S1 holds PM at VREF and SW_COMP is high, and the row one_pulse expects no pulse beyond one PWM_OUT and one PPM_OUT per cycle. On the extracted cell every cycle holds one pulse of each at tt, ss and ff (``signoff sim`` on commit d047eb9). Tests cycles-3.1 to cycles-3.9 hold the counter on records with zero, one and two pulses per cycle, and logic-1.1 and logic-1.2 hold the latch's truth table on a transient of the schematic.
+     - *Covered.* The case one pulse of the bench whole_cases steps VREF by 0.3 LSB at 0.75 of each cycle, after the pulse and its sample, while S1 holds PM at VREF and SW_COMP is high, and the row one_pulse expects no pulse beyond one PWM_OUT and one PPM_OUT per cycle. On the extracted cell every cycle holds one pulse of each at tt, ss and ff (``signoff run`` on commit 43b616e). Tests cycles-3.1 to cycles-3.9 hold the counter on records with zero, one and two pulses per cycle, and logic-1.1 and logic-1.2 hold the latch's truth table on a transient of the schematic.
    * - R3
      - serious
      - Iramp was sized from the whole PM capacitance, which gave a full-scale width of 69 ns instead of 100 ns.
      - Iramp = C2 swing / Tfs, and the sample is Isrc dt / (C2 + Cpl).
-     - *Covered* in the tool. Test ramp-1 holds Iramp against the closed-form figure, and test ramp-3 runs a transient of the ramp cell with C1, 60 fF more on PM and 20 fF on PR, whose width matches C2 swing / Iramp within 3% and misses the whole-PM figure by more than 10%. The bench ramp measures the full scale on the whole cell, and test cycles-4.7 holds the tool's Iramp within 5% of C2 swing / Tfs of the stand-in schematic at tt, where C2 + C1 would miss it. The row ramp_prediction reads 5.56%, 1.55% and 0.04% at tt, ss and ff on the extracted cell (``signoff sim`` on commit 01d8d82).
+     - *Covered* in the tool. Test ramp-1 holds Iramp against the closed-form figure, and test ramp-3 runs a transient of the ramp cell with C1, 60 fF more on PM and 20 fF on PR, whose width matches C2 swing / Iramp within 3% and misses the whole-PM figure by more than 10%. The bench ramp measures the full scale on the whole cell, and test cycles-4.7 holds the tool's Iramp within 5% of C2 swing / Tfs of the stand-in schematic at tt, where C2 + C1 would miss it. The row ramp_prediction reads 5.15%, 1.13% and 0.01% at tt, ss and ff on the extracted cell (``signoff run`` on commit 43b616e).
    * - R4
      - serious
      - The NMOS source draws from VREF, so I(VDD) alone read about 37% under the plan's total.
      - The supply figure is the mean current of VDD plus that of VREF plus IBIAS.
-     - *Built, prediction open.* The bench supply sums the mean currents of VDD, VREF and a bias supply of its own, and the tool's supply_ua adds the same parts. Test cycles-5.7 holds the sum on a cell of known currents in which VREF sinks, cycles-5.8 holds IBIAS counted once, and cycles-5.9 holds the source's mean current against a DC sweep. On the extracted cell the row supply_current is met with 35.4 uA to 50.9 uA at 1.2 V, and supply_prediction reads 28% to 74% over the prediction, see W2 (``signoff sim`` on commit d047eb9).
+     - *Built, prediction open.* The bench supply sums the mean currents of VDD, VREF and a bias supply of its own, and the tool's supply_ua adds the same parts. Test cycles-5.7 holds the sum on a cell of known currents in which VREF sinks, cycles-5.8 holds IBIAS counted once, and cycles-5.9 holds the source's mean current against a DC sweep. On the extracted cell the row supply_current is met with 35.4 uA to 50.9 uA at 1.2 V, and supply_prediction reads 28% to 74% over the prediction, see W2 (``signoff run`` on commit 43b616e).
    * - R5
      - serious
      - Sigma from 500 binary decisions scatters 6% to 7%, so a 10% row would fail about one run in ten.
@@ -64,7 +64,7 @@ First review
      - serious
      - 160 runs of 82 cycles of an 80-device circuit would take 79 CPU minutes.
      - Calibration and map in one session, 8 levels and 32 measured pairs in CI, one thread per run, counts instead of time-outs.
-     - *Measured, does not hold.* Each whole-cell bench prints its cycles and its CPU time per cycle, 8.3 s to 11.3 s on the extracted cell and about 1.1 s on the schematic, see W3. CI prints the CPU time of every bench run. The budget of the map runs worked out from it is in doc/cscg.md.
+     - *Measured, does not hold.* Each whole-cell bench prints its cycles and its CPU time per cycle, 10.5 s to 11.4 s on the extracted cell in the signoff run of 43b616e and about 1.1 s on the schematic, see W3. CI prints the CPU time of every bench run. The budget of the map runs worked out from it is in doc/cscg.md.
    * - M1
      - minor
      - signoff renumbers devices, so the source can't be probed by name after extraction.
@@ -167,7 +167,7 @@ These cases were found by running the whole-cell benches by hand on a stand-in s
      - The comparator's supply is to follow I1 and the restoring inverter over the whole cycle.
      - Open. The row supply_prediction is listed in ``signoff/pending``.
    * - W3
-     - One cycle of the extracted cell costs 8.3 s to 11.3 s of CPU, some 30 times the 0.35 s of the plan's probe, so the CI budget of R10 does not hold for the map runs.
+     - One cycle of the extracted cell costs 10.5 s to 11.4 s of CPU, some 30 times the 0.35 s of the plan's probe, so the CI budget of R10 does not hold for the map runs.
      - Not settled. doc/cscg.md works out the budget, and the counts of the map runs are to be set by it.
      - Open.
    * - W4

@@ -16,6 +16,20 @@ The whole cell cscg joins the sampler, the ramp, the comparator, the PPM generat
 | PWM_OUT | output | right | PWM latch, also the ramp's enable and the PPM generator's input |
 | PPM_OUT | output | right | sampling window, also the sampler's steering input |
 
+## Phases
+
+The phase inputs at 5 MHz are these. They keep their share of the cycle at other rates.
+
+| control | high (ns) | use |
+|---|---|---|
+| SW_RST | 0 to 20 | auto-zero of I1, S1 closed, arms the PWM latch |
+| SW_INIT | 0 to 20, in the cycles that need it | VINIT onto PL |
+| SW_STT | 22 to 165 | S2 closed, PL back to VREF, step onto PM |
+| SW_COMP | 25 to 165 | starts the ramp and PWM_OUT |
+| SW_INV | 175 to 198 | holds the comparator |
+
+Within a cycle the cell orders itself. At the crossing S1 closes and PWM_OUT and the ramp fall. S2 opens one delay stage later, once S1 and S2 have brought PM and PL back to VREF, and the PPM generator's pulse, which steers the source into PL, starts as S2 has opened.
+
 ## Connections
 
 The netlist is build/cells/cscg.spice, committed as cells/cscg.spice. It holds the subcircuit of every sub-cell once and then `.subckt cscg`, so LVS sees every device.
@@ -67,15 +81,16 @@ The leaf engine gives every port a slot. Where a port's only line lies in a colu
 
 ## Verification
 
-`signoff run signoff/cscg.toml --only drc,lvs,pex` on the tree of commit 01d8d82 passed DRC, LVS and extraction of all eight cells, cscg among them.
+`signoff run signoff/cscg.toml` on commit 43b616e passed DRC, LVS and extraction of all eight cells, cscg among them, and ended SIGNOFF OPEN with only locked rows open.
 
-The benches ramp, supply, whole_cases and whole_release run the extracted cell at tt, ss and ff. Their plans and figures are in doc/whole_cell_benches.md. In short, from the runs named there:
+The benches ramp, supply, whole_cases and whole_release run the extracted cell at tt, ss and ff. Their plans and figures are in doc/whole_cell_benches.md. In short, from the same run:
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
+| supply at the corner's own VDD (uA) | 40.6 | 31.1 | 68.4 | |
 | supply_current at 1.2 V (uA) | 40.6 | 35.4 | 50.9 | at most 100 |
 | supply_prediction (%) | 36.4 | 28.5 | 73.9 | at most 10 |
-| ramp_prediction (%) | 5.56 | 1.55 | 0.04 | at most 10 |
+| ramp_prediction (%) | 5.15 | 1.13 | 0.01 | at most 10 |
 | one_pulse, extra pulses | 0 | 0 | 0 | 0 |
 | restart_margin (ns) | 20.7 | 26.3 | 17.3 | at least 0 |
 | injection_own (LSB) | not measured | not measured | not measured | at most 1, stretch |
@@ -84,11 +99,11 @@ Tests cscg-1 to cscg-8 hold the netlist's connections, the writer's and the asse
 
 ## CPU time and the budget of the map runs
 
-One update cycle of the extracted cell costs 8.3 s to 11.3 s of CPU in these benches, with reltol 1e-4, a longest step of 1 ns and gear integration, against the 0.35 s of the plan's probe. On the schematic the same settings cost about 1.1 s per cycle. A map run of the plan, with calibration, 3 settling and 32 measured updates, is about 45 cycles, or some 470 s of CPU on the extracted cell. The map rows at three corners, the 10 MHz rows and 40 mismatch samples make about 160 such runs, some 21 CPU hours, where CI has at most 40 CPU minutes left on its two cores after the 40 minutes or so that it takes now. The map runs therefore cannot all run on the extracted cell in CI. Either the cycle count of CI's map runs falls by about 15 times, or most of them run on the schematic, where the budget would be about 2.2 CPU hours, still over.
+One update cycle of the extracted cell costs 10.5 s to 11.4 s of CPU in these benches, with reltol 1e-4, a longest step of 1 ns and gear integration, against the 0.35 s of the plan's probe. On the schematic the same settings cost about 1.1 s per cycle. A map run of the plan, with calibration, 3 settling and 32 measured updates, is about 45 cycles, or some 490 s of CPU on the extracted cell. The map rows at three corners, the 10 MHz rows and 40 mismatch samples make about 160 such runs, some 22 CPU hours, where CI has at most 40 CPU minutes left on its two cores after the 40 minutes or so that it takes now. The map runs therefore cannot all run on the extracted cell in CI. Either the cycle count of CI's map runs falls by about 15 times, or most of them run on the schematic, where the budget would be about 2.2 CPU hours, still over.
 
 ## Known weaknesses
 
 - The area is 4410.8 um2 against 3000 um2. The logic's column layout puts each two-input gate in three columns.
 - S2 waits one delay stage after the crossing, 4.7 ns at tt and 7.1 ns at ss in the tool's figures. At ss a pulse at the top of the range then ends its PPM pulse after SW_INV rises.
-- The extracted pedestal is about twice the tool's, 22.1 ns against 11.9 ns at tt.
+- The extracted pedestal is about twice the tool's, 22.5 ns against 11.9 ns at tt.
 - The wiring figures that the ramp, the comparator and the PPM generator take from their own extractions are not yet read from the whole cell. PR carries 7.24 fF of wiring in the whole cell against the 2.8 fF of the comparator's prediction.

@@ -48,26 +48,26 @@ PM, PL, S1 and S2 are probed inside the cell by name, or on one of their pieces 
 
 ## Figures of the extracted cell
 
-The figures below were measured by `signoff sim signoff/cscg.toml supply whole_cases whole_release --corner tt,ss,ff` on commit d047eb9, and the ramp's by `signoff sim signoff/cscg.toml ramp supply whole_cases --corner tt,ss,ff` on commit 01d8d82, whose cell and ramp bench are the same. All ran on the netlist extracted with R and C.
+The figures below were measured by `signoff run signoff/cscg.toml` on commit 43b616e, on the netlist extracted with R and C.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pedestal_ns | 22.13 | 29.22 | 16.97 |
-| full_scale_ns (predicted) | 106.20 (100.61) | 111.89 (113.65) | 87.53 (87.49) |
-| full_scale_error_pct | 5.56 | 1.55 | 0.04 |
+| pedestal_ns | 22.47 | 28.75 | 17.10 |
+| full_scale_ns (predicted) | 105.79 (100.61) | 112.37 (113.65) | 87.48 (87.49) |
+| full_scale_error_pct | 5.15 | 1.13 | 0.01 |
 | idd_vdd_ua | 26.11 | 20.25 | 47.79 |
 | idd_vref_ua | 12.48 | 8.82 | 18.66 |
-| idd_ua (predicted supply_ua) | 40.59 (29.77) | 31.07 (24.18) | 68.45 (39.36) |
+| idd_ua (predicted supply_ua) | 40.59 (29.77) | 31.08 (24.18) | 68.45 (39.36) |
 | idd_error_pct | 36.4 | 28.5 | 73.9 |
-| idd_ua at 1.2 V | 40.59 | 35.43 | 50.91 |
+| idd_ua at 1.2 V | 40.59 | 35.43 | 50.92 |
 | extra_pulses | 0 | 0 | 0 |
-| restart_margin_ns (predicted dt) | 20.72 (4.99) | 26.35 (7.61) | 17.31 (3.47) |
+| restart_margin_ns (predicted dt) | 20.70 (4.99) | 26.34 (7.61) | 17.29 (3.47) |
 | injection_own_lsb | not measured | not measured | not measured |
-| CPU per cycle, ramp (s) | 9.16 | 8.27 | 9.01 |
-| CPU per cycle, supply (s) | 10.53 | 10.53 | 11.08 |
-| CPU per cycle, whole_cases (s) | 10.65 | 10.85 | 10.76 |
+| CPU per cycle, ramp (s) | 10.93 | 10.56 | 11.33 |
+| CPU per cycle, supply (s) | 10.82 | 10.52 | 11.42 |
+| CPU per cycle, whole_cases (s) | 10.89 | 11.08 | 11.23 |
 
-The rows supply_current, ramp_prediction, one_pulse and restart_margin are met at every corner. supply_prediction is open. The release bench stops at every corner on its stillness check before S2's release, where the state bends 0.21 LSB at tt, 0.18 LSB at ss and 0.24 LSB at ff from its line. PM and PL are still settling through S1 and S2 when S2 opens, so the step cannot be told from the tail. The row injection_own is therefore a stretch row.
+The rows supply_current, ramp_prediction, one_pulse and restart_margin are met at every corner. supply_prediction is open. The release bench stops at every corner on its stillness check before S2's release, where the state bends about 0.2 LSB from its line. PM and PL are still settling through S1 and S2 when S2 opens, so the step cannot be told from the tail. The row injection_own is therefore a stretch row.
 
 On the schematic with prototype logic, where S2 opened before S1 closed, the restart margin was -0.30 ns at ss and the release across S2 read 2.7 LSB to 4.4 LSB. The delay stage of the logic removed both.
 
@@ -86,10 +86,10 @@ The supply current of the stand-in schematic split by block, each block on a sup
 
 - The comparator draws far more than the tool predicts. I1 conducts while the ramp runs and during the hold, and the restoring inverter conducts during auto-zero. The tool counts none of the first and too little of the others, so the supply reads 28% to 74% over its prediction.
 - The switching estimate of the tool counts C V^2 f of the gates that the PPM generator and the logic drive, and leaves out the crowbar current of gates with slow inputs. It read 56% to 61% of the measured current on the stand-in.
-- The extracted pedestal is 22.1 ns at tt, 29.2 ns at ss and 17.0 ns at ff, against 11.9, 18.4 and 6.9 ns in the tool. At ss a pulse of 1.05 full scale then needs 146.7 ns of the 140 ns window.
+- The extracted pedestal is 22.5 ns at tt, 28.7 ns at ss and 17.1 ns at ff, against 11.9, 18.4 and 6.9 ns in the tool. At ss a pulse of 1.05 full scale then needs 146.7 ns of the 140 ns window.
 - SW_INIT releases a charge onto C2 that depends on VINIT. On the stand-in the state moved by -2.8 mV at VREF - 0.1 swing and by +1.5 mV at VREF - 1.0 swing at tt, which makes the pedestal from the intercept read low and the full scale long.
 - With levels up to the top of the gate range the supply bench asks for samples over full scale. Two cycles of 16 are cut at the end of the ramp window at tt and ff, and the bench counts them.
-- One cycle of the extracted cell costs 8 s to 11 s of CPU, some 30 times the probe of the plan. The whole-cell benches take about 1400 s of CPU in a signoff run, which CI spreads over two cores.
+- One cycle of the extracted cell costs 10.5 s to 11.4 s of CPU, some 30 times the probe of the plan. The whole-cell benches take about 1400 s of CPU in a signoff run, which CI spreads over two cores.
 
 ## Tests
 
