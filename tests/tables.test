@@ -95,6 +95,57 @@ test tables-16 {a table with a garbled noise factor is refused} -setup {
     heimap::tables::lookup tt sg13_lv_pmos noise_factor 0.75 0 0.13 0.45
 } -cleanup restore_tables -returnCodes error -match glob -result {*'1.8946x' is not a number*}
 
+# FINGER WIDTHS
+# The kit's current per um falls with the finger width, so the comparator's
+# 0.5 um restoring NMOS reads 12% high on the 1 um table alone.
+test tables-17 {a 0.5 um NMOS of 0.13 um agrees with a direct operating point within 1% once its finger width counts} -body {
+    set folder [heimap::spice_folder [fresh_folder narrow_op]]
+    heimap::write_file [file join $folder op.sp] "narrow device
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+XM d g 0 0 sg13_lv_nmos w=0.5u l=0.13u
+VD d 0 1.15
+VG g 0 0.6
+.control
+op
+print abs(@n.xm.nsg13_lv_nmos\[ids\])
+.endc
+.end
+"
+    set log [heimap::run_spice $folder [file join $folder op.sp]]
+    regexp -line {^abs\(@n.xm.nsg13_lv_nmos\[ids\]\) = (\S+)} $log -> narrow
+    list [within [heimap::tables::current tt sg13_lv_nmos 0.5 0.13 1 0.6 1.15] $narrow 0.01] \
+         [within [expr {0.5 * [heimap::tables::lookup tt sg13_lv_nmos id_w 0.6 1.15 0.13 0]}] $narrow 0.08]
+} -result {1 0}
+
+test tables-18 {a finger wider than the width tables is an error} -body {
+    heimap::tables::width_factor tt sg13_lv_nmos 6.0 0.6 0.6 0.13
+} -returnCodes error -result {sg13_lv_nmos finger width 6.0 um lies outside the width tables (0.5 to 5.0 um)}
+
+test tables-19 {a width table without its factor column is refused} -setup {
+    damaged_tables width_column {regsub -all -line {\t[^\t]*$} $text ""} sg13_lv_nmos_width
+} -body {
+    heimap::tables::width_factor tt sg13_lv_nmos 0.5 0.6 0.6 0.13
+} -cleanup restore_tables -returnCodes error -match glob -result {table */damaged_width_column/tt/sg13_lv_nmos_width.tsv has columns 'l w vgs vds', not 'l w vgs vds factor'}
+
+# SUPPLY CHARGES OF THE PPM GENERATOR
+test tables-20 {a garbled stage charge is refused} -setup {
+    damaged_tables stage_garbled {regsub -line {^2\.0\t\S+$} $text "2.0\tmany"} stage_charge
+} -body {
+    heimap::tables::stage_charge tt 1.5
+} -cleanup restore_tables -returnCodes error -match glob -result {table */damaged_stage_garbled/tt/stage_charge.tsv: 'many' is not a number}
+
+test tables-21 {output gates without their charge are refused} -setup {
+    damaged_tables output_bare {regsub -all -line {\t[^\t]*$} $text ""} output_gates
+} -body {
+    heimap::tables::output_charge tt
+} -cleanup restore_tables -returnCodes error -match glob -result {table */damaged_output_bare/tt/output_gates.tsv has no column charge_fc}
+
+test tables-22 {a delay stage's charge per cycle grows with its load} -body {
+    set charges [lmap width {0.5 1.0 2.0 4.0 8.0} { heimap::tables::stage_charge tt $width }]
+    expr {$charges eq [lsort -real $charges]}
+} -result 1
+
 # PASSIVES
 test tables-9 {C2 at tt agrees with a hand calculation from the kit's area and edge terms} -body {
     # 1.5 fF/um2 times 18.2 um squared, plus 0.04 fF/um around the edge

@@ -14,8 +14,16 @@ namespace eval heimap::tables {
     # and the ratio has no use, so lookups take it at VDS = 0 only.
     variable columns  {l vsb vgs vds id_w gm_id gds_w vdss vth cgg_w cjd_w cgdol_w cgsol_w sid_w noise_factor}
     variable width    1.0
+    # The kit's cards do not scale the current with the finger width. A
+    # 0.5 um NMOS of 0.13 um carries 10% to 20% less per um than the 1 um
+    # device of the tables, and a 2.5 um PMOS some 3% more, so the sweeps
+    # also hold devices of these finger widths, whose ratio per um to the
+    # 1 um device the width tables keep at VSB = 0.
+    variable finger_widths {0.5 2.0 5.0}
+    variable width_columns {l w vgs vds factor}
     variable folder   [file join $heimap::root tables]
     variable loaded   [dict create]
+    variable width_loaded [dict create]
 }
 
 # GENERATION
@@ -34,6 +42,14 @@ proc heimap::tables::deck {corner} {
     set probes {ids gm gds vdss vth cgg cjd cgdol cgsol sid}
     set nsave [lmap name $probes {string cat "@n.xn.nsg13_lv_nmos\[$name\]"}]
     set psave [lmap name $probes {string cat "@n.xp.nsg13_lv_pmos\[$name\]"}]
+    variable finger_widths
+    set fingers [heimap::ppm::indices $finger_widths]
+    set nwide [lmap index $fingers {string cat "@n.xnw$index.nsg13_lv_nmos\[ids\]"}]
+    set pwide [lmap index $fingers {string cat "@n.xpw$index.nsg13_lv_pmos\[ids\]"}]
+    set wide_cards {}
+    foreach finger $finger_widths index $fingers {
+        lappend wide_cards "XNW$index nd ng ns 0 sg13_lv_nmos w=${finger}u l={length}" "XPW$index pd pg ps 0 sg13_lv_pmos w=${finger}u l={length}"
+    }
     set deck "* heimap tables at corner $corner
 .lib cornerMOSlv.lib mos_$process
 .lib cornerCAP.lib cap_$cap
@@ -51,6 +67,9 @@ XP pd pg ps 0 sg13_lv_pmos w=${width}u l={length}
 VPD pd ps 0
 VPG pg ps 0
 VPS 0 ps 0
+
+* OTHER FINGER WIDTHS ON THE SAME BIAS
+[join $wide_cards \n]
 
 * MIM CAPACITORS OF TWO SHAPES
 XCA ca 0 cap_cmim w=10u l=10u
@@ -74,7 +93,7 @@ VIN i0 0 pulse(0 $vdd 1n 50p 50p 2n 4n)
 [join [heimap::ppm::table_subcircuits] \n]
 [join [heimap::ppm::table_instances $vdd] \n]
 
-.save [join $nsave] [join $psave] v(i3) v(i4) [join [heimap::ppm::table_vectors]]
+.save [join $nsave] [join $psave] [join $nwide] [join $pwide] v(i3) v(i4) [join [heimap::ppm::table_vectors]]
 .control
 "
     foreach length $lengths {
@@ -84,8 +103,10 @@ VIN i0 0 pulse(0 $vdd 1n 50p 50p 2n 4n)
             append deck "alter VNS dc = $body\nalter VPS dc = $body\n"
             append deck "dc VNG 0 [expr {$top + $step/2}] $step VND 0 [expr {$top + $step/2}] $step\n"
             append deck "wrdata nmos_$tag.dat [join $nsave]\n"
+            if {$body == 0} { append deck "wrdata nmos_width_$tag.dat @n.xn.nsg13_lv_nmos\[ids\] [join $nwide]\n" }
             append deck "dc VPG 0 [expr {-$top - $step/2}] -$step VPD 0 [expr {-$top - $step/2}] -$step\n"
             append deck "wrdata pmos_$tag.dat [join $psave]\n"
+            if {$body == 0} { append deck "wrdata pmos_width_$tag.dat @n.xp.nsg13_lv_pmos\[ids\] [join $pwide]\n" }
         }
     }
     append deck "op
@@ -94,7 +115,7 @@ echo cap_b = \$&@c.xcb.c1\[capacitance\]
 tran 5p 9n
 meas tran inverter_fall trig v(i3) val=$half rise=2 targ v(i4) val=$half fall=2
 meas tran inverter_rise trig v(i3) val=$half fall=2 targ v(i4) val=$half rise=2
-tran 10p 100n
+tran 10p $heimap::ppm::charge_span
 [join [heimap::ppm::table_measures $half] \n]
 .endc
 .end
@@ -150,6 +171,34 @@ proc heimap::tables::generate {corner into} {
         heimap::write_file [file join $into $corner $device.tsv] "$header[join $columns \t]\n[join $rows \n]\n"
     }
 
+    # FINGER WIDTH TABLES
+    variable finger_widths
+    variable width_columns
+    foreach device $devices kind {nmos pmos} {
+        set rows {}
+        foreach length $lengths {
+            set tag [string map {. p} "${length}_0"]
+            set data [split [string trim [heimap::read_file [file join $run ${kind}_width_$tag.dat]]] \n]
+            if {[llength $data] != $count * $count} {
+                heimap::fail "tables at $corner: $kind width sweep $tag has [llength $data] points, not [expr {$count * $count}]"
+            }
+            foreach finger $finger_widths index [heimap::ppm::indices $finger_widths] {
+                for {set d 1} {$d < $count} {incr d} {
+                    set vds [format %.2f [expr {$d * $step}]]
+                    if {[lsearch -exact -real $drains $vds] < 0} continue
+                    for {set g 0} {$g < $count} {incr g} {
+                        set currents [lmap {x value} [lindex $data [expr {$d * $count + $g}]] {expr {abs($value)}}]
+                        set unit [lindex $currents 0]
+                        set wide [expr {[lindex $currents [expr {$index + 1}]] / $finger}]
+                        set factor [expr {$unit > 0 ? $wide / $unit : 1.0}]
+                        lappend rows [join [list $length $finger [format %.2f [expr {$g * $step}]] $vds [format %.5g $factor]] \t]
+                    }
+                }
+            }
+        }
+        heimap::write_file [file join $into $corner ${device}_width.tsv] "$header[join $width_columns \t]\n[join $rows \n]\n"
+    }
+
     # CAPACITOR PER AREA AND PERIMETER
     set printed [dict create]
     foreach name [list cap_a cap_b inverter_fall inverter_rise {*}[heimap::ppm::table_names]] {
@@ -178,7 +227,14 @@ proc heimap::tables::generate {corner into} {
     }
     heimap::write_file [file join $into $corner delay_stage.tsv] "${header}load_w\tfall_ns\trise_ns\n[join $rows \n]\n"
     heimap::write_file [file join $into $corner output_gates.tsv] \
-        "${header}rise_ns\tfall_ns\n[format %.5g [expr {$output_rise * 1e9}]]\t[format %.5g [expr {$output_fall * 1e9}]]\n"
+        "${header}rise_ns\tfall_ns\tcharge_fc\n[format %.5g [expr {$output_rise * 1e9}]]\t[format %.5g [expr {$output_fall * 1e9}]]\t[format %.5g [expr {-$output_charge * 1e15}]]\n"
+
+    # SUPPLY CHARGE OF ONE DELAY STAGE PER CYCLE
+    set rows {}
+    foreach load $heimap::ppm::load_widths index [heimap::ppm::indices $heimap::ppm::load_widths] {
+        lappend rows [join [list $load [format %.5g [expr {-[dict get $printed stage_charge_$index] * 1e15}]]] \t]
+    }
+    heimap::write_file [file join $into $corner stage_charge.tsv] "${header}load_w\tcharge_fc\n[join $rows \n]\n"
     return $heimap::spice_seconds
 }
 
@@ -324,6 +380,84 @@ proc heimap::tables::lookup {corner device quantity vgs vds l {vsb 0}} {
     blend {*}$byl $tl 0
 }
 
+# FINGER WIDTHS
+
+proc heimap::tables::load_finger_widths {corner device} {
+    variable width_loaded
+    variable width_grid
+    variable width_columns
+    variable finger_widths
+    variable lengths
+    variable drains
+    if {[dict exists $width_loaded $corner $device]} return
+    heimap::corners::get $corner
+    set name ${device}_width
+    lassign [read_tsv [path $corner $name]] header rows
+    if {$header ne $width_columns} {
+        heimap::fail "table [heimap::relative [path $corner $name]] has columns '$header', not '$width_columns'"
+    }
+    if {[llength $rows] != [llength $lengths] * [llength $finger_widths] * ([llength $drains] - 1) * [llength [gates]]} {
+        heimap::fail "table [heimap::relative [path $corner $name]] has [llength $rows] rows, not a whole grid"
+    }
+    foreach row $rows {
+        lassign $row l w vgs vds factor
+        lappend width_grid($corner,$device,[expr {double($l)}],[expr {double($w)}]) $factor
+    }
+    dict set width_loaded $corner $device 1
+}
+
+# Current per um of a finger of the given width over that of the tables'
+# 1 um device, at VSB = 0. It is interpolated in 1/w, the way a narrow
+# channel's edge weighs, and below the first drain row of the width tables
+# the ratio of that row stands, since the channel is a resistor there.
+proc heimap::tables::width_factor {corner device finger vgs vds l} {
+    variable width_grid
+    variable finger_widths
+    variable lengths
+    variable drains
+    load_finger_widths $corner $device
+    set narrowest [tcl::mathfunc::min {*}$finger_widths 1.0]
+    set widest [tcl::mathfunc::max {*}$finger_widths 1.0]
+    if {$finger < $narrowest - 1e-9 || $finger > $widest + 1e-9} {
+        heimap::fail "$device finger width $finger um lies outside the width tables ($narrowest to $widest um)"
+    }
+    set axis [lsort -real -index 0 [concat [list {1.0 unit}] [lmap w $finger_widths {list [expr {1.0 / $w}] $w}]]]
+    set inverse [lmap pair $axis {lindex $pair 0}]
+    lassign [bracket $inverse [expr {1.0 / $finger}] "$device finger width"] iw tw
+    set rows [lrange $drains 1 end]
+    set gates [gates]
+    lassign [bracket $gates $vgs "$device VGS"] ig tg
+    lassign [bracket $rows [expr {max($vds, [lindex $rows 0])}] "$device VDS"] id td
+    lassign [bracket $lengths $l "$device L"] il tl
+    set count [llength $gates]
+    set byl {}
+    foreach li [list $il [expr {$il + 1}]] {
+        set length [expr {double([lindex $lengths $li])}]
+        set byw {}
+        foreach wi [list $iw [expr {$iw + 1}]] {
+            set w [lindex $axis $wi 1]
+            if {$w eq "unit"} {
+                lappend byw 1.0
+                continue
+            }
+            set values $width_grid($corner,$device,$length,[expr {double($w)}])
+            set byd {}
+            foreach di [list $id [expr {$id + 1}]] {
+                lappend byd [blend [lindex $values [expr {$di * $count + $ig}]] [lindex $values [expr {$di * $count + $ig + 1}]] $tg 0]
+            }
+            lappend byw [blend {*}$byd $td 0]
+        }
+        lappend byl [blend {*}$byw $tw 0]
+    }
+    blend {*}$byl $tl 0
+}
+
+# Drain current of a device of w um in nf fingers, with its finger width
+# counted
+proc heimap::tables::current {corner device w l nf vgs vds {vsb 0}} {
+    expr {$w * [lookup $corner $device id_w $vgs $vds $l $vsb] * [width_factor $corner $device [expr {$w / double($nf)}] $vgs $vds $l]}
+}
+
 proc heimap::tables::scalar {corner name column} {
     lassign [read_tsv [path $corner $name]] header rows
     set index [lsearch -exact $header $column]
@@ -369,6 +503,26 @@ proc heimap::tables::delay_stage {corner width} {
     }
 }
 
+# Charge per cycle from VDD of one delay stage at a load width, in C
+proc heimap::tables::stage_charge {corner width} {
+    lassign [read_tsv [path $corner stage_charge]] header rows
+    if {$header ne {load_w charge_fc}} {
+        heimap::fail "table [heimap::relative [path $corner stage_charge]] has columns '$header', not 'load_w charge_fc'"
+    }
+    set widths [lmap row $rows { lindex $row 0 }]
+    if {$widths ne [lsort -real -unique $widths] || [llength $widths] < 2} {
+        heimap::fail "table [heimap::relative [path $corner stage_charge]] does not hold rising load widths"
+    }
+    lassign [bracket $widths $width "delay-stage load width"] index share
+    expr {[blend [lindex $rows $index 1] [lindex $rows [expr {$index + 1}] 1] $share 0] * 1e-15}
+}
+
+# Charge per cycle from VDD of the inverter and NOR that end the PPM
+# generator, with the tables' load on PPM, in C
+proc heimap::tables::output_charge {corner} {
+    expr {[scalar $corner output_gates charge_fc] * 1e-15}
+}
+
 # Delays of the inverter and NOR from PWM falling to PPM rising, and from the
 # delayed edge falling to PPM falling
 proc heimap::tables::output_gates {corner} {
@@ -379,6 +533,10 @@ proc heimap::tables::output_gates {corner} {
 proc heimap::tables::forget {} {
     variable loaded
     variable grid
+    variable width_loaded
+    variable width_grid
     set loaded [dict create]
+    set width_loaded [dict create]
     array unset grid
+    array unset width_grid
 }

@@ -12,6 +12,10 @@ namespace eval heimap::ppm {
     # Load widths of the tables' delay chains
     variable load_widths {0.5 1.0 2.0 4.0 8.0}
     variable chain       3
+    # The middle stage of each chain and the output gates have supplies of
+    # their own, whose charge over the tables' 100 ns run is that of one
+    # falling and one rising input, crowbar current included.
+    variable charge_span 100e-9
     # The tables load PPM with about the sampler's steering gates. The NOR's
     # rising and falling delays grow together, so dt hardly follows the load.
     variable output_load 15e-15
@@ -69,20 +73,23 @@ proc heimap::ppm::table_instances {vdd} {
     variable output_load
     set lines [list "VDL dl 0 pulse(0 $vdd 1n 50p 50p 80n 200n)" \
                     "VLT lt 0 pulse(0 $vdd 6n 50p 50p 80n 200n)"]
+    set middle [expr {$chain - 1}]
     foreach width $load_widths index [indices $load_widths] {
-        lappend lines "XDC$index dl c${index}_0 vinv 0 unit_inverter"
+        lappend lines "XDC$index dl c${index}_0 vinv 0 unit_inverter" "VST$index vst$index 0 $vdd"
         for {set stage 1} {$stage <= $chain} {incr stage} {
-            lappend lines "XC${index}_$stage c${index}_[expr {$stage - 1}] c${index}_$stage vinv 0 ppm_stage_$index"
+            set supply [expr {$stage == $middle ? "vst$index" : "vinv"}]
+            lappend lines "XC${index}_$stage c${index}_[expr {$stage - 1}] c${index}_$stage $supply 0 ppm_stage_$index"
         }
     }
-    lappend lines "XDP dl t_pwm vinv 0 unit_inverter" "XDL lt t_delayed vinv 0 unit_inverter" \
-        "XOUT t_pwm t_delayed t_ppm vinv 0 ppm_output_gates" "COUT t_ppm 0 [format %.4g $output_load]"
+    lappend lines "XDP dl t_pwm vinv 0 unit_inverter" "XDL lt t_delayed vinv 0 unit_inverter" "VOG vog 0 $vdd" \
+        "XOUT t_pwm t_delayed t_ppm vog 0 ppm_output_gates" "COUT t_ppm 0 [format %.4g $output_load]"
     return $lines
 }
 
 proc heimap::ppm::table_measures {half} {
     variable load_widths
     variable chain
+    variable charge_span
     set middle [expr {$chain - 1}]
     set lines {}
     foreach width $load_widths index [indices $load_widths] {
@@ -93,6 +100,13 @@ proc heimap::ppm::table_measures {half} {
     }
     lappend lines "meas tran output_rise trig v(t_pwm) val=$half fall=1 targ v(t_ppm) val=$half rise=1" \
                   "meas tran output_fall trig v(t_delayed) val=$half fall=1 targ v(t_ppm) val=$half fall=1"
+
+    # Charge that each supply delivers over the run, in which every input
+    # falls and rises once
+    foreach index [indices $load_widths] {
+        lappend lines "meas tran stage_charge_$index integ i(vst$index) from=0 to=$charge_span"
+    }
+    lappend lines "meas tran output_charge integ i(vog) from=0 to=$charge_span"
     return $lines
 }
 
@@ -100,17 +114,17 @@ proc heimap::ppm::table_vectors {} {
     variable load_widths
     variable chain
     set middle [expr {$chain - 1}]
-    set vectors {v(t_pwm) v(t_delayed) v(t_ppm)}
+    set vectors {v(t_pwm) v(t_delayed) v(t_ppm) i(vog)}
     foreach index [indices $load_widths] {
-        lappend vectors "v(c${index}_[expr {$middle - 1}])" "v(c${index}_$middle)"
+        lappend vectors "v(c${index}_[expr {$middle - 1}])" "v(c${index}_$middle)" "i(vst$index)"
     }
     return $vectors
 }
 
 proc heimap::ppm::table_names {} {
     variable load_widths
-    set names {output_rise output_fall}
-    foreach index [indices $load_widths] { lappend names stage_fall_$index stage_rise_$index }
+    set names {output_rise output_fall output_charge}
+    foreach index [indices $load_widths] { lappend names stage_fall_$index stage_rise_$index stage_charge_$index }
     return $names
 }
 
