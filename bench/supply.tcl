@@ -1,9 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] cycles.tcl]
 
 namespace eval supply {
-    # SW_INIT sets PL this far under VREF in the first cycle only, in units
-    # of swing.
-    variable init_step 0.5
     variable sources {vdd vref bias}
     # A pulse that ends this soon after SW_STT falls was cut short by the
     # end of the ramp window.
@@ -12,11 +9,12 @@ namespace eval supply {
 
 # DECK
 
+# SW_INIT sets the first cycle's step, the one that the tool's prediction
+# takes, and no other.
 proc supply::plan {spec} {
-    variable init_step
     set levels [heimap::supply::levels $spec]
     dict create count [llength $levels] vnon $levels \
-        init [dict create 0 [format %.6g [expr {[dict get $spec vref] - $init_step * [dict get $spec swing]}]]] \
+        init [dict create 0 [format %.6g [expr {[dict get $spec vref] - $heimap::supply::init_step * [dict get $spec swing]}]]] \
         vectors {i(vdd) i(vref) i(vbias)}
 }
 

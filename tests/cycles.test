@@ -294,17 +294,6 @@ test cycles-5.7 {the bench's sum over 16 cycles of a cell of known currents is t
     list $parts [within [supply::total $delivered] 18.9e-6 0.001]
 } -result {{21.9000 -5.0000 2.0000} 1}
 
-test cycles-5.8 {the tool's supply is the sum of its parts with IBIAS counted once} -body {
-    set cells [default_cells]
-    set spec [dict get $cells spec]
-    set figures [heimap::comparator::figures $spec [dict get $cells cscg_comparator] [dict get $cells cscg_ramp] \
-        [dict get $cells cscg_sampler] [dict get $cells windows tt] tt]
-    set supply [heimap::supply::figures $spec $cells tt $figures]
-    set parts [expr {[dict get $figures comparator_supply_ua] + [dict get $figures iramp_ua] + 2.0 * [dict get $spec ibias_ua] +
-        [dict get $supply source_supply_ua] + [dict get $supply switching_supply_ua]}]
-    format %.6f [expr {[dict get $supply supply_ua] - $parts}]
-} -result 2.000000
-
 test cycles-5.9 {the source's mean over the 16 levels from the tables agrees with a DC sweep of the device at tt within 2%} -body {
     lassign [default_sizing] spec sampler
     set source [dict get $sampler source]

@@ -164,13 +164,12 @@ proc heimap::command_size {arguments} {
     }
     say "ramp sized: diode [dict get $ramp_sizes bias_n w] um and mirror [dict get $ramp_sizes mirror_n w] um at L [dict get $ramp_sizes bias_n l] um, C1 [dict get $ramp_sizes c1 w] um square"
     say "comparator sized: input [dict get $comparator_sizes input_p w] um, sinks [dict get $comparator_sizes sink_n w] and [dict get $comparator_sizes offset_n w] um at L [dict get $comparator_sizes sink_n l] um, load [dict get $comparator_sizes load_n w] um at L [dict get $comparator_sizes load_n l] um"
-    say [format "%-8s %8s %9s %8s %9s %10s %9s %9s %8s %9s" corner iramp_ua fullscale slope_pr offset_mv pedestal trip_ua noise_uv x i1_ramp_ua]
+    say [format "%-8s %8s %9s %8s %9s %10s %9s %9s %8s" corner iramp_ua fullscale slope_pr offset_mv pedestal trip_ua noise_uv x]
     dict for {corner figures} $predicted {
-        say [format "%-8s %8.3f %9.2f %8.3f %9.1f %10.2f %9.2f %9.1f %8.2f %9.2f%s" $corner \
+        say [format "%-8s %8.3f %9.2f %8.3f %9.1f %10.2f %9.2f %9.1f %8.2f%s" $corner \
             [dict get $figures iramp_ua] [dict get $figures full_scale_ns] [dict get $figures slope_pr_mv_ns] \
             [dict get $figures offset_mv] [dict get $figures pedestal_ns] [dict get $figures trip_ua] \
-            [dict get $figures noise_uv] [dict get $figures quasi_static] \
-            [expr {[dict get $figures comparator_supply_ua] + [dict get $figures ramp_supply_ua]}] [crossing_mark $corner]]
+            [dict get $figures noise_uv] [dict get $figures quasi_static] [crossing_mark $corner]]
     }
     set lines [comparator::judge $predicted]
     if {[llength $lines]} { violated $lines }
@@ -181,6 +180,11 @@ proc heimap::command_size {arguments} {
         set figures [dict merge $figures [supply::figures $spec $sizes $corner $figures]]
         dict set predicted $corner $figures
         say [format "%-8s %10.2f %8.2f %8.2f %8.2f %10.2f %9.2f%s" $corner {*}[lmap key {comparator_supply_ua ramp_supply_ua bias_supply_ua source_supply_ua switching_supply_ua supply_ua} {dict get $figures $key}] [crossing_mark $corner]]
+    }
+    say "comparator by phase (uA): auto-zero, start, ramp, rest with the decision, hold, node swings"
+    say [format "%-8s %10s %8s %8s %8s %8s %8s" corner auto_zero start ramp rest hold nodes]
+    dict for {corner figures} $predicted {
+        say [format "%-8s %10.2f %8.2f %8.2f %8.2f %8.2f %8.2f%s" $corner {*}[lmap key {auto_zero start ramp rest hold nodes} {dict get $figures comparator_${key}_ua}] [crossing_mark $corner]]
     }
 
     # OUTPUT

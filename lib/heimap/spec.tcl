@@ -21,11 +21,13 @@ namespace eval heimap::spec {
     }
 
     # TIMING BUDGET
-    # At 5 MHz auto-zero runs from 0 to 20 ns of the 200 ns cycle, SW_STT rises
-    # at 22 ns, the ramp starts at 25 ns and the hold runs from 175 to 198 ns.
-    # These phases keep their shares of the cycle at any rate.
-    variable start_share 0.125
-    variable hold_share  0.115
+    # Edges of the phase controls in ns of the 200 ns cycle at 5 MHz: SW_RST
+    # falls, SW_STT rises, SW_COMP rises, both fall, SW_INV rises and falls.
+    # The phases keep their shares of the cycle at any rate.
+    variable reference_cycle 200.0
+    variable edges {auto_zero_end 20 start 22 compare 25 window_end 165 hold 175 hold_end 198}
+    variable start_share [expr {[dict get $edges compare] / $reference_cycle}]
+    variable hold_share  [expr {([dict get $edges hold_end] - [dict get $edges hold]) / $reference_cycle}]
     # The ramp window holds the full scale and 40% more for the pedestal, the
     # spread of Iramp over the corners and the calibration's top at x = 1.05,
     # which is 140 ns for 100 ns at 5 MHz and 70 ns for 50 ns at 10 MHz.
@@ -87,6 +89,17 @@ proc heimap::spec::check {spec path} {
     timing $spec
     headroom $spec
     return $spec
+}
+
+# The phase edges at the specification's update rate in seconds, with the
+# cycle's end as cycle
+proc heimap::spec::phases {spec} {
+    variable reference_cycle
+    variable edges
+    set cycle [expr {1e-6 / [dict get $spec update_rate_mhz]}]
+    set times [dict map {name time} $edges { expr {$time / $reference_cycle * $cycle} }]
+    dict set times cycle $cycle
+    return $times
 }
 
 # FEASIBILITY

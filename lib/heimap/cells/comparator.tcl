@@ -29,10 +29,18 @@ namespace eval heimap::comparator {
     # The noise trajectory starts this far above the trip point, where P1 is
     # held at its low rail, as in the noise bench.
     variable noise_start   0.06
-    # Phases at 5 MHz in ns: auto-zero ends, the ramp starts, the hold starts
-    # and ends
-    variable phases        {auto_zero 20 compare 25 hold 175 hold_end 198}
     variable grid_step     0.01
+    # Supply current: the steps of the sinks' gate charge along VG, of P1's
+    # settling at a fixed PR and on the ramp's last stretch, and of the ramp
+    # profile at PR. P1 is given 20 ns to return to rest after the sample,
+    # and the ramp is taken as quasi-static down to 30 mV above the trip
+    # point.
+    variable charge_steps    24
+    variable relax_step      0.2e-9
+    variable approach_step   0.05e-9
+    variable profile_step    0.002
+    variable settle_time     20e-9
+    variable approach_margin 0.03
 }
 
 # DEVICE CURRENTS
@@ -347,8 +355,8 @@ proc heimap::comparator::operating {spec sizes ramp_sizes sampler_sizes corner} 
 # A zero sample: P1 falls from the auto-zero level once the offset sink comes
 # on, and the ramp starts at SW_COMP. Returns {pulse q_at_ramp_start}.
 proc heimap::comparator::restart {state} {
-    variable phases
-    set gap [expr {([dict get $phases compare] - [dict get $phases auto_zero]) * 1e-9}]
+    set edges $heimap::spec::edges
+    set gap [expr {([dict get $edges compare] - [dict get $edges auto_zero_end]) * 1e-9}]
     set grid [dict get $state grid]
     set v_az [dict get $state v_az]
     lassign [trajectory $state $grid [list heimap::comparator::ramp_from $v_az [dict get $state slope]] $v_az [lindex [at $grid $v_az] 4] [expr {-$gap}]] \
@@ -397,7 +405,6 @@ proc heimap::comparator::linear_ratio {state} {
 
 proc heimap::comparator::figures {spec sizes ramp_sizes sampler_sizes window_ns corner} {
     variable noise_start
-    variable phases
     set state [operating $spec $sizes $ramp_sizes $sampler_sizes $corner]
     dict with state {}
     lassign [restart $state] pulse q_at_compare
@@ -407,21 +414,7 @@ proc heimap::comparator::figures {spec sizes ramp_sizes sampler_sizes window_ns 
     lassign [crossing_figures $state] gain time_constant density capacitance conductance
     set stationary [expr {sqrt($density * $conductance / (4.0 * $capacitance))}]
 
-    # Mean supply current at mid-scale: I1 draws its sink current while P1
-    # is high, from the crossing to the hold, and its auto-zero current
-    # during auto-zero and hold, when the restoring inverter also conducts.
     set trip_current [input_current $state $v_az $v_az]
-    set q_az [lindex [at $grid $v_az] 4]
-    set wn2 [dict get $sizes restore_n w]
-    set crowbar [expr {$wn2 * [nmos $corner id_w $v_az $q_az [dict get $sizes restore_n l]]}]
-    set cycle [expr {1000.0 / [dict get $spec update_rate_mhz]}]
-    set scale [expr {$cycle / 200.0}]
-    set crossing_time [expr {[dict get $phases compare] * $scale + $pulse * 1e9 + 0.5 * [dict get $spec full_scale_ns]}]
-    set high_time [expr {max(0.0, [dict get $phases hold] * $scale - $crossing_time)}]
-    set auto_zero [expr {[dict get $phases auto_zero] * $scale}]
-    set hold [expr {([dict get $phases hold_end] - [dict get $phases hold]) * $scale}]
-    lassign [at $grid [expr {$vdd - 0.05}]] - sink_high
-    set supply [expr {($sink_high * $high_time + $trip_current * ($auto_zero + $hold) + $crowbar * $auto_zero) / $cycle}]
 
     dict create v_az $v_az pr_cross $pr_cross cross_p1 $cross out_trip $out_trip \
         offset_mv [expr {($v_az - $pr_cross) * 1e3}] trip_ua [expr {$trip_current * 1e6}] \
@@ -431,8 +424,463 @@ proc heimap::comparator::figures {spec sizes ramp_sizes sampler_sizes window_ns 
         density_nv [expr {sqrt($density) * 1e9}] gain $gain c_p1_ff [expr {$capacitance * 1e15}] \
         feedback_us [expr {$feedback * 1e6}] \
         time_constant_ns [expr {$time_constant * 1e9}] quasi_static [linear_ratio $state] \
-        c_pr_ff [expr {$c_pr * 1e15}] comparator_supply_ua [expr {$supply * 1e6}] \
+        c_pr_ff [expr {$c_pr * 1e15}] \
         {*}$ramp
+}
+
+# SUPPLY CURRENT
+
+# Drain current of a sized device with its finger width counted. A PMOS
+# takes its source-gate and source-drain voltages.
+proc heimap::comparator::drawn {corner device vgs vds} {
+    heimap::tables::current $corner [dict get $device model] [dict get $device w] [dict get $device l] [dict get $device nf] $vgs $vds
+}
+
+# An inverter of two sized devices at input vin: its output, where the two
+# currents meet, and the current that it draws from VDD there
+proc heimap::comparator::stage {corner vdd n p vin} {
+    set low 0.0
+    set high $vdd
+    while {$high - $low > 1e-5} {
+        set vout [expr {($low + $high) / 2.0}]
+        if {[drawn $corner $n $vin $vout] > [drawn $corner $p [expr {$vdd - $vin}] [expr {$vdd - $vout}]]} {
+            set high $vout
+        } else {
+            set low $vout
+        }
+    }
+    set vout [expr {($low + $high) / 2.0}]
+    list $vout [drawn $corner $p [expr {$vdd - $vin}] [expr {$vdd - $vout}]]
+}
+
+# Gate charge of a sized NMOS at VG and VD over that at VD = 0, from the
+# tables' gate capacitance along VG at both drain voltages and the overlap
+proc heimap::comparator::gate_charge {corner device vg vd} {
+    variable charge_steps
+    set l [dict get $device l]
+    set step [expr {$vg / double($charge_steps)}]
+    set total 0.0
+    for {set index 0} {$index <= $charge_steps} {incr index} {
+        set v [expr {$index * $step}]
+        set weight [expr {$index == 0 || $index == $charge_steps ? 0.5 : 1.0}]
+        set total [expr {$total + $weight * $step * ([nmos $corner cgg_w $v $vd $l] - [nmos $corner cgg_w $v 0 $l])}]
+    }
+    expr {[dict get $device w] * ($total - [nmos $corner cgdol_w $vg $vd $l] * $vd)}
+}
+
+# The comparator at one corner for its supply current: the bias line, and
+# on a grid of P1 the sinks' currents, the restoring inverter's output, the
+# current of both restoring inverters and P1's capacitance
+proc heimap::comparator::supply_model {sizes bias corner} {
+    variable grid_step
+    set vdd [heimap::corners::get $corner vdd]
+    set nb [dict get $bias nbias]
+    set cap_grid [node_grid $corner $sizes [dict get $bias grid_bias]]
+    set grid {}
+    for {set p 0.0} {$p <= $vdd - 0.05 + 1e-9} {set p [expr {$p + $grid_step}]} {
+        lassign [stage $corner $vdd [dict get $sizes restore_n] [dict get $sizes restore_p] $p] q restoring
+        lassign [stage $corner $vdd [dict get $sizes out_n] [dict get $sizes out_p] $q] - output
+        lappend grid [list $p [drawn $corner [dict get $sizes sink_n] $nb $p] [drawn $corner [dict get $sizes offset_n] $nb $p] \
+            $q [expr {$restoring + $output}] [lindex [at $cap_grid $p] 5]]
+    }
+    set model [dict create corner $corner vdd $vdd nbias $nb sizes $sizes grid $grid \
+        sink_gm_id [nmos $corner gm_id $nb 0.5 [dict get $sizes sink_n l]]]
+
+    # P1 where the output inverter switches
+    set trip [heimap::solve [list apply {{corner vdd sizes v} {
+        expr {[lindex [heimap::comparator::stage $corner $vdd [dict get $sizes out_n] [dict get $sizes out_p] $v] 0] - $v}
+    }} $corner $vdd $sizes] 0.05 [expr {$vdd - 0.05}] 0.0 "output inverter switching point at $corner"]
+    set cross {}
+    set previous {}
+    foreach row $grid {
+        if {$previous ne {} && [lindex $previous 3] >= $trip && [lindex $row 3] < $trip} {
+            lassign $previous p0 - - q0
+            lassign $row p1 - - q1
+            set cross [expr {$p0 + ($trip - $q0) / ($q1 - $q0) * ($p1 - $p0)}]
+            break
+        }
+        set previous $row
+    }
+    if {$cross eq {}} { heimap::fail "the restoring inverter never passes the output inverter's switching point at $corner" }
+    dict set model cross $cross
+
+    # The bias line: its conductance and its capacitance outside the sinks,
+    # the bias copy's and the decoupling capacitor's
+    set cap [dict get $sizes bias_cap_n]
+    set fixed [expr {[dict get $bias line_capacitance] +
+        [dict get $cap w] * ([nmos $corner cgg_w $nb 0 [dict get $cap l]] + [nmos $corner cgdol_w $nb 0 [dict get $cap l]] + [nmos $corner cgsol_w $nb 0 [dict get $cap l]])}]
+    dict set model line_fixed $fixed
+    dict set model line_conductance [dict get $bias line_conductance]
+    return $model
+}
+
+# A grid row of the supply model interpolated at p
+proc heimap::comparator::supply_row {model p} {
+    at [dict get $model grid] [expr {max(0.0, min([dict get $model vdd] - 0.05, $p))}]
+}
+
+# Current of the input PMOS at PR and P1. A sample over full scale can
+# step PR past VDD, where I1 is off.
+proc heimap::comparator::input_drawn {model pr p1} {
+    set vdd [dict get $model vdd]
+    drawn [dict get $model corner] [dict get $model sizes input_p] [expr {max(0.0, $vdd - $pr)}] [expr {max(0.0, $vdd - $p1)}]
+}
+
+# Current that P1 carries away: both sinks, the offset sink scaled by on
+# (0 during auto-zero), the bias line's excursion e through the sinks'
+# transconductance, and the hold device while SW_INV is high
+proc heimap::comparator::sink_drawn {model p1 {on 1} {e 0.0} {hold 0}} {
+    lassign [supply_row $model $p1] - main offset
+    set sinks [expr {($main + $on * $offset) * exp([dict get $model sink_gm_id] * $e)}]
+    if {$hold} {
+        set sinks [expr {$sinks + [drawn [dict get $model corner] [dict get $model sizes hold_n] [dict get $model vdd] $p1]}]
+    }
+    return $sinks
+}
+
+# P1 where I1 balances the sinks, and the hold device while SW_INV is
+# high, at a level of PR
+proc heimap::comparator::balance {model pr {hold 0}} {
+    set vdd [dict get $model vdd]
+    heimap::solve [list apply {{model pr hold p} {
+        expr {[heimap::comparator::input_drawn $model $pr $p] - [heimap::comparator::sink_drawn $model $p 1 0.0 $hold]}
+    }} $model $pr $hold] 0.0 [expr {$vdd - 0.05}] 0.0 "P1 at PR [format %.3f $pr] V at [dict get $model corner]"
+}
+
+# Current from VDD with PR and P1 given
+proc heimap::comparator::drawn_total {model pr p1} {
+    expr {[input_drawn $model $pr $p1] + [lindex [supply_row $model $p1] 4]}
+}
+
+# Auto-zero level, where I1 closed on itself balances the main sink
+proc heimap::comparator::zero_level {model e} {
+    set vdd [dict get $model vdd]
+    heimap::solve [list apply {{model e v} {
+        expr {[heimap::comparator::input_drawn $model $v $v] - [heimap::comparator::sink_drawn $model $v 0 $e]}
+    }} $model $e] 0.05 [expr {$vdd - 0.05}] 0.0 "auto-zero level at [dict get $model corner]"
+}
+
+# The sinks' gate charge with P1 at p, the offset sink's drain at P1 or at
+# VSS while it is off, and the bias line's capacitance there
+proc heimap::comparator::line_charge {model p on} {
+    set corner [dict get $model corner]
+    set nb [dict get $model nbias]
+    set sizes [dict get $model sizes]
+    expr {[gate_charge $corner [dict get $sizes sink_n] $nb $p] + [gate_charge $corner [dict get $sizes offset_n] $nb [expr {$on ? $p : 0.0}]]}
+}
+
+proc heimap::comparator::line_capacitance {model p on} {
+    set corner [dict get $model corner]
+    set nb [dict get $model nbias]
+    set total [dict get $model line_fixed]
+    foreach name {sink_n offset_n} vd [list $p [expr {$on ? $p : 0.0}]] {
+        set device [dict get $model sizes $name]
+        set l [dict get $device l]
+        set total [expr {$total + [dict get $device w] * ([nmos $corner cgg_w $nb $vd $l] + [nmos $corner cgsol_w $nb $vd $l] + [nmos $corner cgdol_w $nb $vd $l])}]
+    }
+    return $total
+}
+
+# Charge that VDD puts on P1 as it rises from one level to another
+proc heimap::comparator::rise_charge {model from to} {
+    set total 0.0
+    set steps 20
+    set step [expr {($to - $from) / double($steps)}]
+    if {$step <= 0} { return 0.0 }
+    for {set index 0} {$index < $steps} {incr index} {
+        set p [expr {$from + ($index + 0.5) * $step}]
+        set total [expr {$total + [lindex [supply_row $model $p] 5] * $step}]
+    }
+    return $total
+}
+
+# One implicit Euler step of P1 on its own capacitance, which stays stable
+# where P1's time constant is far shorter than the step
+proc heimap::comparator::settle_step {model pr p h} {
+    set c [lindex [supply_row $model $p] 5]
+    set delta 1e-3
+    set f [expr {([input_drawn $model $pr $p] - [sink_drawn $model $p]) / $c}]
+    set g [expr {(([input_drawn $model $pr [expr {$p + $delta}]] - [sink_drawn $model [expr {$p + $delta}]]) / $c - $f) / $delta}]
+    expr {min([dict get $model vdd] - 0.05, max(0.0, $p + $h * $f / (1.0 - $h * min(0.0, $g))))}
+}
+
+# P1 left to settle at a fixed PR for a while: the level it reaches and the
+# charge drawn from VDD on the way
+proc heimap::comparator::relax {model pr p duration} {
+    variable relax_step
+    set steps [expr {max(1, int(ceil($duration / $relax_step)))}]
+    set h [expr {$duration / $steps}]
+    set charge 0.0
+    for {set index 0} {$index < $steps} {incr index} {
+        set next [settle_step $model $pr $p $h]
+        set charge [expr {$charge + $h * [drawn_total $model $pr [expr {($p + $next) / 2.0}]]}]
+        set p $next
+    }
+    list $p $charge
+}
+
+# P1 on a falling PR from a level until it reaches its crossing: the time
+# it takes, the charge drawn from VDD and PR at the crossing. Far above the
+# trip point P1 follows PR, but close to it P1's gain is high and its time
+# constant long, so the crossing comes late.
+proc heimap::comparator::approach {model pr p slope} {
+    variable approach_step
+    set cross [dict get $model cross]
+    set h $approach_step
+    set time 0.0
+    set charge 0.0
+    for {set index 0} {$index < 20000} {incr index} {
+        set next [settle_step $model $pr $p $h]
+        set share [expr {$next >= $cross && $next > $p ? ($cross - $p) / ($next - $p) : 1.0}]
+        set charge [expr {$charge + $share * $h * [drawn_total $model [expr {$pr - $slope * $share * $h / 2.0}] [expr {$p + $share * ($next - $p) / 2.0}]]}]
+        set time [expr {$time + $share * $h}]
+        set pr [expr {$pr - $slope * $share * $h}]
+        if {$next >= $cross} { return [list $time $charge $pr] }
+        set p $next
+    }
+    heimap::fail "P1 does not reach its crossing on the ramp at [dict get $model corner]"
+}
+
+# The steady states of the cycle. The sinks' gate charge follows P1, so
+# the hold pulls the bias line down and auto-zero kicks it up again, and the
+# line, slow on its diode, still stands above its level when auto-zero ends.
+# PR keeps the level that auto-zero left on C1 for the rest of the cycle.
+proc heimap::comparator::steady_states {model phases} {
+    set hold_time [expr {[dict get $phases hold_end] - [dict get $phases hold]}]
+    set zero_time [dict get $phases auto_zero_end]
+    set g [dict get $model line_conductance]
+    set level [zero_level $model 0.0]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set rest [balance $model $level]
+        set held [balance $model $level 1]
+        set c_hold [line_capacitance $model $held 1]
+        set c_zero [line_capacitance $model $level 0]
+        set kick_hold [expr {-([line_charge $model $held 1] - [line_charge $model $rest 1]) / $c_hold}]
+        set start [expr {$kick_hold * exp(-$hold_time * $g / $c_hold) - ([line_charge $model $level 0] - [line_charge $model $held 1]) / $c_zero}]
+        set tau [expr {$c_zero / $g}]
+        set level [zero_level $model [expr {$start * exp(-$zero_time / $tau)}]]
+    }
+
+    # Auto-zero current by Simpson's rule over the line's decay
+    set zero 0.0
+    foreach share {0 0.25 0.5 0.75 1} weight {1 4 2 4 1} {
+        set v [zero_level $model [expr {$start * exp(-$share * $zero_time / $tau)}]]
+        set zero [expr {$zero + $weight / 12.0 * [drawn_total $model $v $v]}]
+    }
+    dict create level $level rest $rest held $held line_start_mv [expr {$start * 1e3}] \
+        line_end_mv [expr {$start * exp(-$zero_time / $tau) * 1e3}] line_tau_ns [expr {$tau * 1e9}] hold_kick_mv [expr {$kick_hold * 1e3}] \
+        auto_zero $zero rest_current [drawn_total $model $level $rest] hold_current [drawn_total $model $level $held]
+}
+
+# Quasi-static current along the ramp from the static trip point up to top
+# or VDD: rows of {PR current P1}, and the trip point, where P1 reaches its
+# crossing
+proc heimap::comparator::ramp_profile {model states top} {
+    variable profile_step
+    set cross [dict get $model cross]
+    set top [expr {min($top, [dict get $model vdd])}]
+    set trip [heimap::solve [list apply {{model cross pr} {
+        expr {[heimap::comparator::input_drawn $model $pr $cross] - [heimap::comparator::sink_drawn $model $cross]}
+    }} $model $cross] 0.0 [expr {[dict get $model vdd] - 0.05}] 0.0 "trip point at [dict get $model corner]"]
+    set rows {}
+    for {set pr $trip} {$pr <= $top + $profile_step} {set pr [expr {$pr + $profile_step}]} {
+        set p [expr {$pr == $trip ? $cross : [balance $model $pr]}]
+        lappend rows [list $pr [drawn_total $model $pr $p] $p]
+    }
+    list $trip $rows
+}
+
+# P1 at a level of PR on the ramp profile
+proc heimap::comparator::profile_level {rows pr} {
+    lindex [profile_charge $rows $pr $pr] 1
+}
+
+# Integral of the current over PR between two levels of the profile, and P1
+# at the lower one
+proc heimap::comparator::profile_charge {rows low high} {
+    set total 0.0
+    set p_low {}
+    foreach a [lrange $rows 0 end-1] b [lrange $rows 1 end] {
+        lassign $a x0 i0 p0
+        lassign $b x1 i1 p1
+        if {$p_low eq {} && $low <= $x1} {
+            set share [expr {max(0.0, ($low - $x0) / ($x1 - $x0))}]
+            set p_low [expr {$p0 + $share * ($p1 - $p0)}]
+        }
+        set left [expr {max($low, $x0)}]
+        set right [expr {min($high, $x1)}]
+        if {$right > $left} {
+            set slope [expr {($i1 - $i0) / ($x1 - $x0)}]
+            set total [expr {$total + ($i0 + $slope * (($left + $right) / 2.0 - $x0)) * ($right - $left)}]
+        }
+    }
+    if {$p_low eq {} || $high > [lindex $rows end 0] + 1e-9} {
+        heimap::fail "PR from [format %.3f $low] to [format %.3f $high] V leaves the ramp profile"
+    }
+    list $total $p_low
+}
+
+# Charges of one cycle with a pulse of the given width: from the end of
+# auto-zero to the ramp's start, the ramp to its end at the crossing or at
+# the end of the ramp window, and the decision beyond the rest current. In
+# the sample window S1's drop under the sample current lowers PR by drop,
+# and then P1 returns to rest. The ramp is quasi-static down to a margin
+# above the trip point and follows P1's own settling from there to the
+# crossing.
+proc heimap::comparator::cycle_charges {model states profile approach phases figures pulse drop} {
+    variable settle_time
+    variable approach_margin
+    lassign $profile trip rows
+    lassign $approach late_time late_charge crossing
+    set level [dict get $states level]
+    set cross [dict get $model cross]
+    set slope [expr {[dict get $figures slope_pr_mv_ns] * 1e6}]
+    set window [expr {[dict get $phases window_end] - [dict get $phases compare]}]
+    set cut [expr {$pulse > $window}]
+    set ramp_time [expr {min($pulse, $window)}]
+    set top [expr {$crossing + $slope * $pulse}]
+
+    # Start: the offset sink on, then the step at SW_STT
+    lassign [relax $model $level $level [expr {[dict get $phases start] - [dict get $phases auto_zero_end]}]] p first
+    lassign [relax $model $top $p [expr {[dict get $phases compare] - [dict get $phases start]}]] p second
+
+    # Ramp, with I1 off while PR stands above the profile's top at VDD
+    set margin [expr {$trip + $approach_margin}]
+    set high [expr {min($top, [lindex $rows end 0])}]
+    if {$cut} {
+        lassign [profile_charge $rows [expr {min($high, $top - $slope * $window)}] $high] area p_end
+        set ramp [expr {$area / $slope + [rise_charge $model [profile_level $rows $high] $p_end]}]
+        set p $p_end
+    } elseif {$top > $margin} {
+        lassign [profile_charge $rows $margin $high] area p_margin
+        set ramp [expr {$area / $slope + [rise_charge $model [profile_level $rows $high] $p_margin] + $late_charge}]
+        set p $cross
+    } else {
+        set ramp [lindex [approach $model $top $p $slope] 1]
+        set p $cross
+    }
+
+    # Decision, with the settling cut short by the hold
+    set end [expr {[dict get $phases compare] + $ramp_time}]
+    set window_time [expr {[dict get $figures dt_ns] * 1e-9}]
+    set settle [expr {max(0.0, min($settle_time, [dict get $phases hold] - $end - $window_time))}]
+    lassign [relax $model [expr {$level - $drop}] $p $window_time] p sample
+    set recovery 0.0
+    if {$settle > 0} { lassign [relax $model $level $p $settle] p recovery }
+    set event [expr {$sample + $recovery - [dict get $states rest_current] * ($window_time + $settle)}]
+    dict create pulse $pulse start_charge [expr {$first + $second}] ramp_charge $ramp event_charge $event
+}
+
+# The ramp's last stretch, from the margin above the trip point, where P1
+# still follows PR, to the crossing
+proc heimap::comparator::late_approach {model profile slope} {
+    variable approach_margin
+    lassign $profile trip rows
+    set start [expr {$trip + $approach_margin}]
+    approach $model $start [profile_level $rows $start] $slope
+}
+
+# Mean current over the cycles from the steady currents of auto-zero, rest
+# and hold and each cycle's charges. The ramp ends at the crossing or at
+# the end of the ramp window, whichever comes first, and the rest lasts
+# from there to the hold. The decision's charge counts beyond the rest
+# current, and the hold's current holds until the cycle ends.
+proc heimap::comparator::weigh {phases steady cycles} {
+    foreach key {auto_zero rest hold} {
+        if {![dict exists $steady $key] || ![heimap::is_number [dict get $steady $key]]} {
+            heimap::fail "the comparator's $key current is missing or not a number"
+        }
+    }
+    if {![llength $cycles]} { heimap::fail "no cycle to weigh the comparator's current over" }
+    set parts [dict create auto_zero 0.0 start 0.0 ramp 0.0 rest 0.0 hold 0.0]
+    foreach cycle $cycles {
+        foreach key {pulse start_charge ramp_charge event_charge} {
+            if {![dict exists $cycle $key] || ![heimap::is_number [dict get $cycle $key]]} {
+                heimap::fail "a cycle of the comparator's current has no number $key"
+            }
+        }
+        set end [expr {[dict get $phases compare] + min([dict get $cycle pulse], [dict get $phases window_end] - [dict get $phases compare])}]
+        dict set parts auto_zero [expr {[dict get $parts auto_zero] + [dict get $steady auto_zero] * [dict get $phases auto_zero_end]}]
+        dict set parts start [expr {[dict get $parts start] + [dict get $cycle start_charge]}]
+        dict set parts ramp [expr {[dict get $parts ramp] + [dict get $cycle ramp_charge]}]
+        dict set parts rest [expr {[dict get $parts rest] + [dict get $steady rest] * max(0.0, [dict get $phases hold] - $end) + [dict get $cycle event_charge]}]
+        dict set parts hold [expr {[dict get $parts hold] + [dict get $steady hold] * ([dict get $phases cycle] - [dict get $phases hold])}]
+    }
+    set span [expr {[llength $cycles] * [dict get $phases cycle]}]
+    set parts [dict map {name charge} $parts { expr {$charge / $span} }]
+    set total 0.0
+    dict for {name value} $parts { set total [expr {$total + $value}] }
+    dict set parts total $total
+    return $parts
+}
+
+# Charge per cycle of the nodes that swing once each way: the restoring
+# inverter's output, OUT with the gates that it drives, and the SW_RST
+# inverter's output
+proc heimap::comparator::node_charge {model load} {
+    set corner [dict get $model corner]
+    set vdd [dict get $model vdd]
+    set sizes [dict get $model sizes]
+    set total $load
+    foreach {gates drains} {
+        {out_n out_p} {restore_n restore_p}
+        {} {out_n out_p}
+        {offset_switch_n s0_p} {rst_inverter_n rst_inverter_p}
+    } {
+        foreach name $gates {
+            set d [dict get $sizes $name]
+            set total [expr {$total + [dict get $d w] * [heimap::supply::capacitance $corner [dict get $d model] cgg_w $vdd [dict get $d l]]}]
+        }
+        foreach name $drains {
+            set d [dict get $sizes $name]
+            set total [expr {$total + [dict get $d w] * [heimap::supply::capacitance $corner [dict get $d model] cjd_w $vdd [dict get $d l]]}]
+        }
+    }
+    expr {$total * $vdd}
+}
+
+# The comparator's mean current over a run of cycles: pulses is a list of
+# {width drop}, with the drop of PM under VREF during the sample window, bias
+# the bias line from the bias copy, and load the gate capacitance on OUT
+proc heimap::comparator::supply_current {spec sizes bias corner figures pulses load} {
+    set phases [heimap::spec::phases $spec]
+    set model [supply_model $sizes $bias $corner]
+    set states [steady_states $model $phases]
+    set level [dict get $states level]
+
+    # PR follows PM through C1
+    set c1 [expr {[dict get $figures c1_ff] * 1e-15}]
+    set c_pr [expr {[dict get $figures c_pr_ff] * 1e-15}]
+    set coupling [expr {$c1 / ($c1 + $c_pr)}]
+
+    set slope [expr {[dict get $figures slope_pr_mv_ns] * 1e6}]
+    set widest 0.0
+    foreach pair $pulses { set widest [expr {max($widest, [lindex $pair 0])}] }
+    set profile [ramp_profile $model $states [expr {$level + $slope * $widest + 0.01}]]
+    set approach [late_approach $model $profile $slope]
+    set profile [ramp_profile $model $states [expr {[lindex $approach 2] + $slope * $widest + 0.01}]]
+    set cycles {}
+    foreach pair $pulses {
+        lassign $pair pulse drop
+        lappend cycles [cycle_charges $model $states $profile $approach $phases $figures $pulse [expr {$coupling * $drop}]]
+    }
+    set steady [dict create auto_zero [dict get $states auto_zero] rest [dict get $states rest_current] hold [dict get $states hold_current]]
+    set parts [weigh $phases $steady $cycles]
+
+    # P1 rises from its hold level back to auto-zero once a cycle, and the
+    # restoring stages' nodes swing once each way.
+    set rise [expr {[rise_charge $model [dict get $states held] $level] / [dict get $phases cycle]}]
+    set nodes [expr {[node_charge $model $load] / [dict get $phases cycle]}]
+    dict set parts hold [expr {[dict get $parts hold] + $rise}]
+    dict set parts nodes $nodes
+    dict set parts total [expr {[dict get $parts total] + $rise + $nodes}]
+    set found [dict create]
+    dict for {name value} $parts { dict set found comparator_${name}_ua [expr {$value * 1e6}] }
+    dict create {*}$found comparator_supply_ua [dict get $found comparator_total_ua] \
+        comparator_zero_level_v $level comparator_line_mv [dict get $states line_end_mv] \
+        comparator_zero_current_ua [expr {[dict get $states auto_zero] * 1e6}] \
+        comparator_rest_current_ua [expr {[dict get $states rest_current] * 1e6}] \
+        comparator_hold_current_ua [expr {[dict get $states hold_current] * 1e6}]
 }
 
 # SIZING
