@@ -34,7 +34,7 @@ First review
      - serious
      - The NMOS source draws from VREF, so I(VDD) alone read about 37% under the plan's total.
      - The supply figure is the mean current of VDD plus that of VREF plus IBIAS.
-     - *Built, later for the cell.* The bench supply sums the mean currents of VDD, VREF and a bias supply of its own, and the tool's supply_ua adds the same parts. Test cycles-5.7 holds the sum on a cell of known currents in which VREF sinks, cycles-5.8 holds IBIAS counted once, and cycles-5.9 holds the source's mean current against a DC sweep. The rows supply_current and supply_prediction wait for the cell. On the stand-in the supply reads 22% to 63% over the prediction, see W2.
+     - *Built, later for the cell.* The bench supply sums the mean currents of VDD, VREF and a bias supply of its own, and the tool's supply_ua adds the same parts. Test cycles-5.7 holds the sum on a cell of known currents in which VREF sinks, supply-5.2 holds IBIAS counted once, and cycles-5.9 holds the source's mean current against a DC sweep. The rows supply_current and supply_prediction wait for the cell. On the stand-in the prediction lies within 1.1% at tt, 2.6% at ss and 0.2% at ff, see W2.
    * - R5
      - serious
      - Sigma from 500 binary decisions scatters 6% to 7%, so a 10% row would fail about one run in ten.
@@ -163,9 +163,9 @@ These cases were found by running the whole-cell benches by hand on a stand-in s
      - S1 closes and settles PM before S2 opens.
      - Open, for the gating logic. The rows injection_own and restart_margin are listed in ``signoff/pending``.
    * - W2
-     - The comparator draws 17.2 uA at tt, 12.5 uA at ss and 36.2 uA at ff, where the tool predicts 9.6, 7.9 and 12.8 uA. I1 conducts while the ramp runs and during the hold, and the restoring inverter conducts during auto-zero.
-     - The comparator's supply is to follow I1 and the restoring inverter over the whole cycle.
-     - Open. The row supply_prediction is listed in ``signoff/pending``.
+     - The comparator draws 17.2 uA at tt, 12.5 uA at ss and 36.2 uA at ff, where the tool predicted 9.6, 7.9 and 12.8 uA. I1 conducts while the ramp runs and during the hold, and the restoring inverter conducts during auto-zero. The switching estimate left out the crowbar current and read 1.02 uA at tt against 1.71 uA.
+     - The comparator's supply follows I1 and both restoring inverters phase by phase over each of the bench's cycles, with finger widths and the bias line's excursion counted, and the switching current takes the delay stages' charge from the tables and a measured factor for the logic. The tool now predicts 16.9, 11.9 and 36.4 uA for the comparator, and the supply within 1.1%, 2.6% and 0.2% at tt, ss and ff. Tests supply-2.1 to supply-5.3 hold the weighting, the logic's factor and the comparator against a transient of the cell alone.
+     - Fixed in the tool. The row supply_prediction waits for the cell and is listed in ``signoff/pending``.
    * - W3
      - One cycle of the schematic costs 0.9 s to 1.5 s of CPU, three to four times the 0.35 s of the plan's probe, so the CI budget of R10 does not hold for the map runs.
      - Not settled. The counts of the map runs or the tolerance are to be revisited on the extracted cell.

@@ -66,10 +66,14 @@ The cell's note is doc/cscg.md.
 
 ### Supply prediction
 
-- The predicted supply current is the mean current that VDD, VREF and IBIAS deliver together at the update rate, as the supply bench measures it.
-- It adds the comparator's I1, the ramp's IBIAS and mirror, two copies of IBIAS in the bias copy, the sampling source's mean current over the supply bench's 16 gate levels from the tables, and C V^2 f of the gates that the PPM generator and the gating logic switch.
-- IBIAS is counted once, in the ramp's figure.
-- The gating logic is not sized by the tool yet, so the device widths of its prototype stand in.
+- The predicted supply current is the mean current that VDD, VREF and IBIAS deliver together over the supply bench's 16 cycles, as the bench measures it.
+- The comparator's current is followed phase by phase through each of the bench's cycles: auto-zero, the start, the ramp, the decision and the rest, and the hold, weighted by the phase lengths of the timing budget. Each pulse is T0 + C2 Vs / Iramp from the sample that the level before it gives. The excursion of the bias line that the hold and auto-zero cause is followed too, since it sets the level that auto-zero leaves on PR.
+- Drain currents in the comparator and the bias copy come from the tables with their finger width counted, because the kit's current per um depends on it.
+- The bias copy's two currents and the comparator's NBIAS come from the copy's devices, those of the sized cell cscg_bias where it exists and else the prototype's.
+- The ramp's figure holds IBIAS once and the mirror, which runs all the time. The sampling source's mean current over the 16 gate levels comes from the tables.
+- The PPM generator's charge per cycle comes from the tables, which measure one delay stage at each load width and the output gates on supplies of their own, crowbar current included.
+- The gating logic and the sampler's control inverters count C V of their devices and of the gates that they drive, times a factor per corner measured on the prototype logic. The logic's devices are those of cscg_logic where it is sized, and else the prototype's widths.
+- On the stand-in schematic the prediction lies within 1.1% of the supply bench at tt, 2.6% at ss and 0.2% at ff. The comparator's model is described in doc/comparator.md and the figures of each part in doc/whole_cell_benches.md.
 
 ### Invariants
 

@@ -47,15 +47,80 @@ The widths are those that `bin/heimap size` gives for the default specification.
 
 | corner | offset (mV) | zero-sample pulse (ns) | window (ns) | auto-zero current (uA) | noise (uV) | stationary noise (uV) | time constants | supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.2 | 11.9 | 4.99 | 11.5 | 137.8 | 146.6 | 5.8 | 9.64 |
-| ss | 20.2 | 18.4 | 7.61 | 11.1 | 159.4 | 172.9 | 4.6 | 7.93 |
-| ff | 6.7 | 6.9 | 3.47 | 12.0 | 115.6 | 127.5 | 6.8 | 12.84 |
-| ss, -40 C, 1.32 V | 12.4 | 12.7 | 4.03 | 11.5 | 122.1 | 131.1 | 8.1 | 9.06 |
-| ff, 125 C, 1.08 V | 11.0 | 10.1 | 6.01 | 11.5 | 149.8 | 168.7 | 4.2 | 11.04 |
+| tt | 12.2 | 11.9 | 4.99 | 11.5 | 137.8 | 146.6 | 5.8 | 16.94 |
+| ss | 20.2 | 18.4 | 7.61 | 11.1 | 159.4 | 172.9 | 4.6 | 11.87 |
+| ff | 6.7 | 6.9 | 3.47 | 12.0 | 115.6 | 127.5 | 6.8 | 36.41 |
+| ss, -40 C, 1.32 V | 12.4 | 12.7 | 4.03 | 11.5 | 122.1 | 131.1 | 8.1 | 16.31 |
+| ff, 125 C, 1.08 V | 11.0 | 10.1 | 6.01 | 11.5 | 149.8 | 168.7 | 4.2 | 20.90 |
 
-The noise is referred to PR. One LSB at 6 bits on C2 is 3.1 mV, and PR sees about 0.9 of it.
+The noise is referred to PR. One LSB at 6 bits on C2 is 3.1 mV, and PR sees about 0.9 of it. The auto-zero current is that of I1 alone. The supply figure is the mean current over the supply bench's 16 cycles, described below.
 
-The supply figure is a mean over a 200 ns cycle at mid-scale. I1 draws its sink current while P1 is high, from the crossing to the hold, and its auto-zero current during auto-zero and hold, when the restoring inverter conducts too.
+## Supply current
+
+The comparator draws more than I1's bias. The restoring inverter is skewed to switch near the auto-zero level of P1, so it conducts whenever P1 sits near that level, and the output inverter conducts while the restoring inverter's output passes its switching point. We therefore predict the comparator's mean current phase by phase over each cycle of the supply bench, weighted by the phase lengths of the timing budget in lib/heimap/spec.tcl.
+
+| phase | span at 5 MHz (ns) | what draws the current |
+|---|---|---|
+| auto-zero | 0 to 20 | I1 closed on itself at the auto-zero level, and both restoring inverters near their switching points |
+| start | 20 to 25 | P1 falling once the offset sink is on, then settling after the step at SW_STT |
+| ramp | 25 to the end of the pulse | I1 as P1 follows PR down, and the restoring inverters as P1 reaches its crossing |
+| rest | end of the pulse to 175 | the decision, then I1 and the restoring inverter with P1 at its rest level |
+| hold | 175 to 200 | I1 with P1 pulled to VSS, at nearly the full supply across the input PMOS, and P1's rise back to auto-zero |
+
+### Normal operation
+
+- Every drain current comes from the tables with its finger width counted. The kit's current per um depends on the finger width, so the 0.5 um NMOS of the restoring inverters carries 10% to 16% less per um than the tables' 1 um device, and the sinks' 1.94 um fingers 1% to 5% more. The tables step measures the ratio at 0.5 um, 2 um and 5 um.
+- Auto-zero leaves PR at the level where I1 balances the main sink. PR keeps that level on C1 for the rest of the cycle, whenever PM is back at VREF.
+- At rest the offset sink is on, so P1 settles below the auto-zero level, where I1's drain conductance and the sinks' make up the offset sink's current. P1 then lies near the restoring inverter's switching point, and the rest current rises by some 0.8 uA for each mV that PR lies lower at tt.
+- The ramp starts at the level that the pulse implies, the crossing plus the ramp's slope at PR times the width. P1 follows PR quasi-statically down to 30 mV above the static trip point, and from there the model follows P1's own settling to its crossing, which comes late because P1's gain is high there.
+- At the decision S1 pulls PM back to VREF and carries the sample current during the window dt. Its drop lowers PR by about 0.98 of itself, which holds P1 high until the window ends. P1 then settles back to rest, and the charge of both beyond the rest current is counted.
+- During the hold SW_INV pulls P1 to VSS, and the input PMOS carries its current at nearly the full supply across it, which the 0.13 um channel raises by almost half over its current at auto-zero.
+- The nodes of the restoring inverters, OUT with the logic's gate on it and the SW_RST inverter's output swing once each way per cycle. Their C V is counted apart.
+
+### The bias line
+
+NBIAS comes from the bias copy's own diode, as on the stand-in schematic, and not from the ramp's diode, to which the whole cell's netlist still ties it. The diode's conductance is that diode's transconductance, about 18 uS at tt, against some 0.7 pF of the decoupling capacitor and the sinks' gates, so the line settles in about 37 ns. The sinks' gate charge follows P1. When the hold pulls P1 to VSS the sinks enter their linear region, and their gates take some 16 fC from the line, which pulls NBIAS down by about 22 mV at tt. Auto-zero returns the charge, and the line still stands some 5 mV above its level when auto-zero ends. Auto-zero then leaves PR about 5 mV lower than a settled line would, which raises the rest current by about a quarter at tt and a third at ff. The model follows the kicks and the line's decay through the hold and auto-zero, from the tables' gate capacitance along VG at each drain voltage of the sinks.
+
+### Pulse widths
+
+The ramp's part depends on the pulse width, so the phases are weighted over the supply bench's 16 gate levels. The first cycle's step is the half swing that SW_INIT sets. Each later pulse is T = T0 + C2 Vs / Iramp, with the sample Vs that the level before gives from the predicted sample current and dt, and T0 the zero-sample pulse above. A pulse longer than the ramp window ends at the window's end, and the rest lasts from there to the hold.
+
+### Figures
+
+| phase (uA of the mean) | tt | ss | ff | ss, -40 C, 1.32 V | ff, 125 C, 1.08 V |
+|---|---|---|---|---|---|
+| auto-zero | 2.33 | 1.38 | 6.64 | 1.81 | 3.80 |
+| start | 0.36 | 0.23 | 0.95 | 0.33 | 0.52 |
+| ramp | 2.75 | 2.94 | 3.04 | 2.44 | 3.18 |
+| rest, with the decision | 9.29 | 5.44 | 23.17 | 9.34 | 11.29 |
+| hold | 2.18 | 1.86 | 2.59 | 2.36 | 2.09 |
+| node swings | 0.02 | 0.02 | 0.03 | 0.03 | 0.02 |
+| total | 16.94 | 11.87 | 36.41 | 16.31 | 20.90 |
+
+The steady currents behind them are 23.3 uA in auto-zero, 19.7 uA at rest and 16.7 uA in the hold at tt, 13.8, 12.9 and 14.3 uA at ss, and 66.4, 48.0 and 19.7 uA at ff.
+
+### Checks
+
+Test supply-5.1 runs the comparator alone at tt through four cycles after a lead cycle, with NBIAS from the prototype bias copy, PR driven from a PM source through C1, the ramp stopped 0.3 ns after each crossing and PM held under VREF by 0 to 40 mV during each sample window. The tool's mean over the same pulses and drops must lie within 3% of the transient's.
+
+| corner | transient (uA) | tool (uA) | error (%) |
+|---|---|---|---|
+| tt | 16.82 | 17.09 | 1.6 |
+| ss | 12.14 | 11.95 | -1.6 |
+| ff | 36.63 | 37.41 | 2.1 |
+
+On the stand-in schematic of the whole cell, with the comparator on a supply of its own during the supply bench, the phases compare as follows. The stand-in's ramp runs to the fall of PWM_OUT.
+
+| phase (uA of the mean) | tt tool | tt stand-in | ss tool | ss stand-in | ff tool | ff stand-in |
+|---|---|---|---|---|---|---|
+| auto-zero | 2.33 | 2.36 | 1.38 | 1.41 | 6.64 | 6.86 |
+| start | 0.36 | 0.31 | 0.23 | 0.26 | 0.95 | 0.59 |
+| ramp | 2.75 | 2.86 | 2.94 | 2.95 | 3.04 | 3.28 |
+| rest, with the decision | 9.29 | 9.55 | 5.44 | 6.08 | 23.17 | 22.89 |
+| hold, with the node swings | 2.20 | 2.11 | 1.88 | 1.80 | 2.62 | 2.51 |
+| total | 16.94 | 17.19 | 11.87 | 12.50 | 36.41 | 36.12 |
+
+At the crossings the stand-in draws 16.42 uA at ss, -40 C and 1.32 V and 21.60 uA at ff, 125 C and 1.08 V, against 16.31 and 20.90 uA.
 
 ## Noise bench
 
@@ -86,5 +151,8 @@ The row comparator_noise_prediction allows 10%. The cell is clean in DRC and LVS
 - The sampled noise of auto-zero, left on C1 when S0 opens, is not predicted.
 - The trajectory model lumps the output inverter's gate-drain overlap into q with that inverter's gain, and leaves OUT out. With I1 at four times IBIAS it landed up to 10% under the bench at ff, which is why I1 runs at six times IBIAS.
 - The wiring of P1, q and PR is taken from the first extraction of the cell: 13.5 fF on P1 with the offset sink's drain, 2.6 fF on q and 2.8 fF on PR. A later layout that moves these nets needs the figures read again.
-- The restoring inverter conducts while auto-zero holds P1 near its switching point: 2.6 uA at ss, 12.8 uA at tt and 37.9 uA at ff by the tool, for 20 ns of each cycle.
-- On the stand-in schematic of the whole cell the comparator draws 17.2 uA at tt, 12.5 uA at ss and 36.2 uA at ff, against the supply figures above. At tt it takes 23.6 uA during auto-zero, 5 uA to 15 uA while the ramp runs before the crossing, where the tool counts nothing, 15 uA to 19 uA from the crossing to the hold and 17.0 uA during the hold. The supply bench's figures are in doc/whole_cell_benches.md.
+- The restoring inverters draw most of the comparator's current at ff: 52 uA of the 66 uA in auto-zero and 34 uA of the 48 uA at rest. A restoring stage that does not conduct near the auto-zero level would save most of it.
+- The rest current is steep in PR and in P1. Between the tables' 50 mV gate steps the L = 4 um sinks read 0.8% low at tt, which moves P1 at rest by some 10 mV and the rest current by about 3%, and the model of the bias line leaves NBIAS about 1 mV higher at the end of auto-zero than the stand-in shows. The two errors partly cancel.
+- The pulse widths follow T0 + C2 Vs / Iramp with the zero-sample pulse above. On the stand-in the pulse after a small sample is 6.1 ns at tt and 7.3 ns at ss, since the crossing leaves a negative state on C2, and the largest samples are some 10% smaller than predicted. The tool therefore gives the ramp some 6 ns to 11 ns more of each cycle than the stand-in does. With the stand-in's own pulses the comparator's figure would read 17.63, 12.39 and 37.80 uA at tt, ss and ff.
+- The prediction takes NBIAS from the bias copy. While the whole cell's netlist ties NBIAS to IBIAS, the line settles on the ramp's diode instead, and the kicks of the hold reach the ramp.
+- S0's release moves PR by about -0.5 mV at tt when auto-zero ends, and S1's release lifts PM, PL and PR by some 30 mV together until SW_STT. Neither is counted.

@@ -56,8 +56,8 @@ Until cells/cscg.spice is built, the benches were run by hand on a stand-in sche
 | full_scale_error_pct | 3.48 | 6.81 | 1.45 |
 | idd_vdd_ua | 23.80 | 18.64 | 43.33 |
 | idd_vref_ua | 12.43 | 8.74 | 18.66 |
-| idd_ua (predicted supply_ua) | 38.23 (29.77) | 29.38 (24.18) | 63.99 (39.36) |
-| idd_error_pct | 28.4 | 21.5 | 62.6 |
+| idd_ua (predicted supply_ua) | 38.23 (37.83) | 29.38 (28.63) | 63.99 (64.11) |
+| idd_error_pct | 1.07 | 2.63 | 0.19 |
 | extra_pulses | 0 | 0 | 0 |
 | restart_margin_ns | 1.14 | -0.30 | 2.79 |
 | injection_own_lsb | 3.12 | 2.68 | 4.36 |
@@ -65,23 +65,26 @@ Until cells/cscg.spice is built, the benches were run by hand on a stand-in sche
 | CPU per cycle, supply (s) | 1.15 | 0.88 | 1.08 |
 | CPU per cycle, whole_cases (s) | 1.47 | 0.98 | 1.17 |
 
-The supply current of the stand-in split by block, each block on a supply of its own, is this.
+The supply current of the stand-in split by block, each block on a supply of its own, is this, with the tool's figure beside each. The ramp's mirror draws from PM during the pulse, and S1 returns that charge from VREF, so the ramp and the sampling source are compared together. The sampler's own supply, which feeds its control inverters, is the rest of VDD. The split run reads the total within 0.1% of the bench.
 
-| block | tt (uA) | ss (uA) | ff (uA) | tool at tt (uA) |
-|---|---|---|---|---|
-| comparator | 17.18 | 12.50 | 36.19 | 9.64 |
-| bias copy | 4.10 | 3.95 | 4.30 | 4.00 |
-| ramp, from VDD | 0.80 | 0.72 | 0.89 | 0.99, with the part drawn from PM |
-| PPM generator, logic and the sampler's control inverters | 1.71 | 1.47 | 2.05 | 1.02 |
-| VREF | 12.43 | 8.74 | 18.66 | 12.11 |
-| IBIAS | 2.00 | 2.00 | 2.00 | 2.00 |
+| block (uA) | tt | tool | ss | tool | ff | tool |
+|---|---|---|---|---|---|---|
+| comparator | 17.19 | 16.94 | 12.50 | 11.87 | 36.12 | 36.41 |
+| bias copy | 4.10 | 4.10 | 3.95 | 3.95 | 4.30 | 4.30 |
+| ramp's mirror and the sampling source, from the ramp's VDD and VREF | 13.23 | 13.11 | 9.46 | 9.36 | 19.55 | 19.37 |
+| PPM generator | 0.85 | 0.82 | 0.72 | 0.69 | 1.06 | 1.02 |
+| gating logic and the sampler's control inverters | 0.85 | 0.85 | 0.75 | 0.77 | 0.99 | 1.01 |
+| init switch | 0.01 | not counted | 0.01 | not counted | 0.01 | not counted |
+| IBIAS | 2.00 | 2.00 | 2.00 | 2.00 | 2.00 | 2.00 |
+
+At the crossings the bench reads 34.11 uA at ss, -40 C and 1.32 V and 45.59 uA at ff, 125 C and 1.08 V, against 33.81 and 44.76 uA from the tool, 0.9% and 1.9% apart.
 
 ## Known weaknesses
 
 - At the crossing S1 closes while S2 is still opening. S2 reaches 10% of the supply only 1 ps to 31 ps before S1 starts to close, so PL follows PM only partly as S1 pulls PM back to VREF. The state keeps about -14 mV at tt into the sample, and the step across S2's opening reads 3.1 LSB at tt, 2.7 LSB at ss and 4.4 LSB at ff. We expect S1 to close and settle PM before S2 opens, which leaves the state at zero.
 - The pulse after a zero sample is 0.30 ns shorter than dt at ss. The negative state that the crossing leaves likely takes most of the comparator's offset.
-- The comparator draws far more than the tool predicts. I1 conducts while the ramp runs and during the hold, and the restoring inverter conducts during auto-zero. The tool counts none of the first and too little of the others, so the supply reads 22% to 63% over its prediction.
-- The switching estimate of the tool counts C V^2 f of the gates that the PPM generator and the logic drive, and leaves out the crowbar current of gates with slow inputs, such as the restoring inverters of the delay stages. It reads 56% to 61% of the measured current.
+- The tool's pulse widths are T0 + C2 Vs / Iramp. The pulse after a small sample is 6.1 ns at tt and 7.3 ns at ss on the stand-in, where the tool's zero-sample pulse is 11.9 ns and 18.4 ns, and the largest samples are about 10% smaller than the tool's. The comparator's rest then lasts longer on the stand-in than the tool assumes, which the rest current's small excess in the tool partly offsets. doc/comparator.md gives both.
+- The factor of the gating logic over C V is measured on the prototype logic. The sized cell cscg_logic takes the same factor until it is measured again on that cell.
 - SW_INIT releases a charge onto C2 that depends on VINIT. The state moves by -2.8 mV at VREF - 0.1 swing and by +1.5 mV at VREF - 1.0 swing at tt. The pedestal from the intercept therefore reads 1.2 ns under the pedestal of the state itself, and the full scale 2.4% long.
 - The slope of the width between 0.1 and 0.2 swing matches C2 swing / Iramp within 0.4% at tt, but the full scale is 3.5% longer at tt and 6.8% at ss. Part of it is the SW_INIT release. The rest is not explained yet.
 - With levels up to the top of the gate range the supply bench asks for samples over full scale. One cycle of 16 is cut at the end of the ramp window at every corner, and the bench counts it.
