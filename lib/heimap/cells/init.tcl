@@ -12,8 +12,7 @@ namespace eval heimap::init {
 
 # Auto-zero phase in s
 proc heimap::init::auto_zero {spec} {
-    set cycle [expr {1000.0 / [dict get $spec update_rate_mhz]}]
-    expr {[dict get $heimap::comparator::phases auto_zero] * $cycle / 200.0 * 1e-9}
+    dict get [heimap::spec::phases $spec] auto_zero_end
 }
 
 # SETTLING

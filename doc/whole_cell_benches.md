@@ -71,21 +71,22 @@ The rows supply_current, ramp_prediction, one_pulse and restart_margin are met a
 
 On the schematic with prototype logic, where S2 opened before S1 closed, the restart margin was -0.30 ns at ss and the release across S2 read 2.7 LSB to 4.4 LSB. The delay stage of the logic removed both.
 
-The supply current of the stand-in schematic split by block, each block on a supply of its own, was this. It shows where the prediction falls short.
+The supply current of the stand-in split by block, each block on a supply of its own, is this, with the tool's figure beside each. The ramp's mirror draws from PM during the pulse, and S1 returns that charge from VREF, so the ramp and the sampling source are compared together. The sampler's own supply, which feeds its control inverters, is the rest of VDD. The split run reads the total within 0.1% of the bench.
 
-| block | tt (uA) | ss (uA) | ff (uA) | tool at tt (uA) |
-|---|---|---|---|---|
-| comparator | 17.18 | 12.50 | 36.19 | 9.64 |
-| bias copy | 4.10 | 3.95 | 4.30 | 4.00 |
-| ramp, from VDD | 0.80 | 0.72 | 0.89 | 0.99, with the part drawn from PM |
-| PPM generator, logic and the sampler's control inverters | 1.71 | 1.47 | 2.05 | 1.02 |
-| VREF | 12.43 | 8.74 | 18.66 | 12.11 |
-| IBIAS | 2.00 | 2.00 | 2.00 | 2.00 |
+| block (uA) | tt | tool | ss | tool | ff | tool |
+|---|---|---|---|---|---|---|
+| comparator | 17.19 | 16.94 | 12.50 | 11.87 | 36.12 | 36.41 |
+| bias copy | 4.10 | 4.10 | 3.95 | 3.95 | 4.30 | 4.30 |
+| ramp's mirror and the sampling source, from the ramp's VDD and VREF | 13.23 | 13.11 | 9.46 | 9.36 | 19.55 | 19.37 |
+| PPM generator | 0.85 | 0.82 | 0.72 | 0.69 | 1.06 | 1.02 |
+| gating logic and the sampler's control inverters | 0.85 | 0.85 | 0.75 | 0.77 | 0.99 | 1.01 |
+| init switch | 0.01 | not counted | 0.01 | not counted | 0.01 | not counted |
+| IBIAS | 2.00 | 2.00 | 2.00 | 2.00 | 2.00 | 2.00 |
+
+At the crossings the bench reads 34.11 uA at ss, -40 C and 1.32 V and 45.59 uA at ff, 125 C and 1.08 V, against 33.81 and 44.76 uA from the tool, 0.9% and 1.9% apart.
 
 ## Known weaknesses
 
-- The comparator draws far more than the tool predicts. I1 conducts while the ramp runs and during the hold, and the restoring inverter conducts during auto-zero. The tool counts none of the first and too little of the others, so the supply reads 28% to 74% over its prediction.
-- The switching estimate of the tool counts C V^2 f of the gates that the PPM generator and the logic drive, and leaves out the crowbar current of gates with slow inputs. It read 56% to 61% of the measured current on the stand-in.
 - The extracted pedestal is 22.5 ns at tt, 28.7 ns at ss and 17.1 ns at ff, against 11.9, 18.4 and 6.9 ns in the tool. At ss a pulse of 1.05 full scale then needs 146.7 ns of the 140 ns window.
 - SW_INIT releases a charge onto C2 that depends on VINIT. On the stand-in the state moved by -2.8 mV at VREF - 0.1 swing and by +1.5 mV at VREF - 1.0 swing at tt, which makes the pedestal from the intercept read low and the full scale long.
 - With levels up to the top of the gate range the supply bench asks for samples over full scale. Two cycles of 16 are cut at the end of the ramp window at tt and ff, and the bench counts them.
