@@ -34,7 +34,7 @@ First review
      - serious
      - The NMOS source draws from VREF, so I(VDD) alone read about 37% under the plan's total.
      - The supply figure is the mean current of VDD plus that of VREF plus IBIAS.
-     - *Built.* The bench supply sums the mean currents of VDD, VREF and a bias supply of its own, and the tool's supply_ua adds the same parts. Test cycles-5.7 holds the sum on a cell of known currents in which VREF sinks, supply-5.2 holds IBIAS counted once, and cycles-5.9 holds the source's mean current against a DC sweep. On the extracted cell the row supply_current is met with 35.4 uA to 50.9 uA at 1.2 V, and supply_prediction reads SUPPLYFIG, see W2.
+     - *Built.* The bench supply sums the mean currents of VDD, VREF and a bias supply of its own, and the tool's supply_ua adds the same parts. Test cycles-5.7 holds the sum on a cell of known currents in which VREF sinks, supply-5.2 holds IBIAS counted once, and cycles-5.9 holds the source's mean current against a DC sweep. On the extracted cell the row supply_current is met with 35.4 uA to 50.9 uA at 1.2 V, and supply_prediction reads 3.3%, 3.9% and 3.9% at tt, ss and ff (``signoff sim`` on commit 905820c), see W2.
    * - R5
      - serious
      - Sigma from 500 binary decisions scatters 6% to 7%, so a 10% row would fail about one run in ten.
@@ -164,8 +164,8 @@ These cases were found by running the whole-cell benches by hand on a stand-in s
      - *Fixed for the restart.* On the extracted cell the pulse after a zero sample is 20.7 ns, 26.3 ns and 17.3 ns longer than dt at tt, ss and ff, and the row restart_margin is met. Tests logic-1.3 and logic-1.3.1 hold the order and the delay against the tool. The release across S2 could not be read on the extracted cell, since the state still settles when S2 opens, so the row injection_own is a stretch row and listed in ``signoff/pending``.
    * - W2
      - The comparator draws 17.2 uA at tt, 12.5 uA at ss and 36.2 uA at ff, where the tool predicted 9.6, 7.9 and 12.8 uA. I1 conducts while the ramp runs and during the hold, and the restoring inverter conducts during auto-zero. The switching estimate left out the crowbar current and read 1.02 uA at tt against 1.71 uA.
-     - The comparator's supply follows I1 and both restoring inverters phase by phase over each of the bench's cycles, with finger widths and the bias line's excursion counted, and the switching current takes the delay stages' charge from the tables and a measured factor for the logic. The tool now predicts 16.9, 11.9 and 36.4 uA for the comparator, and the supply within 1.1%, 2.6% and 0.2% at tt, ss and ff. Tests supply-2.1 to supply-5.3 hold the weighting, the logic's factor and the comparator against a transient of the cell alone.
-     - Fixed in the tool. The row supply_prediction waits for the cell and is listed in ``signoff/pending``.
+     - The comparator's supply follows I1 and both restoring inverters phase by phase over each of the bench's cycles, with finger widths and the bias line's excursion counted, and the switching current takes the delay stages' charge from the tables and a measured factor for the logic. The tool now predicts 16.9, 11.9 and 36.4 uA for the comparator, and the supply of the stand-in schematic within 1.1%, 2.6% and 0.2% at tt, ss and ff. Tests supply-2.1 to supply-5.3 hold the weighting, the logic's factor and the comparator against a transient of the cell alone.
+     - *Fixed.* On the extracted cell the row supply_prediction reads 3.3%, 3.9% and 3.9% at tt, ss and ff (``signoff sim`` on commit 905820c). The logic's factor was measured on its prototype, not on the sized cell.
    * - W3
      - One cycle of the extracted cell costs 10.5 s to 11.4 s of CPU, some 30 times the 0.35 s of the plan's probe, so the CI budget of R10 does not hold for the map runs.
      - Not settled. doc/cscg.md works out the budget, and the counts of the map runs are to be set by it.

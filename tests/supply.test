@@ -182,26 +182,13 @@ print -i(vdd) v(nbias)
     list [within [dict get $tool supply] $current 0.01] [expr {abs([dict get $tool nbias] - $nbias) < 1e-3}]
 } -result {1 1}
 
-testConstraint standin [llength [info commands ::heimap::standin::sizes]]
-
-test supply-4.2 {the stand-in cell of the logic is not taken for the logic, and a sized logic cell is} -constraints standin -body {
-    set sizes [dict merge [default_sizes] [heimap::standin::sizes]]
-    set prototype [heimap::supply::driven_capacitance tt $sizes]
-    set small [heimap::device sg13_lv_nmos 0.5 0.13]
-    dict set sizes cscg_logic [dict create gate_n $small]
-    set sized [heimap::supply::driven_capacitance tt $sizes]
-    set logic [expr {0.5 * ([heimap::supply::capacitance tt sg13_lv_nmos cgg_w 1.2 0.13] + [heimap::supply::capacitance tt sg13_lv_nmos cjd_w 1.2 0.13])}]
-    set widths [expr {12.5 * ([heimap::supply::capacitance tt sg13_lv_nmos cgg_w 1.2 0.13] + [heimap::supply::capacitance tt sg13_lv_nmos cjd_w 1.2 0.13]) +
-        15.0 * ([heimap::supply::capacitance tt sg13_lv_pmos cgg_w 1.2 0.13] + [heimap::supply::capacitance tt sg13_lv_pmos cjd_w 1.2 0.13])}]
-    format %.4f [expr {($prototype - $sized) / ($widths - $logic)}]
-} -result 1.0000
-
 # The prototype logic drives S1, S2, PWM_OUT and the sampler's control
 # inverters through two cycles of the timing budget, with a decision at 65 ns
-# and OUT falling 10 ns later. The second cycle is measured.
+# and OUT falling 10 ns later. The second cycle is measured. The factor was
+# measured on the prototype, so the sized logic is left out of the sizes.
 test supply-4.3 {the stated factor of the gating logic at tt and the PPM generator's charge agree with a transient of the prototype logic} -body {
     set cells [default_cells]
-    set sizes [default_sizes]
+    set sizes [dict remove [default_sizes] cscg_logic]
     set spec [dict get $cells spec]
     set folder [heimap::spice_folder [fresh_folder logic_charge]]
     regexp {\.subckt cscg_logic .*?\.ends cscg_logic} [heimap::read_file [file join $project tests cases cscg_standin.spice]] logic

@@ -83,13 +83,13 @@ The leaf engine gives every port a slot. Where a port's only line lies in a colu
 
 `signoff run signoff/cscg.toml` on commit 43b616e passed DRC, LVS and extraction of all eight cells, cscg among them, and ended SIGNOFF OPEN with only locked rows open.
 
-The benches ramp, supply, whole_cases and whole_release run the extracted cell at tt, ss and ff. Their plans and figures are in doc/whole_cell_benches.md. In short, from the same run:
+The benches ramp, supply, whole_cases and whole_release run the extracted cell at tt, ss and ff. Their plans and figures are in doc/whole_cell_benches.md. In short, from the same run, except supply_prediction, which comes from `signoff sim` of the supply bench on commit 905820c:
 
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | supply at the corner's own VDD (uA) | 40.6 | 31.1 | 68.4 | |
 | supply_current at 1.2 V (uA) | 40.6 | 35.4 | 50.9 | at most 100 |
-| supply_prediction (%) | 36.4 | 28.5 | 73.9 | at most 10 |
+| supply_prediction (%) | 3.3 | 3.9 | 3.9 | at most 10 |
 | ramp_prediction (%) | 5.15 | 1.13 | 0.01 | at most 10 |
 | one_pulse, extra pulses | 0 | 0 | 0 | 0 |
 | restart_margin (ns) | 20.7 | 26.3 | 17.3 | at least 0 |

@@ -48,7 +48,7 @@ PM, PL, S1 and S2 are probed inside the cell by name, or on one of their pieces 
 
 ## Figures of the extracted cell
 
-The figures below were measured by `signoff run signoff/cscg.toml` on commit 43b616e, on the netlist extracted with R and C.
+The figures below were measured by `signoff run signoff/cscg.toml` on commit 43b616e, on the netlist extracted with R and C. The supply bench's currents did not change in `signoff sim signoff/cscg.toml supply --corner tt,ss,ff` on commit 905820c, whose tool predicts the supply anew, and the predictions and errors are those of that run.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -57,8 +57,8 @@ The figures below were measured by `signoff run signoff/cscg.toml` on commit 43b
 | full_scale_error_pct | 5.15 | 1.13 | 0.01 |
 | idd_vdd_ua | 26.11 | 20.25 | 47.79 |
 | idd_vref_ua | 12.48 | 8.82 | 18.66 |
-| idd_ua (predicted supply_ua) | 40.59 (29.77) | 31.08 (24.18) | 68.45 (39.36) |
-| idd_error_pct | 36.4 | 28.5 | 73.9 |
+| idd_ua (predicted supply_ua) | 40.59 (39.29) | 31.08 (29.92) | 68.45 (65.85) |
+| idd_error_pct | 3.31 | 3.86 | 3.95 |
 | idd_ua at 1.2 V | 40.59 | 35.43 | 50.92 |
 | extra_pulses | 0 | 0 | 0 |
 | restart_margin_ns (predicted dt) | 20.70 (4.99) | 26.34 (7.61) | 17.29 (3.47) |
@@ -67,7 +67,7 @@ The figures below were measured by `signoff run signoff/cscg.toml` on commit 43b
 | CPU per cycle, supply (s) | 10.82 | 10.52 | 11.42 |
 | CPU per cycle, whole_cases (s) | 10.89 | 11.08 | 11.23 |
 
-The rows supply_current, ramp_prediction, one_pulse and restart_margin are met at every corner. supply_prediction is open. The release bench stops at every corner on its stillness check before S2's release, where the state bends about 0.2 LSB from its line. PM and PL are still settling through S1 and S2 when S2 opens, so the step cannot be told from the tail. The row injection_own is therefore a stretch row.
+The rows supply_current, supply_prediction, ramp_prediction, one_pulse and restart_margin are met at every corner. The release bench stops at every corner on its stillness check before S2's release, where the state bends about 0.2 LSB from its line. PM and PL are still settling through S1 and S2 when S2 opens, so the step cannot be told from the tail. The row injection_own is therefore a stretch row.
 
 On the schematic with prototype logic, where S2 opened before S1 closed, the restart margin was -0.30 ns at ss and the release across S2 read 2.7 LSB to 4.4 LSB. The delay stage of the logic removed both.
 
