@@ -154,6 +154,7 @@ proc cycles::inner {text net} {
 #   init    a dict of cycle index to VINIT for the cycles with SW_INIT
 #   vref    a PWL for VREF, else the specification's level
 #   vectors what wrdata records besides PWM_OUT and PPM_OUT
+#   cards   lines placed after the options card, such as another solver
 # IBIAS hangs from a supply of its own at VDD, so that the bias current is
 # counted once in the supply sum and apart from the VDD source.
 proc cycles::lines {spec ports period plan name} {
@@ -184,6 +185,7 @@ proc cycles::lines {spec ports period plan name} {
         "vsw_comp sw_comp 0 [control SW_COMP $period $count]" \
         "vsw_inv sw_inv 0 [control SW_INV $period $count]" \
         ".options $options"]
+    if {[dict exists $plan cards]} { lappend lines {*}[dict get $plan cards] }
     lappend lines .control "set wr_singlescale" "set wr_vecnames" \
         [format "tran %.6g %.6g 0 %.6g" $step $stop $longest] \
         "wrdata $name.txt [join [vectors $plan]]" .endc

@@ -132,7 +132,7 @@ proc heimap::pdk_root {} {
 proc heimap::spice_folder {folder} {
     file mkdir $folder
     set kit [read_file [file join [pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit]]
-    write_file [file join $folder .spiceinit] "set num_threads=1\n$kit"
+    write_file [file join $folder .spiceinit] "set num_threads=1\n$kit\noption klu\n"
     return $folder
 }
 
