@@ -6,6 +6,9 @@ namespace eval bench {
     variable root $heimap::root
     variable predicted [file join $heimap::output predicted.json]
     variable cpu 0.0
+    # ngspice 45 refuses a noise analysis under KLU, which the header sets,
+    # so each noise deck turns the sparse solver back on just before it.
+    variable noise_solver "option sparse"
 }
 
 # RUN SETTINGS

@@ -47,7 +47,7 @@ proc comparator_noise::noise_lines {spec bias vdd} {
         "let trip_v = trip" "print trip_v" \
         "alter vpr dc = trip_v" \
         "op" "print v(xdut.p1)" \
-        "noise v(xdut.p1) vpr dec 20 1e3 1e11" \
+        $bench::noise_solver "noise v(xdut.p1) vpr dec 20 1e3 1e11" \
         "setplot noise1" "wrdata density.txt inoise_spectrum" .endc
 }
 

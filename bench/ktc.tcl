@@ -18,7 +18,7 @@ proc ktc::noise_lines {output input} {
     variable low
     variable high
     variable points
-    list .control \
+    list .control $bench::noise_solver \
         [format "noise %s %s dec %d %.6g %.6g" $output $input $points $low $high] \
         "setplot noise2" \
         "let noise_total = onoise_total" \
