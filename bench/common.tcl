@@ -7,8 +7,11 @@ namespace eval bench {
     variable predicted [file join $heimap::output predicted.json]
     variable cpu 0.0
     # ngspice 45 refuses a noise analysis under KLU, which the header sets,
-    # so each noise deck turns the sparse solver back on just before it.
+    # so each noise deck turns the sparse solver back on just before it. A
+    # deck that keeps the sparse solver throughout puts the card after the
+    # header, since ngspice takes the last options card.
     variable noise_solver "option sparse"
+    variable sparse_card ".options sparse"
 }
 
 # RUN SETTINGS

@@ -32,7 +32,7 @@ proc comparator_noise::fixture {spec bias pr} {
         "xbias nbias nbias 0 0 sg13_lv_nmos w=[dict get $diode w]u l=[dict get $diode l]u ng=[dict get $diode nf]" \
         "xmirror rd nbias 0 0 sg13_lv_nmos w=[dict get $mirror w]u l=[dict get $mirror l]u ng=[dict get $mirror nf]" \
         "vrd rd 0 [dict get $spec vref]" \
-        $pr
+        $pr $bench::sparse_card
 }
 
 # The trip point, where OUT passes half the supply as PR falls, and the
@@ -47,7 +47,7 @@ proc comparator_noise::noise_lines {spec bias vdd} {
         "let trip_v = trip" "print trip_v" \
         "alter vpr dc = trip_v" \
         "op" "print v(xdut.p1)" \
-        $bench::noise_solver "noise v(xdut.p1) vpr dec 20 1e3 1e11" \
+        "noise v(xdut.p1) vpr dec 20 1e3 1e11" \
         "setplot noise1" "wrdata density.txt inoise_spectrum" .endc
 }
 

@@ -13,7 +13,6 @@ namespace eval solver {
         trap_2ns  {{reltol=1e-4 rshunt=1e12 method=trap} 2e-9}
         reference {{reltol=1e-5 rshunt=1e12 method=gear} 0.2e-9}
     }
-    variable sparse_card ".options sparse"
 }
 
 # PLAN
@@ -117,7 +116,6 @@ proc solver::show {name widths cpu} {
 
 proc solver::compare {} {
     variable compared_cycles
-    variable sparse_card
     variable studied
     set settings [bench::settings]
     set spec [bench::specification $bench::predicted]
@@ -143,7 +141,7 @@ proc solver::compare {} {
         # The sparse solver stopped on a substrate piece of VSS at ff with the
         # benches' steps in some orderings of the extracted netlist, so such
         # a stop is printed and leaves that comparison without a figure.
-        if {[catch {run $settings $spec $ports $period [dict replace $plan cards [list $sparse_card]] solver_sparse_$step} outcome options]} {
+        if {[catch {run $settings $spec $ports $period [dict replace $plan cards [list $bench::sparse_card]] solver_sparse_$step} outcome options]} {
             if {$step eq "fine" || [lindex [dict get $options -errorcode] 1] ne "REFUSED"} { return -options $options $outcome }
             puts stdout "sparse, $step steps: no widths, $outcome"
             continue
