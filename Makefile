@@ -1,5 +1,6 @@
 SPEC ?= specs/cscg_5mhz.tcl
 HEIMAP = bin/heimap
+JOBS ?= $(shell nproc)
 
 .PHONY: all size netlist layout views tables wiring test signoff clean
 
@@ -31,8 +32,10 @@ wiring: layout views
 	signoff extract signoff/cscg.toml cscg_sampler --to build/extracted
 	$(HEIMAP) wiring cscg_sampler build/extracted/cscg_sampler.spice
 
+# The test files run apart, as many at once as the machine has cores unless
+# JOBS says otherwise.
 test:
-	tclsh tests/all.tcl
+	tclsh tests/all.tcl -jobs $(JOBS)
 
 signoff: all
 	signoff run signoff/cscg.toml

@@ -1,7 +1,4 @@
-package require tcltest
-namespace import tcltest::*
-
-set project [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project bench sampler.tcl]
 source [file join $project bench ktc.tcl]
 
@@ -316,7 +313,7 @@ test bench-6.10 {a CPU account without the children's line fails} -body {
 } -result {1 REFUSED}
 
 # NGSPICE RUNS
-set folder [file join $project build scratch bench]
+set folder [file join $scratch_root bench]
 file delete -force $folder
 file mkdir $folder
 heimap::write_file [file join $folder .spiceinit] "set num_threads=1\n"

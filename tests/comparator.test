@@ -85,6 +85,7 @@ meas dc trip find v(pr) when v(out)=0.6 fall=1
 let trip_v = trip
 print trip_v
 alter VPR dc = trip_v
+option sparse
 noise v(x1.p1) VPR dec 20 1e6 1e10
 setplot noise1
 let band = inoise_spectrum\[20,60\]

@@ -1,7 +1,4 @@
-package require tcltest
-namespace import tcltest::*
-
-set project [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project bench comparator_noise.tcl]
 
 # FIXTURES
@@ -38,7 +35,7 @@ proc jittered_offsets {cycles sigma} {
     return $offsets
 }
 
-set scratch [file join $project build scratch comparator_noise]
+set scratch [file join $scratch_root comparator_noise]
 file mkdir $scratch
 
 # SPREAD OF THE CROSSING TIME

@@ -81,29 +81,6 @@ proc release_record {s1 s2 steer} {
     return $rows
 }
 
-# The stand-in of the whole cell with the tool's own cells, and a header at
-# a corner, in a run folder
-proc standin {name corner} {
-    set cells [default_cells]
-    set folder [heimap::spice_folder [fresh_folder $name]]
-    set text [heimap::read_file [whole_case cscg_standin.spice]]
-    foreach cell {cscg_sampler cscg_ramp cscg_comparator cscg_ppm} {
-        set path [file join $folder $cell.spice]
-        heimap::netlist::write $cell [dict get $cells $cell] $path test
-        append text \n [heimap::read_file $path]
-    }
-    set netlist [file join $folder cscg.spice]
-    heimap::write_file $netlist $text
-    set c [heimap::corners::get $corner]
-    set models [file join [heimap::pdk_root] ihp-sg13g2 libs.tech ngspice models]
-    set header [file join $folder header.spice]
-    heimap::write_file $header [join [list \
-        ".lib [file join $models cornerMOSlv.lib] mos_[dict get $c process]" \
-        ".lib [file join $models cornerCAP.lib] cap_[dict get $c cap]" \
-        ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]"] \n]\n
-    dict create dir $folder header $header netlist $netlist
-}
-
 # PHASES AND WAVEFORMS
 test cycles-1.1 {SW_RST is high from the start and in every cycle} -body {
     cycles::control SW_RST $period 2

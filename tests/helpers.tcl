@@ -1,24 +1,41 @@
 package require tcltest
 namespace import -force tcltest::*
-package require heimap
 
 set project [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $project lib]
+package require heimap
+
 set heimap_command [file join $project bin heimap]
 set default_spec [file join $project specs cscg_5mhz.tcl]
 
-# A test file run on its own makes its files under build/tests too, where
-# tcltest would otherwise make them in the working directory.
-set test_files [file join $project build tests]
-if {[file normalize [configure -tmpdir]] ne $test_files} {
-    file mkdir $test_files
-    configure -tmpdir $test_files
+# RUN FOLDER
+# all.tcl gives each test file its own run folder. A file run on its own with
+# tclsh takes build/tests/NAME, the folder all.tcl would give it, since tcltest
+# would otherwise make its files in the working directory.
+if {![info exists test_folder]} {
+    set test_folder [file join $project build tests [file rootname [file tail $argv0]]]
+    configure -tmpdir [file join $test_folder tmp]
+    file mkdir [configure -tmpdir]
 }
+set scratch_root [file join $test_folder scratch]
+file mkdir $scratch_root
 
-# Runs bin/heimap and returns {status stdout stderr}
+# heimap size runs the release transients in build/release, which every test
+# file's heimap would share, so this file's go under its scratch root.
+set heimap::release::folder [file join $scratch_root release]
+
+# Runs bin/heimap and returns {status stdout stderr}. bin/heimap is sourced
+# by a tclsh that has loaded heimap already with the release folder moved.
 proc run_heimap {args} {
-    set errors [file join $::project build scratch heimap_stderr.txt]
-    file mkdir [file dirname $errors]
-    set status [catch {exec tclsh $::heimap_command {*}$args 2> $errors} output options]
+    set errors [file join $::scratch_root heimap_stderr.txt]
+    set launcher [file join $::scratch_root heimap_launcher.tcl]
+    heimap::write_file $launcher [join [list \
+        [list lappend auto_path [file join $::project lib]] \
+        [list package require heimap] \
+        [list set heimap::release::folder $heimap::release::folder] \
+        [list set argv0 $::heimap_command] \
+        [list source $::heimap_command]] \n]\n
+    set status [catch {exec tclsh $launcher {*}$args 2> $errors} output options]
     set code 0
     if {$status} {
         set code [lindex [dict get $options -errorcode] end]
@@ -40,7 +57,7 @@ proc spec_with {name changes} {
 }
 
 proc fresh_folder {name} {
-    set folder [file join $::project build scratch $name]
+    set folder [file join $::scratch_root $name]
     file delete -force $folder
     return $folder
 }
@@ -56,7 +73,7 @@ proc default_sizing {} {
 
 # A direct operating point of one 1 um device, for comparison with the tables
 proc direct_op {corner device vgs vds l vsb} {
-    set folder [heimap::spice_folder [file join $::project build scratch direct_op]]
+    set folder [heimap::spice_folder [file join $::scratch_root direct_op]]
     set process [heimap::corners::get $corner process]
     if {$device eq "sg13_lv_nmos"} {
         set bias "VD d 0 [expr {$vds + $vsb}]\nVG g 0 [expr {$vgs + $vsb}]\nVS s 0 $vsb"
@@ -104,11 +121,35 @@ proc default_cells {} {
     return $::default_cells
 }
 
+# The stand-in of the whole cell with the tool's own cells, and a header at
+# a corner, in a run folder. cycles.test and solver.test both use it, and
+# each test file runs in its own tclsh, so it lives here.
+proc standin {name corner} {
+    set cells [default_cells]
+    set folder [heimap::spice_folder [fresh_folder $name]]
+    set text [heimap::read_file [file join $::project tests cases cscg_standin.spice]]
+    foreach cell {cscg_sampler cscg_ramp cscg_comparator cscg_ppm} {
+        set path [file join $folder $cell.spice]
+        heimap::netlist::write $cell [dict get $cells $cell] $path test
+        append text \n [heimap::read_file $path]
+    }
+    set netlist [file join $folder cscg.spice]
+    heimap::write_file $netlist $text
+    set c [heimap::corners::get $corner]
+    set models [file join [heimap::pdk_root] ihp-sg13g2 libs.tech ngspice models]
+    set header [file join $folder header.spice]
+    heimap::write_file $header [join [list \
+        ".lib [file join $models cornerMOSlv.lib] mos_[dict get $c process]" \
+        ".lib [file join $models cornerCAP.lib] cap_[dict get $c cap]" \
+        ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]"] \n]\n
+    dict create dir $folder header $header netlist $netlist
+}
+
 # A deck that includes the default cells' netlists, run in its own folder;
 # returns the log
 proc cell_deck {name corner text} {
     set cells [default_cells]
-    set folder [heimap::spice_folder [file join $::project build scratch $name]]
+    set folder [heimap::spice_folder [file join $::scratch_root $name]]
     set includes {}
     foreach cell {cscg_sampler cscg_ramp cscg_comparator cscg_ppm} {
         heimap::netlist::write $cell [dict get $cells $cell] [file join $folder $cell.spice] test
@@ -154,7 +195,7 @@ proc restore_tables {} {
 # integrated noise times C over kT. The large capacitor keeps the devices'
 # own capacitance under 0.1% of the total.
 proc direct_noise_factor {corner wn wp v} {
-    set folder [heimap::spice_folder [file join $::project build scratch direct_noise]]
+    set folder [heimap::spice_folder [file join $::scratch_root direct_noise]]
     set c [heimap::corners::get $corner]
     set vdd [dict get $c vdd]
     set halves {}
@@ -168,6 +209,7 @@ VDD vdd 0 $vdd
 VREFERENCE reference 0 $v ac 1
 CLOAD top 0 5p
 .control
+option sparse
 noise v(top) vreference dec 20 1 100e9
 setplot noise2
 print onoise_total

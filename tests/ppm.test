@@ -85,7 +85,7 @@ test ppm-2.3 {the predicted window without wiring agrees with a transient of the
     set heimap::ppm::wiring 0.0
     set predicted [dict get [heimap::ppm::figures $spec $sizes tt] dt_ns]
     set heimap::ppm::wiring $saved
-    set folder [heimap::spice_folder [file join $project build scratch ppm_window]]
+    set folder [heimap::spice_folder [file join $scratch_root ppm_window]]
     heimap::netlist::write cscg_ppm $sizes [file join $folder cscg_ppm.spice] test
     heimap::write_file [file join $folder run.sp] "ppm window
 .lib cornerMOSlv.lib mos_tt
@@ -108,7 +108,7 @@ meas tran width trig v(ppm) val=0.6 rise=1 targ v(ppm) val=0.6 fall=1
 
 test ppm-2.4 {the window of the schematic moves by under 1% between 5 fF and 30 fF on PPM} -body {
     lassign [ppm_sizing] spec sizes
-    set folder [heimap::spice_folder [file join $project build scratch ppm_load]]
+    set folder [heimap::spice_folder [file join $scratch_root ppm_load]]
     heimap::netlist::write cscg_ppm $sizes [file join $folder cscg_ppm.spice] test
     heimap::write_file [file join $folder run.sp] "ppm window under two loads
 .lib cornerMOSlv.lib mos_tt

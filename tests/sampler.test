@@ -114,7 +114,7 @@ test sampler-9 {the peak current at ss against a direct operating point} -body {
 # drop a little. A schematic transient of the sized cell must agree within 30%.
 test sampler-10 {drop and margin at ss against a transient of the schematic} -body {
     lassign [default_sizing] spec sizes
-    set folder [heimap::spice_folder [file join $project build scratch sampler_transient]]
+    set folder [heimap::spice_folder [file join $scratch_root sampler_transient]]
     heimap::netlist::write cscg_sampler $sizes [file join $folder cell.spice] test
     heimap::write_file [file join $folder run.sp] "sampler at the lowest PL
 .lib cornerMOSlv.lib mos_ss
@@ -155,7 +155,7 @@ meas tran saturation find @n.x1.xsource.nsg13_lv_nmos\[vdss\] when state=0.2
 # alone in the schematic.
 test sampler-11 {S1's release estimate at tt lies within a factor of 2 of a transient of the schematic} -body {
     lassign [default_sizing] spec sizes
-    set folder [heimap::spice_folder [file join $project build scratch sampler_release]]
+    set folder [heimap::spice_folder [file join $scratch_root sampler_release]]
     heimap::netlist::write cscg_sampler $sizes [file join $folder cell.spice] test
     heimap::write_file [file join $folder run.sp] "S1 opening while S2 holds PL at VREF
 .lib cornerMOSlv.lib mos_tt
@@ -246,7 +246,7 @@ foreach corner {tt ff} {
         lassign [default_sizing] spec sizes
         set c [heimap::corners::get $corner]
         set vdd [dict get $c vdd]
-        set folder [heimap::spice_folder [file join $project build scratch sampler_ktc_$corner]]
+        set folder [heimap::spice_folder [file join $scratch_root sampler_ktc_$corner]]
         heimap::netlist::write cscg_sampler $sizes [file join $folder cell.spice] test
         heimap::write_file [file join $folder run.sp] "kT/C on C2 with S1 and S2 closed
 .lib cornerMOSlv.lib mos_[dict get $c process]
@@ -261,6 +261,7 @@ VS1 s1 0 $vdd
 VS2 s2 0 $vdd
 X1 vnon ppm s1 s2 pl pm vref vdd 0 cscg_sampler
 .control
+option sparse
 noise v(x1.xc2.1,pm) vref dec 20 1 100e9
 setplot noise2
 print onoise_total

@@ -57,14 +57,14 @@ test wiring-10 {the committed table of the sampler reads and holds the plate pai
 # COMMAND
 test wiring-11 {heimap wiring refuses a cell that it does not know} -body {
     lassign [run_heimap wiring -into [fresh_folder wiring_command] nocell [case wiring_rc.spice]] status output errors
-    list $status $errors [file exists [file join $project build scratch wiring_command]]
+    list $status $errors [file exists [file join $scratch_root wiring_command]]
 } -result {1 {heimap: unknown cell nocell} 0}
 
 test wiring-12 {heimap wiring writes the table of an extraction} -body {
     set into [fresh_folder wiring_command]
     lassign [run_heimap wiring -into $into cscg_sampler [case wiring_rc.spice]] status output
     list $status $output [femtofarads [heimap::wiring::table cscg_sampler [file join $into cscg_sampler.tsv]]]
-} -result {0 {wrote build/scratch/wiring_command/cscg_sampler.tsv: 3 pairs of nets, 2.05 fF in all} {{PL PM 1.500} {PM VSS 0.300} {PPM sd 0.250}}}
+} -result [list 0 "wrote [heimap::relative [file join $scratch_root wiring_command cscg_sampler.tsv]]: 3 pairs of nets, 2.05 fF in all" {{PL PM 1.500} {PM VSS 0.300} {PPM sd 0.250}}]
 
 # DRAWN DEVICES
 proc drawn_cards {cell name} {

@@ -109,6 +109,8 @@ Two commands set up and check everything on a fresh machine.
 
 A test that fails and is listed with its reason in tests/misses.txt is printed as a listed miss and does not fail `make test`.
 
+Each test file runs in its own tclsh and run folder build/tests/NAME, as many at once as `nproc` gives or `make test JOBS=N` sets, and `tclsh tests/all.tcl -file sampler.test` runs one file alone.
+
 Other targets are `make tables` (regenerates tables/ from the kit's models), `make wiring` (extracts the sampler's layout with `signoff extract` and writes its wiring table), `make views` (copies the built netlists, cscg's included, into cells/ for committing) and `make signoff`.
 
 The tool's commands are these.
