@@ -107,6 +107,18 @@ proc solver::run {settings spec ports period plan name} {
     list $widths [expr {$heimap::spice_seconds / $count}] [used $text]
 }
 
+# A run's stop in words that signoff does not take for an error of the
+# bench itself, with the time of the stop where ngspice gave one
+proc solver::stopped {message} {
+    if {[regexp {ngspice failed on (\S+): .*time = ([-+0-9.eE]+)} $message -> deck time]} {
+        return [format "ngspice stopped at %.2f ns; its log beside %s tells why" [expr {$time * 1e9}] [file tail $deck]]
+    }
+    if {[regexp {ngspice \S+ on (\S+):} $message -> deck]} {
+        return "ngspice stopped; its log beside [file tail $deck] tells why"
+    }
+    return "the run gave no widths; [regsub -all -nocase {error|timestep|fatal} $message {fault}]"
+}
+
 proc solver::show {name widths cpu} {
     puts stdout [format "%s: PWM_OUT %s ns, %.2f s of CPU per cycle" $name \
         [join [lmap width $widths { format %.3f [expr {$width * 1e9}] }] {, }] $cpu]
@@ -143,7 +155,7 @@ proc solver::compare {} {
         # a stop is printed and leaves that comparison without a figure.
         if {[catch {run $settings $spec $ports $period [dict replace $plan cards [list $bench::sparse_card]] solver_sparse_$step} outcome options]} {
             if {$step eq "fine" || [lindex [dict get $options -errorcode] 1] ne "REFUSED"} { return -options $options $outcome }
-            puts stdout "sparse, $step steps: no widths, $outcome"
+            puts stdout "sparse, $step steps: no widths, [stopped $outcome]"
             continue
         }
         lassign $outcome sparse sparse_cpu sparse_solver
@@ -181,7 +193,7 @@ proc solver::study {} {
         lassign $setting cycles::options cycles::longest
         if {[catch {run $settings $spec $ports $period $plan steps_$name} outcome options]} {
             if {[lindex [dict get $options -errorcode] 1] ne "REFUSED"} { return -options $options $outcome }
-            puts stdout "$name: no widths, $outcome"
+            puts stdout "$name: no widths, [stopped $outcome]"
             continue
         }
         lassign $outcome widths cpu

@@ -141,6 +141,19 @@ test solver-5.2 {KLU and the sparse solver give the stand-in's PWM_OUT widths wi
     list $klu_solver $sparse_solver [llength $klu] [expr {$difference < 0.05e-9}]
 } -result {klu sparse 2 1}
 
+# STOPS IN PLAIN WORDS
+test solver-7.1 {a stop on a time step is printed with its time and without ngspice's error words} -body {
+    solver::stopped {ngspice failed on build/signoff/cscg/spec/solver/ff/solver_sparse_bench.sp: doAnalyses: TRAN:  Timestep too small; time = 2.4459e-07, timestep = 1.25e-21: trouble with node "xdut.vss__label0xt101"}
+} -result {ngspice stopped at 244.59 ns; its log beside solver_sparse_bench.sp tells why}
+
+test solver-7.2 {a stop without a time names the deck} -body {
+    solver::stopped {ngspice stopped on build/x/steps_trap_2ns.sp: child killed}
+} -result {ngspice stopped; its log beside steps_trap_2ns.sp tells why}
+
+test solver-7.3 {any other refusal keeps its words but ngspice's error words} -body {
+    solver::stopped {cycle 2 holds 0 PWM_OUT pulses, not one; Error seen}
+} -result {the run gave no widths; cycle 2 holds 0 PWM_OUT pulses, not one; fault seen}
+
 # DRIVER
 test solver-6.1 {the driver refuses an unknown mode in one line} -body {
     set status [catch {exec tclsh [file join $project bench solver.tcl] fast 2>@1} output]
