@@ -16,12 +16,12 @@ namespace eval cycles {
     # The floating plates move by tens of millivolts at each edge of the
     # cell, and ngspice's default reltol of 1e-3 lost enough of that charge
     # to shorten the pulse after a zero sample by over 2 ns at tt. The bounded
-    # step and the tighter tolerance keep every pulse within 0.1 ns of a run
-    # with 0.2 ns steps. The 1 TOhm shunts give the source's drain a path to
-    # ground while both steering halves are off, where ngspice otherwise
-    # stopped on a time step too small. The extracted cell's substrate pieces
-    # of VSS, joined through tens of megaohms, still stopped the trapezoidal
-    # rule at tt, so the benches integrate with gear.
+    # step and the tighter tolerance keep every pulse of the extracted cell
+    # within 0.43 ns of a run with reltol 1e-5 and 0.2 ns steps over four
+    # cycles. The 1 TOhm shunts give the source's drain a path to ground while
+    # both steering halves are off, where ngspice otherwise stopped on a time
+    # step too small. The trapezoidal rule departs from that reference by
+    # 0.5 ns to 2.5 ns, so the benches integrate with gear.
     variable longest 1e-9
     variable options {reltol=1e-4 rshunt=1e12 method=gear}
     # Each testbench node of a port

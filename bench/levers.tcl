@@ -313,12 +313,8 @@ proc levers::show {variant result} {
 proc levers::study {} {
     variable study_cycles
     variable variants
-    set settings [bench::settings]
-    set spec [bench::specification $bench::predicted]
-    set period [cycles::period [bench::rate $spec]]
+    lassign [solver::setup $study_cycles] settings spec period ports plan
     set text [heimap::read_file [dict get $settings netlist]]
-    set ports [cycles::ports $text $cycles::cell]
-    set plan [solver::plan $spec $study_cycles]
     set folder [dict get $settings dir]
 
     # Netlists

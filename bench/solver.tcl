@@ -126,14 +126,19 @@ proc solver::show {name widths cpu} {
 
 # MAIN
 
-proc solver::compare {} {
-    variable compared_cycles
-    variable studied
+# What every run of these studies needs, as {settings spec period ports plan}
+proc solver::setup {count} {
     set settings [bench::settings]
     set spec [bench::specification $bench::predicted]
     set period [cycles::period [bench::rate $spec]]
     set ports [cycles::ports [heimap::read_file [dict get $settings netlist]] $cycles::cell]
-    set plan [plan $spec $compared_cycles]
+    list $settings $spec $period $ports [plan $spec $count]
+}
+
+proc solver::compare {} {
+    variable compared_cycles
+    variable studied
+    lassign [setup $compared_cycles] settings spec period ports plan
     set kept [list $cycles::options $cycles::longest]
 
     # The study's reference first, then the benches' own step control. KLU
@@ -173,11 +178,7 @@ proc solver::compare {} {
 proc solver::study {} {
     variable study_cycles
     variable studied
-    set settings [bench::settings]
-    set spec [bench::specification $bench::predicted]
-    set period [cycles::period [bench::rate $spec]]
-    set ports [cycles::ports [heimap::read_file [dict get $settings netlist]] $cycles::cell]
-    set plan [plan $spec $study_cycles]
+    lassign [setup $study_cycles] settings spec period ports plan
     set present [present]
     set kept [list $cycles::options $cycles::longest]
 

@@ -64,7 +64,7 @@ First review
      - serious
      - 160 runs of 82 cycles of an 80-device circuit would take 79 CPU minutes.
      - Calibration and map in one session, 8 levels and 32 measured pairs in CI, one thread per run, counts instead of time-outs.
-     - *Measured, does not hold.* Each whole-cell bench prints its cycles and its CPU time per cycle, 10.5 s to 11.4 s on the extracted cell in the signoff run of 43b616e and about 1.1 s on the schematic, see W3. CI prints the CPU time of every bench run. The budget of the map runs worked out from it is in doc/cscg.md.
+     - *Measured, does not hold.* Each whole-cell bench prints its cycles and its CPU time per cycle, 2.9 s to 3.3 s on the extracted cell with KLU and 10.6 s to 11.7 s on the sparse solver, in the two runs of 424ec8a that doc/solver.md compares, see W3. CI prints the CPU time of every bench run. The budget of the map runs and the levers left are in doc/solver.md.
    * - M1
      - minor
      - signoff renumbers devices, so the source can't be probed by name after extraction.
@@ -167,10 +167,18 @@ These cases were found by running the whole-cell benches by hand on a stand-in s
      - The comparator's supply follows I1 and both restoring inverters phase by phase over each of the bench's cycles, with finger widths and the bias line's excursion counted, and the switching current takes the delay stages' charge from the tables and a measured factor for the logic. The tool now predicts 16.9, 11.9 and 36.4 uA for the comparator, and the supply of the stand-in schematic within 1.1%, 2.6% and 0.2% at tt, ss and ff. Tests supply-2.1 to supply-5.3 hold the weighting, the logic's factor and the comparator against a transient of the cell alone.
      - *Fixed.* On the extracted cell the row supply_prediction reads 3.3%, 3.9% and 3.9% at tt, ss and ff (``signoff sim`` on commit 905820c). The logic's factor was measured on its prototype, not on the sized cell.
    * - W3
-     - One cycle of the extracted cell costs 10.5 s to 11.4 s of CPU, some 30 times the 0.35 s of the plan's probe, so the CI budget of R10 does not hold for the map runs.
-     - Not settled. doc/cscg.md works out the budget, and the counts of the map runs are to be set by it.
-     - Open.
+     - One cycle of the extracted cell cost 10.5 s to 11.4 s of CPU, some 30 times the 0.35 s of the plan's probe, so the CI budget of R10 does not hold for the map runs.
+     - Every simulation but the noise analyses runs on KLU, 2.9 s to 3.3 s per cycle. The step study kept the step control. The map runs would still take 115 minutes on two cores, and the levers left, the wiring's RC nodes and the logic's devices, are measured in doc/solver.md.
+     - Open. The rows solver_agreement and the benches steps and levers measure it.
    * - W4
      - With ngspice's default reltol of 1e-3 the floating plates lost enough charge at the cell's edges to shorten the pulse after a zero sample from about 6.5 ns to between 3.7 ns and 4.2 ns at tt.
-     - The whole-cell decks set reltol=1e-4, a longest step of 1 ns and gear integration. Each pulse then lies within 0.1 ns of a run with 0.2 ns steps.
-     - Fixed in ``bench/cycles.tcl``.
+     - The whole-cell decks set reltol=1e-4, a longest step of 1 ns and gear integration. Over four cycles each pulse then lies within 0.43 ns of a run with reltol 1e-5 and 0.2 ns steps.
+     - Fixed in ``bench/cycles.tcl``. The bench steps holds the departure at tt, ss and ff.
+   * - W5
+     - ngspice 45 refuses a noise analysis under KLU, and with KLU the comparator noise bench's trnoise transient stopped at tt on a time step too small, and read 2.3% low at ss.
+     - Each noise analysis switches to the sparse solver, and the comparator noise bench keeps the sparse solver throughout.
+     - *Covered* by the rows ktc_prediction and comparator_noise_prediction in every signoff run.
+   * - W6
+     - The extraction numbers the RC pieces in a new order in each run. With the benches' steps that order alone moves a PWM_OUT width by up to 0.2 ns over three cycles, and the sparse solver stopped at ff with some orders.
+     - The binding solver row compares the solvers with fine steps. The scatter is counted in the benches' accuracy.
+     - Open. The stretch row solver_agreement_bench prints it.

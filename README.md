@@ -131,6 +131,8 @@ The project is signed off by `signoff`, the machine's sign-off command, which mu
 
 The benches ramp, supply, whole_cases and whole_release run the extracted whole cell through its own phase logic. Their plans and figures are in doc/whole_cell_benches.md, and the whole cell's note is doc/cscg.md.
 
+Every simulation runs on ngspice's KLU solver except the noise analyses, which ngspice 45 runs only on its sparse solver, and the comparator noise bench, which keeps the sparse solver throughout. KLU is set for signoff's runs under [spice] in signoff/cscg.toml and for the tool's runs in the start-up file that it writes beside each deck. The bench solver holds KLU against the sparse solver on the extracted whole cell in every signoff run. Two more benches have no row and run only through `signoff sim`: steps compares step controls against a fine reference, and levers measures what the wiring's RC nodes and the logic's devices cost. `tclsh bench/figures.tcl BEFORE AFTER` lists every figure of two signoff runs side by side. doc/solver.md gives the figures and the CPU budget of the map runs.
+
 ## Tools and packages
 
 | tool or package | used for |
@@ -138,7 +140,7 @@ The benches ramp, supply, whole_cases and whole_release run the extracted whole 
 | signoff | sign-off: DRC, LVS, extraction, benches, faults, locked limits |
 | Tcl 8.6 (tclsh) with tcltest | the tool and its tests |
 | tcllib (json::write) | predicted.json |
-| ngspice 45 | tables, benches, tests |
+| ngspice 45 with KLU | tables, benches, tests |
 | IHP SG13G2 PDK 0.3.0 under PDK_ROOT | PSP models, OSDI libraries, Magic technology and device generators |
 | Magic 8.3 | layout from the kit's device generators |
 | Netgen, KLayout | run by signoff for LVS and DRC |

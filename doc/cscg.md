@@ -99,7 +99,7 @@ Tests cscg-1 to cscg-8 hold the netlist's connections, the writer's and the asse
 
 ## CPU time and the budget of the map runs
 
-One update cycle of the extracted cell costs 10.5 s to 11.4 s of CPU in these benches, with reltol 1e-4, a longest step of 1 ns and gear integration, against the 0.35 s of the plan's probe. On the schematic the same settings cost about 1.1 s per cycle. A map run of the plan, with calibration, 3 settling and 32 measured updates, is about 45 cycles, or some 490 s of CPU on the extracted cell. The map rows at three corners, the 10 MHz rows and 40 mismatch samples make about 160 such runs, some 22 CPU hours, where CI has at most 40 CPU minutes left on its two cores after the 40 minutes or so that it takes now. The map runs therefore cannot all run on the extracted cell in CI. Either the cycle count of CI's map runs falls by about 15 times, or most of them run on the schematic, where the budget would be about 2.2 CPU hours, still over.
+With the KLU solver one update cycle of the extracted cell costs 2.9 s to 3.3 s of CPU in these benches, with reltol 1e-4, a longest step of 1 ns and gear integration. ngspice's own sparse solver took 10.6 s to 11.7 s, against the 0.35 s of the plan's probe. The map runs of CI, 4,421 cycles by the plan's counts, would take some 13,800 s of CPU at that cost, 115 minutes on two cores. doc/solver.md gives the solver's figures before and after, the step study, the budget and the levers that are left.
 
 ## Known weaknesses
 

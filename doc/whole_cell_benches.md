@@ -63,9 +63,9 @@ The figures below were measured by `signoff run signoff/cscg.toml` on commit 43b
 | extra_pulses | 0 | 0 | 0 |
 | restart_margin_ns (predicted dt) | 20.70 (4.99) | 26.34 (7.61) | 17.29 (3.47) |
 | injection_own_lsb | not measured | not measured | not measured |
-| CPU per cycle, ramp (s) | 10.93 | 10.56 | 11.33 |
-| CPU per cycle, supply (s) | 10.82 | 10.52 | 11.42 |
-| CPU per cycle, whole_cases (s) | 10.89 | 11.08 | 11.23 |
+| CPU per cycle, ramp (s), sparse solver | 10.93 | 10.56 | 11.33 |
+| CPU per cycle, supply (s), sparse solver | 10.82 | 10.52 | 11.42 |
+| CPU per cycle, whole_cases (s), sparse solver | 10.89 | 11.08 | 11.23 |
 
 The rows supply_current, supply_prediction, ramp_prediction, one_pulse and restart_margin are met at every corner. The release bench stops at every corner on its stillness check before S2's release, where the state bends about 0.2 LSB from its line. PM and PL are still settling through S1 and S2 when S2 opens, so the step cannot be told from the tail. The row injection_own is therefore a stretch row.
 
@@ -90,7 +90,7 @@ At the crossings the bench reads 34.11 uA at ss, -40 C and 1.32 V and 45.59 uA a
 - The extracted pedestal is 22.5 ns at tt, 28.7 ns at ss and 17.1 ns at ff, against 11.9, 18.4 and 6.9 ns in the tool. At ss a pulse of 1.05 full scale then needs 146.7 ns of the 140 ns window.
 - SW_INIT releases a charge onto C2 that depends on VINIT. On the stand-in the state moved by -2.8 mV at VREF - 0.1 swing and by +1.5 mV at VREF - 1.0 swing at tt, which makes the pedestal from the intercept read low and the full scale long.
 - With levels up to the top of the gate range the supply bench asks for samples over full scale. Two cycles of 16 are cut at the end of the ramp window at tt and ff, and the bench counts them.
-- One cycle of the extracted cell costs 10.5 s to 11.4 s of CPU, some 30 times the probe of the plan. The whole-cell benches take about 1400 s of CPU in a signoff run, which CI spreads over two cores.
+- One cycle of the extracted cell cost 10.5 s to 11.4 s of CPU on ngspice's sparse solver, some 30 times the probe of the plan. The benches now run on KLU at 2.9 s to 3.3 s per cycle, with every figure of the table above within 0.07% (doc/solver.md). The whole-cell benches take about 400 s of CPU in a signoff run.
 
 ## Tests
 
