@@ -102,7 +102,27 @@ CPU time is the child time of each ngspice run as the shell reports it. The mach
 | ramp, KLU | 3.12 | 2.88 | 3.31 | the KLU run of 424ec8a |
 | whole_cases, KLU | 3.19 | 3.07 | 3.31 | the KLU run of 424ec8a |
 
-CI prints the CPU per cycle of every whole-cell bench run.
+CI prints the CPU per cycle of every whole-cell bench run. In the clean-clone CI runs of commit 525f492 the same benches took more, because signoff then runs all benches at once and the host was slower that hour.
+
+| CI run of 525f492 | supply (s) | ramp (s) | whole_cases (s) |
+|---|---|---|---|
+| all eight cores | 4.21 to 4.94 | 4.09 to 4.88 | 4.23 to 4.90 |
+| held to two cores | 3.53 to 4.32 | 3.28 to 3.87 | 3.73 to 4.01 |
+
+## CI
+
+| stage | all eight cores (s) | held to two cores (s) |
+|---|---|---|
+| tests, one tclsh per file | 227 | 298 |
+| tables, one corner per core | 77 | 192 |
+| netlists and layouts | 38 | 41 |
+| wiring of the sampler | 1 | 2 |
+| sign-off | 351 | 981 |
+| total | 694 | 1514 |
+
+Both are clean-clone runs of `.ci/run` at commit 525f492 with an empty HOME, the second under `taskset -c 0,1`. The two-core run of f44478d, before KLU, took 1999 s. The solver bench adds about 550 s of CPU to each sign-off.
+
+Against the sparse run of f44478d made at the start of this work, the CI run on eight cores moved five figures by more than 0.1% beyond the CPU and the comparator noise: the supply bench's error against its prediction at tt (3.319% to 3.312%), the pedestal at ff (17.067 ns to 17.096 ns), the restart margin at tt and ff (by 30 ps and 23 ps), and the ramp's error at ff (0.023% to 0.008%, 13 ps on the full scale). The same figures moved by similar amounts between two sparse runs with two orders of the extracted netlist, so they are the order's scatter and not KLU's. The comparator noise bench runs on the sparse solver as before. Its spread at ss read 152.7 uV, 158.0 uV, 158.6 uV, 157.6 uV and 162.0 uV in five runs, which is trnoise drawing afresh in each.
 
 ## Budget of the map runs
 
@@ -117,7 +137,7 @@ The map bench is not built yet. Its runs in CI follow the table of the plan's se
 | bifurcation sweep at tt | 1 | about 380 | 380, 0, 0 | 1,197 |
 | total | | | 4,421 | 13,765 |
 
-- 13,765 s of CPU is 29 minutes on eight cores and 115 minutes on two, before the rest of CI.
+- 13,765 s of CPU is 29 minutes on eight cores and 115 minutes on two, before the rest of CI. At the 4.2 s to 4.9 s per cycle of CI's own runs on eight cores it would be about 40 minutes there.
 - Sixty minutes on two cores needs about 1.2 s per cycle at the dearest corner, which is ff at 3.26 s. KLU has brought the cost at ff down by 3.5 times, and another 2.7 times is still needed.
 
 ### Levers
@@ -148,5 +168,5 @@ The device evaluation that is left after shorting (load time 1.62 s of 1.92 s at
 ## Known weaknesses
 
 - The benches' own step control departs from the fine reference by 0.2 ns to 0.43 ns over four cycles, and a change of the netlist's order alone moves a width by up to 0.2 ns. The row solver_agreement_bench misses its 0.05 ns at tt for that reason.
-- CPU per cycle on this virtual machine scatters by up to 15% between runs of the same deck.
+- CPU per cycle on this virtual machine scatters by up to 15% between runs of the same deck, and rises by up to half when all cores are busy. In CI's own runs the whole-cell benches took 3.3 s to 4.9 s per cycle, over the 3.5 s that was aimed at.
 - The budget above is 2.7 times over the 1.2 s per cycle that two cores need within sixty minutes.
