@@ -31,6 +31,7 @@ namespace eval cycles {
         PWM_OUT pwm_out PPM_OUT ppm_out
     }
     variable simulated 0
+    variable log {}
 }
 
 # TIMING
@@ -155,6 +156,7 @@ proc cycles::inner {text net} {
 #   vref    a PWL for VREF, else the specification's level
 #   vectors what wrdata records besides PWM_OUT and PPM_OUT
 #   cards   lines placed after the options card, such as another solver
+#   after   control lines run after the transient, ahead of wrdata
 # IBIAS hangs from a supply of its own at VDD, so that the bias current is
 # counted once in the supply sum and apart from the VDD source.
 proc cycles::lines {spec ports period plan name} {
@@ -187,17 +189,20 @@ proc cycles::lines {spec ports period plan name} {
         ".options $options"]
     if {[dict exists $plan cards]} { lappend lines {*}[dict get $plan cards] }
     lappend lines .control "set wr_singlescale" "set wr_vecnames" \
-        [format "tran %.6g %.6g 0 %.6g" $step $stop $longest] \
-        "wrdata $name.txt [join [vectors $plan]]" .endc
+        [format "tran %.6g %.6g 0 %.6g" $step $stop $longest]
+    if {[dict exists $plan after]} { lappend lines {*}[dict get $plan after] }
+    lappend lines "wrdata $name.txt [join [vectors $plan]]" .endc
     return $lines
 }
 
-# Runs one plan on the cell and returns its record
+# Runs one plan on the cell and returns its record. The run's ngspice log is
+# kept in log.
 proc cycles::run {settings spec ports period plan name title} {
     variable simulated
+    variable log
     set folder [dict get $settings dir]
     set lines [lines $spec $ports $period $plan $name]
-    bench::run_spice $folder $name [bench::deck $settings $title $lines]
+    set log [bench::run_spice $folder $name [bench::deck $settings $title $lines]]
     incr simulated [dict get $plan count]
     bench::read_columns [file join $folder $name.txt] [vectors $plan]
 }

@@ -264,14 +264,9 @@ proc levers::text {cell title} {
 
 # RUNS
 
-# Lines of a run with ngspice's rusage report after the transient. The
-# plan's cards go in ahead of the control block, too early for the report,
-# so the line is put in here.
-proc levers::lines {spec ports period plan name} {
-    set lines [cycles::lines $spec $ports $period $plan $name]
-    set found [lsearch -all -glob $lines {tran *}]
-    if {[llength $found] != 1} { heimap::fail "the run $name holds [llength $found] tran lines, not one" }
-    linsert $lines [expr {[lindex $found 0] + 1}] "rusage all"
+# A plan that has ngspice report its time split after the transient
+proc levers::plan {plan} {
+    dict replace $plan after [list "rusage all"]
 }
 
 # Each share of a run's time from ngspice's rusage report, in s
@@ -284,18 +279,10 @@ proc levers::times {text} {
 # One run on a netlist, as a dict of the PWM_OUT widths, the CPU per cycle,
 # the time split and the circuit's equations
 proc levers::run {settings spec ports period plan name netlist} {
-    set folder [dict get $settings dir]
-    set count [dict get $plan count]
-    set deck [bench::deck [dict replace $settings netlist $netlist] "$name on $cycles::cell" \
-        [lines $spec $ports $period $plan $name]]
-    set text [bench::run_spice $folder $name $deck]
-    incr cycles::simulated $count
-    set rows [bench::read_columns [file join $folder $name.txt] [cycles::vectors $plan]]
-    set found [cycles::pulses $rows $period $count [dict get $settings vdd]]
-    set widths [cycles::widths [cycles::single $found [cycles::indices $count]]]
-    set solver [solver::used $text]
+    lassign [solver::run [dict replace $settings netlist $netlist] $spec $ports $period [plan $plan] $name] widths cpu solver
     if {$solver ne "klu"} { heimap::fail "the run $name used $solver, where the header asks for KLU" }
-    dict create widths $widths cpu [expr {$heimap::spice_seconds / $count}] times [times $text] \
+    set text $cycles::log
+    dict create widths $widths cpu $cpu times [times $text] \
         equations [dict get [bench::values $text {{Circuit Equations}}] {Circuit Equations}]
 }
 

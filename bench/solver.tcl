@@ -96,15 +96,11 @@ proc solver::present {} {
 
 # PWM_OUT widths of one run as {widths cpu_per_cycle solver}
 proc solver::run {settings spec ports period plan name} {
-    set folder [dict get $settings dir]
-    set lines [cycles::lines $spec $ports $period $plan $name]
-    set text [bench::run_spice $folder $name [bench::deck $settings "$name on $cycles::cell" $lines]]
-    incr cycles::simulated [dict get $plan count]
+    set rows [cycles::run $settings $spec $ports $period $plan $name "$name on $cycles::cell"]
     set count [dict get $plan count]
-    set rows [bench::read_columns [file join $folder $name.txt] [cycles::vectors $plan]]
     set found [cycles::pulses $rows $period $count [dict get $settings vdd]]
     set widths [cycles::widths [cycles::single $found [cycles::indices $count]]]
-    list $widths [expr {$heimap::spice_seconds / $count}] [used $text]
+    list $widths [expr {$heimap::spice_seconds / $count}] [used $cycles::log]
 }
 
 # A run's stop in words that signoff does not take for an error of the

@@ -156,8 +156,8 @@ test levers-5.3 {a garbled time fails} -body {
 
 test levers-5.4 {the report follows the transient and comes before wrdata} -body {
     set spec [heimap::spec::read $default_spec]
-    set lines [levers::lines $spec {VDD VSS IBIAS VREF VINIT VNON SW_RST SW_INIT SW_STT SW_COMP SW_INV PWM_OUT PPM_OUT} \
-        200e-9 [solver::plan $spec 1] run]
+    set lines [cycles::lines $spec {VDD VSS IBIAS VREF VINIT VNON SW_RST SW_INIT SW_STT SW_COMP SW_INV PWM_OUT PPM_OUT} \
+        200e-9 [levers::plan [solver::plan $spec 1]] run]
     set tran [lsearch -glob $lines {tran *}]
     list [lindex $lines $tran+1] [string match wrdata* [lindex $lines $tran+2]] [llength [lsearch -all $lines {rusage all}]]
 } -result {{rusage all} 1 1}
