@@ -20,22 +20,15 @@ if {![info exists test_folder]} {
 set scratch_root [file join $test_folder scratch]
 file mkdir $scratch_root
 
-# heimap size runs the release transients in build/release, which every test
-# file's heimap would share, so this file's go under its scratch root.
+# Sizings run in this process take their release transients under the
+# file's scratch root, where heimap size puts those of an output folder
+# there, and not in the build/release that every file would share.
 set heimap::release::folder [file join $scratch_root release]
 
-# Runs bin/heimap and returns {status stdout stderr}. bin/heimap is sourced
-# by a tclsh that has loaded heimap already with the release folder moved.
+# Runs bin/heimap and returns {status stdout stderr}
 proc run_heimap {args} {
     set errors [file join $::scratch_root heimap_stderr.txt]
-    set launcher [file join $::scratch_root heimap_launcher.tcl]
-    heimap::write_file $launcher [join [list \
-        [list lappend auto_path [file join $::project lib]] \
-        [list package require heimap] \
-        [list set heimap::release::folder $heimap::release::folder] \
-        [list set argv0 $::heimap_command] \
-        [list source $::heimap_command]] \n]\n
-    set status [catch {exec tclsh $launcher {*}$args 2> $errors} output options]
+    set status [catch {exec tclsh $::heimap_command {*}$args 2> $errors} output options]
     set code 0
     if {$status} {
         set code [lindex [dict get $options -errorcode] end]

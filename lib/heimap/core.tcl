@@ -128,7 +128,8 @@ proc heimap::pdk_root {} {
 }
 
 # ngspice reads the kit's start-up file from the deck's folder. One thread per
-# run is set there too, because ngspice otherwise spreads PSP over every core.
+# run is set there too, because ngspice otherwise spreads PSP over every core,
+# and the KLU solver, which a noise analysis must turn off again.
 proc heimap::spice_folder {folder} {
     file mkdir $folder
     set kit [read_file [file join [pdk_root] ihp-sg13g2 libs.tech ngspice .spiceinit]]

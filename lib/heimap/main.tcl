@@ -103,6 +103,9 @@ proc heimap::crossing_mark {corner} {
 proc heimap::command_size {arguments} {
     package require json::write
     lassign [options $arguments [list into $heimap::output]] options rest
+    # The release transients run beside the output folder, build/release for
+    # the default, so that two sizings into two folders never share a run.
+    set release::folder [file join [file dirname [file normalize [dict get $options into]]] release]
     set path [expr {[llength $rest] ? [lindex $rest 0] : [file join $heimap::root specs cscg_5mhz.tcl]}]
     if {[llength $rest] > 1} { fail "size takes one specification" }
     set spec [spec::read $path]
