@@ -6,9 +6,9 @@ namespace eval cycles {
     # the cycle at any rate.
     variable phases {
         SW_RST  {0 20}
-        SW_STT  {22 165}
-        SW_COMP {25 165}
-        SW_INV  {175 198}
+        SW_STT  {22 175}
+        SW_COMP {25 175}
+        SW_INV  {185 198}
     }
     variable reference_ns 200.0
     variable edge 100e-12

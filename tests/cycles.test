@@ -102,9 +102,9 @@ test cycles-1.5 {a control in a cycle outside the run fails} -body {
     cycles::control SW_RST $period 2 {2}
 } -returnCodes error -result {cycle 3 lies outside the run of 2 cycles}
 
-test cycles-1.6 {SW_INV is high from 175 to 198 ns} -body {
+test cycles-1.6 {SW_INV is high from 185 to 198 ns} -body {
     cycles::control SW_INV $period 1
-} -result "pwl(0 0 1.75e-07 0 1.751e-07 {vdd} 1.98e-07 {vdd} 1.981e-07 0)"
+} -result "pwl(0 0 1.85e-07 0 1.851e-07 {vdd} 1.98e-07 {vdd} 1.981e-07 0)"
 
 # THE CELL
 test cycles-2.1 {the ports are read in the netlist's order across a continuation line} -body {

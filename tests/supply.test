@@ -22,13 +22,13 @@ proc default_sizes {} {
 set phases [heimap::spec::phases {update_rate_mhz 5}]
 set steady {auto_zero 20e-6 rest 10e-6 hold 15e-6}
 set short {pulse 50e-9 start_charge 40e-15 ramp_charge 600e-15 event_charge 30e-15}
-set long {pulse 150e-9 start_charge 30e-15 ramp_charge 1400e-15 event_charge 10e-15}
+set long {pulse 160e-9 start_charge 30e-15 ramp_charge 1400e-15 event_charge 10e-15}
 
-# Per cycle: 400 fC of auto-zero and 375 fC of hold (15 uA over 175 to
-# 200 ns). The short cycle ends its ramp at 75 ns and rests 100 ns, 1000 fC;
-# the long one is cut at 165 ns and rests 10 ns, 100 fC.
-set short_fc [expr {400 + 40 + 600 + 1000 + 30 + 375}]
-set long_fc [expr {400 + 30 + 1400 + 100 + 10 + 375}]
+# Per cycle: 400 fC of auto-zero and 225 fC of hold (15 uA over 185 to
+# 200 ns). The short cycle ends its ramp at 75 ns and rests 110 ns, 1100 fC;
+# the long one is cut at 175 ns and rests 10 ns, 100 fC.
+set short_fc [expr {400 + 40 + 600 + 1100 + 30 + 225}]
+set long_fc [expr {400 + 30 + 1400 + 100 + 10 + 225}]
 set hand_ua [expr {($short_fc + $long_fc) / 400.0}]
 
 proc microamps {parts} {

@@ -25,7 +25,7 @@ namespace eval heimap::spec {
     # falls, SW_STT rises, SW_COMP rises, both fall, SW_INV rises and falls.
     # The phases keep their shares of the cycle at any rate.
     variable reference_cycle 200.0
-    variable edges {auto_zero_end 20 start 22 compare 25 window_end 165 hold 175 hold_end 198}
+    variable edges {auto_zero_end 20 start 22 compare 25 window_end 175 hold 185 hold_end 198}
     variable start_share [expr {[dict get $edges compare] / $reference_cycle}]
     variable hold_share  [expr {([dict get $edges hold_end] - [dict get $edges hold]) / $reference_cycle}]
     # The ramp window holds the full scale and 40% more for the pedestal, the
