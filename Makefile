@@ -36,6 +36,7 @@ wiring: layout views
 # JOBS says otherwise.
 test:
 	tclsh tests/all.tcl -jobs $(JOBS)
+	python3 -m pytest -q tests
 
 signoff: all
 	signoff run signoff/cscg.toml
