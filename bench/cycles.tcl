@@ -152,6 +152,7 @@ proc cycles::inner {text net} {
 # Lines of a run. The plan is a dict of
 #   count   cycles in the run
 #   vnon    the gate level held in each cycle
+#   gate    a whole PWL source for VNON, in place of vnon
 #   init    a dict of cycle index to VINIT for the cycles with SW_INIT
 #   vref    a PWL for VREF, else the specification's level
 #   vectors what wrdata records besides PWM_OUT and PPM_OUT
@@ -164,8 +165,12 @@ proc cycles::lines {spec ports period plan name} {
     variable longest
     variable options
     set count [dict get $plan count]
-    if {[llength [dict get $plan vnon]] != $count} {
+    if {[dict exists $plan gate]} {
+        set gate [dict get $plan gate]
+    } elseif {[llength [dict get $plan vnon]] != $count} {
         heimap::fail "the plan holds [llength [dict get $plan vnon]] gate levels for $count cycles"
+    } else {
+        set gate [held [dict get $plan vnon] $period]
     }
     set init [expr {[dict exists $plan init] ? [dict get $plan init] : {}}]
     set vinit [lmap index [indices $count] {
@@ -180,7 +185,7 @@ proc cycles::lines {spec ports period plan name} {
         "vbias bias_supply 0 {vdd}" \
         "ibias bias_supply ibias [dict get $spec ibias_ua]u" \
         "vvinit vinit 0 [held $vinit $period]" \
-        "vvnon vnon 0 [held [dict get $plan vnon] $period]" \
+        "vvnon vnon 0 $gate" \
         "vsw_rst sw_rst 0 [control SW_RST $period $count]" \
         "vsw_init sw_init 0 [control SW_RST $period $count [dict keys $init]]" \
         "vsw_stt sw_stt 0 [control SW_STT $period $count]" \

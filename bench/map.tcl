@@ -1,0 +1,405 @@
+source [file join [file dirname [file normalize [info script]]] cycles.tcl]
+
+namespace eval map {
+    # Settling and measured updates of each kind of run
+    variable counts {
+        binding {3 32}
+        sample  {2 12}
+        stretch {2 16}
+        long    {3 512}
+    }
+    variable long_levels 12
+    variable start 0.3
+    # Pedestal steps of PL under VREF in units of swing, one cycle each
+    variable pedestal_steps {0.2 0.1}
+    # Calibration levels spread evenly in the x that the tables predict
+    variable lowest 0.04
+    variable highest 1.10
+    variable reach_goal 1.05
+    # The waveform's PWL keeps a point only where dropping it would move the
+    # gate by more than this. Each point is a breakpoint of the transient, so
+    # a point every 0.25 ns would shorten every step of the ramp.
+    variable tolerance 0.2e-3
+    # A PWM_OUT pulse that ends this close to the end of the ramp window was
+    # cut by it.
+    variable cut 2e-9
+    variable python python3
+    variable sizes [file join $heimap::output sizes.tcl]
+    variable maps [file join [file dirname [file normalize [info script]]] maps.py]
+}
+
+# RUN KIND
+
+# A mismatch sample is told by the header's model sections, and the seed
+# that signoff sets must agree with them.
+proc map::is_sample {header seed} {
+    set sections 0
+    set mismatch 0
+    foreach line [split $header \n] {
+        if {![regexp -nocase {^\s*\.lib\s+\S+\s+(\S+)} $line -> section]} continue
+        incr sections
+        if {[string match -nocase *_mismatch $section]} { incr mismatch }
+    }
+    if {!$sections} { heimap::fail "the header holds no .lib section, so the run's corner is unknown" }
+    if {$mismatch && $seed eq ""} { heimap::fail "the header draws mismatch but SIGNOFF_SEED is empty" }
+    if {!$mismatch && $seed ne ""} { heimap::fail "SIGNOFF_SEED is $seed but the header draws no mismatch" }
+    expr {$mismatch > 0}
+}
+
+# binding, sample, stretch or long
+proc map::kind {sample map bits rate spec form} {
+    if {$form eq "long"} { return long }
+    if {$sample} { return sample }
+    if {$map eq "tent" && $bits == 0 && abs($rate - [dict get $spec update_rate_mhz]) < 1e-9} { return binding }
+    return stretch
+}
+
+proc map::parameter {name allowed} {
+    set key SIGNOFF_[string toupper $name]
+    if {![info exists ::env($key)] || $::env($key) eq ""} { heimap::fail "$key is not set; the map bench needs map, bits and rate_mhz" }
+    set value $::env($key)
+    if {$value ni $allowed} { heimap::fail "$key is '$value', not one of [join $allowed {, }]" }
+    return $value
+}
+
+# The header of the same circuit at tt without mismatch: the kit's sections at
+# their typical names, 27 C and the nominal supply
+proc map::typical_header {header vdd} {
+    set lines {}
+    foreach line [split $header \n] {
+        if {[regexp -nocase {^(\s*\.lib\s+\S+\s+)(mos|res|cap|hbt|dio)_(\w+)$} $line -> head kind section]} {
+            set typical [expr {$kind in {mos dio} ? "tt" : "typ"}]
+            set line "$head${kind}_$typical"
+        } elseif {[regexp -nocase {^\s*\.temp\s} $line]} {
+            set line ".temp 27"
+        } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            set line ".param vdd=$vdd"
+        } elseif {[regexp -nocase {^\s*\.option\s+seed=\S+\s*(.*)$} $line -> rest]} {
+            set line ".option $rest"
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+# CALIBRATION LEVELS
+
+# The x that the tables predict for a gate level at a corner
+proc map::predicted_x {figures spec width level} {
+    set vds [expr {[dict get $spec vref] - [dict get $spec swing] / 2.0}]
+    set current [heimap::sampler::source_current [dict get $figures corner] $spec $width $level $vds]
+    set c2 [dict get $figures c2_ff]
+    set charge [expr {$current * [dict get $figures dt_ns] * 1e-9 * $c2 / ($c2 + [dict get $figures cpl_ff])}]
+    expr {$charge / ([dict get $figures iramp_ua] * 1e-6) / ([dict get $spec full_scale_ns] * 1e-9)}
+}
+
+# Gate levels spread evenly in predicted x, each found by bisection, and
+# held at the top of the gate range where the prediction falls short
+proc map::levels {figures spec width count} {
+    variable lowest
+    variable highest
+    lassign [dict get $spec gate_range] bottom top
+    set found {}
+    for {set index 0} {$index < $count} {incr index} {
+        set goal [expr {$lowest + ($highest - $lowest) * $index / double($count - 1)}]
+        set low $bottom
+        set high $top
+        if {[predicted_x $figures $spec $width $high] <= $goal} {
+            lappend found [format %.5f $top]
+            continue
+        }
+        for {set step 0} {$step < 40} {incr step} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[predicted_x $figures $spec $width $middle] < $goal} { set low $middle } else { set high $middle }
+        }
+        lappend found [format %.5f [expr {($low + $high) / 2.0}]]
+    }
+    return $found
+}
+
+# PLANS
+
+# Two pedestal cycles from SW_INIT, then one cycle per level. The level of
+# cycle k is sampled at its end, and its width is read in cycle k + 1.
+proc map::calibration_plan {spec levels} {
+    variable pedestal_steps
+    set init [dict create]
+    foreach step $pedestal_steps index {0 1} {
+        dict set init $index [format %.6g [expr {[dict get $spec vref] - $step * [dict get $spec swing]}]]
+    }
+    set vnon [concat [lindex $levels 0] $levels [lindex $levels end]]
+    dict create count [llength $vnon] vnon $vnon init $init
+}
+
+# The gate waveform repeated over the run, with the first cycle from SW_INIT
+proc map::map_plan {points count period vinit} {
+    set changes {}
+    set span [expr {$period * 1e9}]
+    for {set index 0} {$index < $count} {incr index} {
+        foreach point $points {
+            lassign $point time level
+            if {$time >= $span} continue
+            lappend changes [format "%.6g %.6g" [expr {($index * $span + $time) * 1e-9}] $level]
+        }
+    }
+    lappend changes [format "%.6g %.6g" [expr {$count * $period}] [lindex $points end 1]]
+    dict create count $count gate "pwl([join $changes])" vnon {} init [dict create 0 [format %.6g $vinit]]
+}
+
+# Fewer PWL points: a point goes where the line between its kept
+# neighbours passes within the tolerance of it
+proc map::thin {points tolerance} {
+    if {[llength $points] < 3} { return $points }
+    set kept [list [lindex $points 0]]
+    set anchor [lindex $points 0]
+    set last [expr {[llength $points] - 1}]
+    for {set index 1} {$index < $last} {incr index} {
+        set next [lindex $points [expr {$index + 1}]]
+        lassign $anchor t0 v0
+        lassign $next t2 v2
+        set good 1
+        foreach between [lrange $points [expr {[lsearch -exact $points $anchor] + 1}] $index] {
+            lassign $between t v
+            if {$t2 <= $t0} { set good 0; break }
+            set line [expr {$v0 + ($v2 - $v0) * ($t - $t0) / ($t2 - $t0)}]
+            if {abs($line - $v) > $tolerance} { set good 0; break }
+        }
+        if {!$good} {
+            set anchor [lindex $points $index]
+            lappend kept $anchor
+        }
+    }
+    lappend kept [lindex $points end]
+    return $kept
+}
+
+# PULSES AND CYCLES
+
+# One cycle is valid when it holds one PWM_OUT pulse that ends inside the
+# ramp window and one PPM_OUT pulse that ends before SW_INV rises. Returns a
+# list of {valid width} per cycle, the width in seconds or {} without a pulse.
+proc map::judge {cycles period} {
+    variable cut
+    set window_end [lindex [cycles::phase SW_COMP $period] 1]
+    set hold [lindex [cycles::phase SW_INV $period] 0]
+    set found {}
+    foreach cycle $cycles index [cycles::indices [llength $cycles]] {
+        lassign $cycle pwm ppm
+        set base [expr {$index * $period}]
+        set width {}
+        set valid [expr {[llength $pwm] == 1 && [llength $ppm] == 1}]
+        if {[llength $pwm] == 1} {
+            lassign [lindex $pwm 0] rise fall
+            set width [expr {$fall - $rise}]
+            if {$fall - $base > $window_end - $cut} { set valid 0 }
+        }
+        if {[llength $ppm] == 1 && [lindex $ppm 0 1] - $base >= $hold} { set valid 0 }
+        lappend found [list $valid $width]
+    }
+    return $found
+}
+
+# The clock rate times the share of valid cycles
+proc map::update_rate {judged rate} {
+    if {![llength $judged]} { heimap::fail "no map cycle to count" }
+    set valid 0
+    foreach cycle $judged { incr valid [lindex $cycle 0] }
+    expr {$rate * $valid / double([llength $judged])}
+}
+
+# Measured pairs {x x_next} after the settling cycles, of valid cycles only
+proc map::pairs {judged settling pedestal full_scale} {
+    set found {}
+    for {set index [expr {$settling - 1}]} {$index < [llength $judged] - 1} {incr index} {
+        lassign [lindex $judged $index] valid width
+        lassign [lindex $judged [expr {$index + 1}]] next_valid next_width
+        if {!$valid || !$next_valid} continue
+        lappend found [list [expr {($width - $pedestal) / $full_scale}] [expr {($next_width - $pedestal) / $full_scale}]]
+    }
+    return $found
+}
+
+# CALIBRATION RECORD
+
+# Pedestal, timing and transfer from the calibration cycles
+proc map::record {cycles period spec levels corner} {
+    variable pedestal_steps
+    set count [llength $cycles]
+    set pulses [cycles::single $cycles [cycles::indices $count]]
+    set widths [cycles::widths $pulses]
+    lassign $pedestal_steps first second
+    lassign $widths long short
+    if {$long <= $short} {
+        heimap::fail [format "the pulse at %.2f swing (%.3f ns) is no longer than at %.2f swing (%.3f ns), so no pedestal can be drawn" \
+            $first [expr {$long * 1e9}] $second [expr {$short * 1e9}]]
+    }
+    set pedestal [expr {($first * $short - $second * $long) / ($first - $second)}]
+    set per_swing [expr {($long - $short) / ($first - $second)}]
+
+    set rises {}
+    set delays {}
+    set windows {}
+    foreach cycle $cycles pulse $pulses index [cycles::indices $count] {
+        lassign $pulse rise fall
+        lappend rises [expr {$rise - $index * $period}]
+        set ppm [lindex $cycle 1]
+        if {[llength $ppm] != 1} { heimap::fail "calibration cycle [expr {$index + 1}] holds [llength $ppm] PPM_OUT pulses, not one" }
+        lassign [lindex $ppm 0] start end
+        lappend delays [expr {$start - $fall}]
+        lappend windows [expr {$end - $start}]
+    }
+    set transfer [lmap level $levels width [lrange $widths 2 end] {
+        list $level [format %.6g [expr {$width * 1e9}]]
+    }]
+    dict create corner $corner period_ns [format %.6g [expr {$period * 1e9}]] \
+        full_scale_ns [dict get $spec full_scale_ns] \
+        pedestal_ns [format %.6g [expr {$pedestal * 1e9}]] \
+        pwm_rise_ns [format %.6g [expr {[mean $rises] * 1e9}]] \
+        delay_ns [format %.6g [expr {[mean $delays] * 1e9}]] \
+        window_ns [format %.6g [expr {[mean $windows] * 1e9}]] \
+        gate_range [dict get $spec gate_range] \
+        levels $transfer \
+        per_swing_ns [format %.6g [expr {$per_swing * 1e9}]]
+}
+
+proc map::mean {values} {
+    if {![llength $values]} { heimap::fail "no value to average" }
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# VINIT for the starting state: the pedestal steps give the width per swing
+proc map::start_level {record spec} {
+    variable start
+    set full [dict get $record full_scale_ns]
+    expr {[dict get $spec vref] - $start * $full / [dict get $record per_swing_ns] * [dict get $spec swing]}
+}
+
+# PRECISION
+
+proc map::write_pairs {path pairs map corner run} {
+    set lines [list "# generated by bench/map.tcl" "# corner $corner" "# map $map" "# run $run"]
+    foreach pair $pairs { lappend lines [format "%.6f %.6f" {*}$pair] }
+    heimap::write_file $path [join $lines \n]\n
+}
+
+# The RMS error and precision from the numpy maps, as {pairs rms bits}
+proc map::precision {path map} {
+    variable python
+    variable maps
+    if {[catch {exec $python $maps precision $map $path 2>@1} output]} {
+        heimap::fail "bench/maps.py refused [heimap::relative $path]: [lindex [split [string trim $output] \n] end]"
+    }
+    set found [bench::values $output {pairs rms precision_bits}]
+    list [dict get $found pairs] [dict get $found rms] [dict get $found precision_bits]
+}
+
+# RUNS
+
+proc map::calibrate {settings spec ports period figures width count name} {
+    set levels [levels $figures $spec $width $count]
+    set plan [calibration_plan $spec $levels]
+    set rows [cycles::run $settings $spec $ports $period $plan $name "calibration of $cycles::cell"]
+    set found [cycles::pulses $rows $period [dict get $plan count] [dict get $settings vdd]]
+    record $found $period $spec $levels [dict get $settings corner]
+}
+
+# A map run on the waveform of a record. Returns {judged pairs}.
+proc map::orbit {settings spec ports period record map bits count settling name} {
+    variable tolerance
+    set points [thin [heimap::waveform::build $record $map $bits] $tolerance]
+    set plan [map_plan $points $count $period [start_level $record $spec]]
+    set rows [cycles::run $settings $spec $ports $period $plan $name "$map map on $cycles::cell"]
+    set found [cycles::pulses $rows $period $count [dict get $settings vdd]]
+    set judged [judge $found $period]
+    set full [expr {[dict get $record full_scale_ns] * 1e-9}]
+    set pedestal [expr {[dict get $record pedestal_ns] * 1e-9}]
+    list $judged [pairs $judged $settling $pedestal $full]
+}
+
+proc map::show {judged period} {
+    foreach cycle $judged index [cycles::indices [llength $judged]] {
+        lassign $cycle valid width
+        set shown [expr {$width eq {} ? "none" : [format %.3f [expr {$width * 1e9}]]}]
+        puts stdout [format "map cycle %3d: PWM_OUT %s ns%s" [expr {$index + 1}] $shown [expr {$valid ? "" : ", not valid"}]]
+    }
+}
+
+# MAIN
+
+proc map::run {} {
+    variable counts
+    variable long_levels
+    variable reach_goal
+    set settings [bench::settings]
+    set spec [bench::specification $bench::predicted]
+    set corner [bench::predicted_corner $bench::predicted $settings]
+    set figures [bench::prediction $bench::predicted $corner {dt_ns c2_ff cpl_ff iramp_ua}]
+    set map [parameter map {tent logistic neuron}]
+    set bits [parameter bits {0 5 7}]
+    set rate [bench::rate $spec]
+    set form [expr {[info exists ::env(HEIMAP_MAP_FORM)] ? $::env(HEIMAP_MAP_FORM) : ""}]
+    if {$form ni {"" long mc}} { heimap::fail "HEIMAP_MAP_FORM is '$form', not long or mc" }
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    set header [heimap::read_file [dict get $settings header]]
+    set sample [is_sample $header $seed]
+    set kind [kind $sample $map $bits $rate $spec $form]
+    lassign [dict get $counts $kind] settling measured
+    set levels [expr {$kind eq "long" ? $long_levels : [dict get $spec calibration_levels]}]
+    set period [cycles::period $rate]
+    set ports [cycles::ports [heimap::read_file [dict get $settings netlist]] $cycles::cell]
+    set sizes [heimap::netlist::read_sizes $map::sizes]
+    set width [dict get $sizes cscg_sampler source w]
+    set count [expr {$settling + $measured}]
+    puts stdout "run: $kind, $map map, $bits bits, $rate MHz, $levels calibration levels, $settling settling and $measured measured updates"
+
+    # Calibration
+    set record [calibrate $settings $spec $ports $period $figures $width $levels calibration]
+    heimap::write_file [file join [dict get $settings dir] calibration.tcl] "$record\n"
+    set reach [heimap::waveform::reach $record]
+    if {$reach < $reach_goal} {
+        puts stdout [format "the top calibration level reaches x = %.3f, short of %.2f; the waveform is clipped to the gate range" $reach $reach_goal]
+    }
+
+    # Map
+    lassign [orbit $settings $spec $ports $period $record $map $bits $count $settling map] judged pairs
+    show $judged $period
+    set pairs_path [file join [dict get $settings dir] pairs.txt]
+    write_pairs $pairs_path $pairs $map [dict get $settings corner] "signoff run folder [file tail [dict get $settings dir]], $kind, seed [expr {$seed eq {} ? {none} : $seed}]"
+    lassign [precision $pairs_path $map] used rms bits_found
+
+    bench::figure precision_bits $bits_found
+    bench::figure pass_5bit [expr {$bits_found >= 5 ? 1 : 0}]
+    bench::figure update_rate_mhz [update_rate $judged $rate]
+    bench::figure reach $reach
+    bench::figure rms_error $rms
+    bench::figure pairs $used
+    bench::figure pedestal_ns [dict get $record pedestal_ns]
+    bench::figure window_ns [dict get $record window_ns]
+    bench::figure delay_ns [dict get $record delay_ns]
+    bench::figure calibration_cycles [expr {$levels + 2}]
+    bench::figure settling_updates $settling
+    bench::figure measured_updates $measured
+
+    # The tt calibration without mismatch, reused
+    if {$kind eq "binding" || $form eq "mc"} {
+        if {$corner eq "tt" && !$sample} {
+            set uncalibrated $bits_found
+        } else {
+            set typical [file join [dict get $settings dir] typical_header.spice]
+            heimap::write_file $typical [typical_header $header [heimap::corners::get tt vdd]]
+            set reused [dict replace $settings header $typical vdd [heimap::corners::get tt vdd] corner tt]
+            set tt_figures [bench::prediction $bench::predicted tt {dt_ns c2_ff cpl_ff iramp_ua}]
+            set tt_record [calibrate $reused $spec $ports $period $tt_figures $width $levels typical_calibration]
+            lassign [orbit $settings $spec $ports $period $tt_record $map $bits $count $settling reused_map] - tt_pairs
+            set tt_path [file join [dict get $settings dir] reused_pairs.txt]
+            write_pairs $tt_path $tt_pairs $map [dict get $settings corner] "the tt calibration reused"
+            set uncalibrated [lindex [precision $tt_path $map] 2]
+        }
+        bench::figure uncalibrated_precision_bits $uncalibrated
+    }
+    cycles::account
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    exit [bench::main { map::run }]
+}
