@@ -23,6 +23,11 @@ namespace eval map {
     # A PWM_OUT pulse that ends this close to the end of the ramp window was
     # cut by it.
     variable cut 2e-9
+    # With mismatch, 5 of 40 samples at tt stopped on a time step too small
+    # at a piece of VSS under the ramp's mirror. An absolute current tolerance
+    # of 10 pA ran all five and moved the calibration widths at tt by 0.11 ns
+    # at most, so the map's decks add it to the benches' options.
+    variable cards {".options abstol=1e-11"}
     variable python python3
     variable sizes [file join $heimap::output sizes.tcl]
     variable maps [file join [file dirname [file normalize [info script]]] maps.py]
@@ -46,6 +51,17 @@ proc map::is_sample {header seed} {
     expr {$mismatch > 0}
 }
 
+# At another rate than the specification's, IBIAS scales with the rate, so
+# that the full scale keeps its share of the cycle, as the ramp's mirror
+# would be set in the product.
+proc map::at_rate {spec figures rate} {
+    set scale [expr {$rate / double([dict get $spec update_rate_mhz])}]
+    dict set spec ibias_ua [expr {[dict get $spec ibias_ua] * $scale}]
+    dict set spec full_scale_ns [expr {[dict get $spec full_scale_ns] / $scale}]
+    dict set figures iramp_ua [expr {[dict get $figures iramp_ua] * $scale}]
+    list $spec $figures
+}
+
 # binding, sample, stretch or long
 proc map::kind {sample map bits rate spec form} {
     if {$form eq "long"} { return long }
@@ -54,12 +70,27 @@ proc map::kind {sample map bits rate spec form} {
     return stretch
 }
 
+# A row's parameter as signoff gives it. Numbers may come as 5.0 for 5.
 proc map::parameter {name allowed} {
     set key SIGNOFF_[string toupper $name]
     if {![info exists ::env($key)] || $::env($key) eq ""} { heimap::fail "$key is not set; the map bench needs map, bits and rate_mhz" }
     set value $::env($key)
-    if {$value ni $allowed} { heimap::fail "$key is '$value', not one of [join $allowed {, }]" }
+    if {[heimap::is_number $value] && $value == round($value)} { set value [expr {int(round($value))}] }
+    if {$value ni $allowed} { heimap::fail "$key is '$::env($key)', not one of [join $allowed {, }]" }
     return $value
+}
+
+# signoff writes every parameter of the row into the header, the map's
+# name too, and ngspice stops on a parameter that is not a number. The decks
+# therefore include a copy without such lines. The bench reads the map from
+# SIGNOFF_MAP.
+proc map::numeric_header {header} {
+    set lines {}
+    foreach line [split $header \n] {
+        if {[regexp -nocase {^\s*\.param\s+\w+\s*=\s*(\S+)\s*$} $line -> value] && ![heimap::is_number $value]} continue
+        lappend lines $line
+    }
+    join $lines \n
 }
 
 # The header of the same circuit at tt without mismatch: the kit's sections at
@@ -128,7 +159,7 @@ proc map::calibration_plan {spec levels} {
         dict set init $index [format %.6g [expr {[dict get $spec vref] - $step * [dict get $spec swing]}]]
     }
     set vnon [concat [lindex $levels 0] $levels [lindex $levels end]]
-    dict create count [llength $vnon] vnon $vnon init $init
+    dict create count [llength $vnon] vnon $vnon init $init cards $map::cards
 }
 
 # The gate waveform repeated over the run, with the first cycle from SW_INIT
@@ -143,7 +174,7 @@ proc map::map_plan {points count period vinit} {
         }
     }
     lappend changes [format "%.6g %.6g" [expr {$count * $period}] [lindex $points end 1]]
-    dict create count $count gate "pwl([join $changes])" vnon {} init [dict create 0 [format %.6g $vinit]]
+    dict create count $count gate "pwl([join $changes])" vnon {} init [dict create 0 [format %.6g $vinit]] cards $map::cards
 }
 
 # Fewer PWL points: a point goes where the line between its kept
@@ -342,7 +373,12 @@ proc map::run {} {
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
     set header [heimap::read_file [dict get $settings header]]
     set sample [is_sample $header $seed]
+    set numeric [file join [dict get $settings dir] numeric_header.spice]
+    heimap::write_file $numeric [numeric_header $header]\n
+    set settings [dict replace $settings header $numeric]
+    set header [numeric_header $header]
     set kind [kind $sample $map $bits $rate $spec $form]
+    lassign [at_rate $spec $figures $rate] spec figures
     lassign [dict get $counts $kind] settling measured
     set levels [expr {$kind eq "long" ? $long_levels : [dict get $spec calibration_levels]}]
     set period [cycles::period $rate]
@@ -388,7 +424,7 @@ proc map::run {} {
             set typical [file join [dict get $settings dir] typical_header.spice]
             heimap::write_file $typical [typical_header $header [heimap::corners::get tt vdd]]
             set reused [dict replace $settings header $typical vdd [heimap::corners::get tt vdd] corner tt]
-            set tt_figures [bench::prediction $bench::predicted tt {dt_ns c2_ff cpl_ff iramp_ua}]
+            set tt_figures [lindex [at_rate $spec [bench::prediction $bench::predicted tt {dt_ns c2_ff cpl_ff iramp_ua}] $rate] 1]
             set tt_record [calibrate $reused $spec $ports $period $tt_figures $width $levels typical_calibration]
             lassign [orbit $settings $spec $ports $period $tt_record $map $bits $count $settling reused_map] - tt_pairs
             set tt_path [file join [dict get $settings dir] reused_pairs.txt]

@@ -62,6 +62,27 @@ test map-2.3 {a mismatch sample is a sample run whatever its parameters, and the
     list [map::kind 1 tent 0 5 $spec ""] [map::kind 1 tent 0 5 $spec mc] [map::kind 0 tent 0 5 $spec long]
 } -result {sample sample long}
 
+test map-2.4 {bits may come as a number with a point, and other values are refused} -body {
+    set saved [array get ::env SIGNOFF_BITS]
+    set ::env(SIGNOFF_BITS) 7.0
+    set seven [map::parameter bits {0 5 7}]
+    set ::env(SIGNOFF_BITS) 6
+    set six [refused { map::parameter bits {0 5 7} }]
+    set ::env(SIGNOFF_BITS) 7.5
+    set half [refused { map::parameter bits {0 5 7} }]
+    unset ::env(SIGNOFF_BITS)
+    set missing [refused { map::parameter bits {0 5 7} }]
+    array set ::env $saved
+    list $seven $six $half $missing
+} -result {7 {1 REFUSED} {1 REFUSED} {1 REFUSED}}
+
+test map-2.5 {at 10 MHz IBIAS doubles and the full scale halves, at 5 MHz nothing moves} -body {
+    lassign [map::at_rate $spec {iramp_ua 0.993} 10] ten ten_figures
+    lassign [map::at_rate $spec {iramp_ua 0.993} 5] five five_figures
+    list [dict get $ten ibias_ua] [dict get $ten full_scale_ns] [dict get $ten_figures iramp_ua] \
+        [dict get $five ibias_ua] [dict get $five full_scale_ns] [dict get $five_figures iramp_ua]
+} -result {4.0 50.0 1.986 2.0 100.0 0.993}
+
 test map-3.1 {the reused calibration's header is tt at 27 C and 1.2 V without mismatch or seed} -body {
     set ss [string map {mos_tt_mismatch mos_ss_mismatch res_typ_mismatch res_wcs_mismatch cap_typ_mismatch cap_wcs_mismatch
         hbt_typ_mismatch hbt_wcs_mismatch dio_tt dio_ss ".temp 27" ".temp 125" "vdd=1.2" "vdd=1.08"} $sample_header]
@@ -69,6 +90,10 @@ test map-3.1 {the reused calibration's header is tt at 27 C and 1.2 V without mi
     list [regexp -all {_mismatch} $typical] [regexp -all -line {mos_tt$} $typical] [regexp -all -line {(res|cap|hbt)_typ$} $typical] \
         [regexp -line {^\.temp 27$} $typical] [regexp -line {^\.param vdd=1.2$} $typical] [regexp {seed} $typical]
 } -result {0 2 3 1 1 0}
+
+test map-3.2 {the decks' header drops the map's name, which ngspice cannot read, and keeps numbers} -body {
+    map::numeric_header ".temp 27\n.param vdd=1.2\n.param bits=0.0\n.param map=tent\n.param rate_mhz=5.0"
+} -result ".temp 27\n.param vdd=1.2\n.param bits=0.0\n.param rate_mhz=5.0"
 
 # VALID CYCLES AND THE UPDATE RATE
 test map-4.1 {35 cycles of one pulse each give the clock rate} -body {
