@@ -25,12 +25,15 @@ views: netlist
 tables:
 	$(HEIMAP) tables
 
-# The sampler's wiring table comes from the extraction of its layout. The
-# release estimate of heimap size reads it, so it is refreshed whenever the
-# sampler's layout changes, and CI holds it equal to a fresh extraction.
+# The wiring tables come from the extraction of the layouts. The sampler's
+# release estimate and the whole cell's pedestal in heimap size read them, so
+# they are refreshed whenever a layout changes, and CI holds them equal to a
+# fresh extraction.
 wiring: layout views
 	signoff extract signoff/cscg.toml cscg_sampler --to build/extracted
 	$(HEIMAP) wiring cscg_sampler build/extracted/cscg_sampler.spice
+	signoff extract signoff/cscg.toml cscg --to build/extracted
+	$(HEIMAP) wiring cscg build/extracted/cscg.spice
 
 # The test files run apart, as many at once as the machine has cores unless
 # JOBS says otherwise.

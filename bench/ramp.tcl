@@ -58,7 +58,7 @@ proc ramp::run {} {
     set settings [bench::settings]
     set spec [bench::specification $bench::predicted]
     set corner [bench::predicted_corner $bench::predicted $settings]
-    set predicted [bench::prediction $bench::predicted $corner {full_scale_ns}]
+    set predicted [bench::prediction $bench::predicted $corner {full_scale_ns pedestal_ns}]
     set period [cycles::period [bench::rate $spec]]
     set ports [cycles::ports [heimap::read_file [dict get $settings netlist]] $cycles::cell]
     set plan [ramp::plan $spec]
@@ -74,6 +74,8 @@ proc ramp::run {} {
     lassign [full_scale $steps [lrange $widths 1 end]] pedestal full
 
     bench::figure pedestal_ns [expr {$pedestal * 1e9}]
+    bench::figure predicted_pedestal_ns [dict get $predicted pedestal_ns]
+    bench::figure pedestal_error_pct [bench::error_pct [expr {$pedestal * 1e9}] [dict get $predicted pedestal_ns]]
     bench::figure full_scale_ns [expr {$full * 1e9}]
     bench::figure predicted_full_scale_ns [dict get $predicted full_scale_ns]
     bench::figure full_scale_error_pct [bench::error_pct [expr {$full * 1e9}] [dict get $predicted full_scale_ns]]

@@ -100,15 +100,15 @@ print floor
 proc restart_case {changes} {
     set all {}
     foreach corner [heimap::corners::names] {
-        dict set all $corner {pedestal_ns 12.0 window_ns 5.0 q_at_compare 1.2 out_trip 0.6}
+        dict set all $corner {restart_pulse_ns 12.0 window_ns 5.0 q_at_compare 1.2 out_trip 0.6}
     }
     dict for {key value} $changes { dict set all ss $key $value }
     heimap::comparator::judge $all
 }
 
 foreach {name changes count} {
-    inside      {pedestal_ns 10.01 window_ns 8.0}      0
-    past        {pedestal_ns 9.99 window_ns 8.0}       1
+    inside      {restart_pulse_ns 10.01 window_ns 8.0}      0
+    past        {restart_pulse_ns 9.99 window_ns 8.0}       1
     armed       {q_at_compare 0.61}                    0
     unarmed     {q_at_compare 0.59}                    1
 } {
@@ -118,7 +118,7 @@ foreach {name changes count} {
 }
 
 test comparator-3 {a violation names the invariant, the corner and the pulse} -body {
-    restart_case {pedestal_ns 7.0 window_ns 8.0}
+    restart_case {restart_pulse_ns 7.0 window_ns 8.0}
 } -result {{invariant restart violated at ss: a zero sample gives a 7.00 ns pulse, under 1.25 times the 8.00 ns window}}
 
 # The default windows leave the offset sink at its least width, so the rule

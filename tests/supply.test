@@ -264,7 +264,7 @@ test supply-5.3 {the supply bench's first pulse comes from SW_INIT and each late
     set figures [corner_figures tt]
     set pulses [heimap::supply::pulses tt $spec [dict get $cells cscg_sampler] $figures]
     set samples [heimap::supply::samples tt $spec [dict get $cells cscg_sampler] $figures]
-    set pedestal [dict get $figures pedestal_ns]
+    set pedestal [dict get $figures restart_pulse_ns]
     set full [dict get $figures full_scale_ns]
     list [llength $pulses] [format %.3f [expr {[lindex $pulses 0 0] * 1e9 - $pedestal - 0.5 * $full}]] \
         [format %.3f [expr {[lindex $pulses 5 0] * 1e9 - $pedestal - $full * [lindex $samples 4 1] / [dict get $spec swing]}]]

@@ -60,9 +60,13 @@ test wiring-11 {heimap wiring refuses a cell that it does not know} -body {
     list $status $errors [file exists [file join $scratch_root wiring_command]]
 } -result {1 {heimap: unknown cell nocell} 0}
 
+# The command reads the sizes to tell a cell's instances from its devices,
+# so the test gives it the default sizes rather than a build's.
 test wiring-12 {heimap wiring writes the table of an extraction} -body {
     set into [fresh_folder wiring_command]
-    lassign [run_heimap wiring -into $into cscg_sampler [case wiring_rc.spice]] status output
+    set sizes [file join $into sizes.tcl]
+    heimap::write_file $sizes "# default sizes\n[dict remove [default_cells] spec windows]\n"
+    lassign [run_heimap wiring -into $into -sizes $sizes cscg_sampler [case wiring_rc.spice]] status output
     list $status $output [femtofarads [heimap::wiring::table cscg_sampler [file join $into cscg_sampler.tsv]]]
 } -result [list 0 "wrote [heimap::relative [file join $scratch_root wiring_command cscg_sampler.tsv]]: 3 pairs of nets, 2.05 fF in all" {{PL PM 1.500} {PM VSS 0.300} {PPM sd 0.250}}]
 

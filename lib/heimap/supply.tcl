@@ -106,7 +106,7 @@ proc heimap::supply::pulses {corner spec sampler_sizes figures} {
     set vdd [heimap::corners::get $corner vdd]
     set s1 [heimap::sampler::tg_conductance $corner $vdd [dict get $spec vref] [dict get $sampler_sizes s1_n w] [dict get $sampler_sizes s1_p w]]
     set swing [dict get $spec swing]
-    set pedestal [expr {[dict get $figures pedestal_ns] * 1e-9}]
+    set pedestal [expr {[dict get $figures restart_pulse_ns] * 1e-9}]
     set full [expr {[dict get $figures full_scale_ns] * 1e-9}]
     set step [expr {$init_step * $swing}]
     set found {}

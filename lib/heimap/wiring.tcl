@@ -82,3 +82,71 @@ proc heimap::wiring::cards {pairs} {
     }
     return $cards
 }
+
+# FLATTENED CELL
+
+# A cell with instances is extracted flat. Magic keeps the ports' names and
+# lowers the case of every other net, and a net inside an instance takes the
+# instance's name as a prefix, so P1 of the comparator is xcomparator_p1.
+proc heimap::wiring::flat_name {node map prefix} {
+    if {[dict exists $map $node]} { return [dict get $map $node] }
+    string tolower $prefix$node
+}
+
+# The devices of a cell as drawn, each instance's inlined with its nets
+# renamed as the extraction names them, as {cards nets}. The library holds
+# the sizes of every cell.
+proc heimap::wiring::flatten {cell library {prefix {}} {map {}}} {
+    set description [dict get $heimap::netlist::cells $cell]
+    if {$prefix eq {}} {
+        foreach port [dict get $description ports] { dict set map $port $port }
+    }
+    if {![dict exists $library $cell]} { heimap::fail "sizes hold no cell $cell" }
+    set sizes [dict get $library $cell]
+    set cards {}
+    set nets [dict values $map]
+    dict for {label group} [dict get $description devices] {
+        foreach {name nodes} $group {
+            if {![dict exists $sizes $name]} { heimap::fail "sizes of $cell hold no device $name" }
+            set device [dict get $sizes $name]
+            set renamed [lmap node $nodes { flat_name $node $map $prefix }]
+            foreach net $renamed { if {$net ni $nets} { lappend nets $net } }
+            if {[heimap::netlist::is_instance $cell $name $device]} {
+                set model [dict get $device model]
+                set inner [dict create]
+                foreach port [dict get $heimap::netlist::cells $model ports] net $renamed { dict set inner $port $net }
+                lassign [flatten $model $library [string tolower ${prefix}x${name}_] $inner] below below_nets
+                lappend cards {*}$below
+                foreach net $below_nets { if {$net ni $nets} { lappend nets $net } }
+                continue
+            }
+            # A card inside an instance takes the instance's prefix, which
+            # starts with the x of a subcircuit card.
+            set terminals [expr {[dict get $device model] eq "cap_cmim" ? 2 : 4}]
+            foreach card [heimap::netlist::drawn_instances $cell $name $nodes $device] {
+                set words [split $card " "]
+                set card_name [lindex $words 0]
+                if {$prefix ne {}} { set card_name [string toupper $prefix][string range $card_name 1 end] }
+                set inside [lmap node [lrange $words 1 $terminals] { flat_name $node $map $prefix }]
+                lappend cards [join [list $card_name {*}$inside {*}[lrange $words [expr {$terminals + 1}] end]]]
+            }
+        }
+    }
+    list $cards $nets
+}
+
+# Nets of a cell under the extraction's names
+proc heimap::wiring::nets {cell library} {
+    lindex [flatten $cell $library] 1
+}
+
+# The cell as drawn and flattened, with its wiring as capacitor cards
+proc heimap::wiring::flat_subckt {cell library pairs} {
+    lassign [flatten $cell $library] cards nets
+    foreach pair [dict keys $pairs] {
+        foreach net $pair {
+            if {$net ni $nets} { heimap::fail "the wiring of $cell reaches net $net, which the drawn cell does not hold" }
+        }
+    }
+    concat [list ".subckt $cell [join [dict get $heimap::netlist::cells $cell ports]]"] $cards [list "* wiring"] [cards $pairs] [list ".ends $cell"]
+}

@@ -418,7 +418,7 @@ proc heimap::comparator::figures {spec sizes ramp_sizes sampler_sizes window_ns 
 
     dict create v_az $v_az pr_cross $pr_cross cross_p1 $cross out_trip $out_trip \
         offset_mv [expr {($v_az - $pr_cross) * 1e3}] trip_ua [expr {$trip_current * 1e6}] \
-        pedestal_ns [expr {$pulse * 1e9}] q_at_compare $q_at_compare window_ns $window_ns \
+        restart_pulse_ns [expr {$pulse * 1e9}] q_at_compare $q_at_compare window_ns $window_ns \
         noise_start_mv [expr {$noise_start * 1e3}] \
         noise_uv [expr {$noise * 1e6}] stationary_uv [expr {$stationary * 1e6}] \
         density_nv [expr {sqrt($density) * 1e9}] gain $gain c_p1_ff [expr {$capacitance * 1e15}] \
@@ -980,7 +980,7 @@ proc heimap::comparator::restart_fault {pulse_ns window_ns q_at_compare out_trip
 proc heimap::comparator::judge {all} {
     set lines {}
     dict for {corner figures} $all {
-        set fault [restart_fault [dict get $figures pedestal_ns] [dict get $figures window_ns] \
+        set fault [restart_fault [dict get $figures restart_pulse_ns] [dict get $figures window_ns] \
             [dict get $figures q_at_compare] [dict get $figures out_trip]]
         if {$fault ne {}} { lappend lines "invariant restart violated at $corner: $fault" }
     }

@@ -53,7 +53,40 @@ The widths are those that `bin/heimap size` gives for the default specification.
 | ss, -40 C, 1.32 V | 12.4 | 12.7 | 4.03 | 11.5 | 122.1 | 131.1 | 8.1 | 16.31 |
 | ff, 125 C, 1.08 V | 11.0 | 10.1 | 6.01 | 11.5 | 149.8 | 168.7 | 4.2 | 20.90 |
 
-The noise is referred to PR. One LSB at 6 bits on C2 is 3.1 mV, and PR sees about 0.9 of it. The auto-zero current is that of I1 alone. The supply figure is the mean current over the supply bench's 16 cycles, described below.
+The noise is referred to PR. One LSB at 6 bits on C2 is 3.1 mV, and PR sees about 0.9 of it. The auto-zero current is that of I1 alone. The supply figure is the mean current over the supply bench's 16 cycles, described below. The zero-sample pulse is the restart invariant's figure, restart_pulse_ns in predicted.json.
+
+## Pedestal of the whole cell
+
+The zero-sample pulse follows the comparator alone. In the whole cell the pedestal is about 11 ns longer, because of the wiring between nets. The rising edge of PWM_OUT, which enables the ramp, couples 1.49 fF onto PR and lifts it by about 12 mV, and the ramp at PR takes some 6.5 ns at 1.7 mV/ns to remove that at tt. The whole cell's wiring on P1 and PM adds most of the rest. The wiring resistance matters little, since shorting every resistor of the extraction moved the widths by 0.3 ns to 0.6 ns.
+
+`heimap size` therefore predicts the pedestal, pedestal_ns in predicted.json, from a transient of the whole cell at each corner of the tables.
+
+- The devices are drawn as the layout draws them and flattened under the extraction's net names, such as xcomparator_p1 for P1.
+- The capacitance of the whole cell's extraction is lumped per pair of nets from the table tables/wiring/cscg.tsv, which `make wiring` writes and CI holds equal to a fresh extraction.
+- The testbench follows the ramp bench's plan. A lead cycle at VREF - 0.5 swing is followed by SW_INIT at VREF - 0.1 and VREF - 0.2 swing, with VNON at the bottom of the gate range and the benches' solver settings. The pedestal is the intercept of the two widths.
+- The last cycle stops in the middle of its ramp window. A pulse of 0.2 swing that is still high there fails the sizing, since its pedestal leaves no room for the full scale.
+
+The five runs take about 36 s of CPU. The extracted figures below are those of `signoff sim signoff/cscg.toml ramp --corner tt,ss,ff` on the layout of commit c049ee9, and the row pedestal_prediction holds the error under 10%.
+
+| corner | zero-sample pulse (ns) | predicted pedestal (ns) | extracted pedestal (ns) | error (%) |
+|---|---|---|---|---|
+| tt | 11.92 | 22.88 | 22.85 | 0.15 |
+| ss | 18.37 | 29.29 | 29.59 | 1.01 |
+| ff | 6.94 | 17.44 | 17.62 | 1.02 |
+| ss, -40 C, 1.32 V | 12.72 | 26.49 | not extracted | |
+| ff, 125 C, 1.08 V | 10.07 | 18.73 | not extracted | |
+
+### Timing budget
+
+The invariant timing holds the cycle at every corner of the tables. A pulse of x = 1.10 starts as SW_COMP rises and lasts the predicted pedestal and 1.10 times the specification's full_scale_ns. It must end before the ramp window does. S2 then opens after the logic's delay stage, and the sample of width dt must end before SW_INV rises. The edges keep their share of the cycle at other rates. A violation stops `heimap size` with status 3 and one line per corner. The default specification leaves these slacks at 5 MHz.
+
+| corner | pulse end (ns) | to the window's end at 175 ns | S2 delay (ns) | dt (ns) | sample end (ns) | to the hold at 185 ns |
+|---|---|---|---|---|---|---|
+| tt | 157.88 | 17.12 | 4.68 | 4.99 | 167.55 | 17.45 |
+| ss | 164.29 | 10.71 | 7.09 | 7.61 | 178.99 | 6.01 |
+| ff | 152.44 | 22.56 | 3.28 | 3.47 | 159.20 | 25.80 |
+| ss, -40 C, 1.32 V | 161.49 | 13.51 | 3.74 | 4.03 | 169.26 | 15.74 |
+| ff, 125 C, 1.08 V | 153.73 | 21.27 | 5.71 | 6.01 | 165.45 | 19.55 |
 
 ## Supply current
 
@@ -154,5 +187,6 @@ The row comparator_noise_prediction allows 10%. The cell is clean in DRC and LVS
 - The restoring inverters draw most of the comparator's current at ff: 52 uA of the 66 uA in auto-zero and 34 uA of the 48 uA at rest. A restoring stage that does not conduct near the auto-zero level would save most of it.
 - The rest current is steep in PR and in P1. Between the tables' 50 mV gate steps the L = 4 um sinks read 0.8% low at tt, which moves P1 at rest by some 10 mV and the rest current by about 3%, and the model of the bias line leaves NBIAS about 1 mV higher at the end of auto-zero than the stand-in shows. The two errors partly cancel.
 - The pulse widths follow T0 + C2 Vs / Iramp with the zero-sample pulse above. On the stand-in the pulse after a small sample is 6.1 ns at tt and 7.3 ns at ss, since the crossing leaves a negative state on C2, and the largest samples are some 10% smaller than predicted. The tool therefore gives the ramp some 6 ns to 11 ns more of each cycle than the stand-in does. With the stand-in's own pulses the comparator's figure would read 17.63, 12.39 and 37.80 uA at tt, ss and ff.
+- The pedestal's transient adds about 36 s of CPU to each sizing. Its figures at the two crossings have not been compared with an extraction.
 - The prediction takes NBIAS from the bias copy. While the whole cell's netlist ties NBIAS to IBIAS, the line settles on the ramp's diode instead, and the kicks of the hold reach the ramp.
 - S0's release moves PR by about -0.5 mV at tt when auto-zero ends, and S1's release lifts PM, PL and PR by some 30 mV together until SW_STT. Neither is counted.

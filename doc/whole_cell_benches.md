@@ -87,7 +87,7 @@ At the crossings the bench reads 34.11 uA at ss, -40 C and 1.32 V and 45.59 uA a
 
 ## Known weaknesses
 
-- The extracted pedestal is 22.5 ns at tt, 28.7 ns at ss and 17.1 ns at ff, against 11.9, 18.4 and 6.9 ns in the tool. At ss a pulse of 1.05 full scale then needs 146.7 ns of the 140 ns window.
+- The extracted pedestal is 22.8 ns at tt, 29.6 ns at ss and 17.6 ns at ff, almost twice the comparator's zero-sample pulse, since the whole cell's wiring couples PWM_OUT onto PR and loads P1 and PM. The tool now predicts it within 1.1% from a transient of the whole cell as drawn with its lumped wiring (Comparator cell, section Pedestal of the whole cell). At ss the sample after a pulse of x = 1.10 then ends 6.0 ns before SW_INV rises.
 - SW_INIT releases a charge onto C2 that depends on VINIT. On the stand-in the state moved by -2.8 mV at VREF - 0.1 swing and by +1.5 mV at VREF - 1.0 swing at tt, which makes the pedestal from the intercept read low and the full scale long.
 - With levels up to the top of the gate range the supply bench asks for samples over full scale. Two cycles of 16 are cut at the end of the ramp window at tt and ff, and the bench counts them.
 - One cycle of the extracted cell cost 10.5 s to 11.4 s of CPU on ngspice's sparse solver, some 30 times the probe of the plan. The benches now run on KLU at 2.9 s to 3.3 s per cycle, with every figure of the table above within 0.07% (doc/solver.md). The whole-cell benches take about 400 s of CPU in a signoff run.
