@@ -2,7 +2,7 @@ SPEC ?= specs/cscg_5mhz.tcl
 HEIMAP = bin/heimap
 JOBS ?= $(shell nproc)
 
-.PHONY: all size netlist layout views tables wiring test signoff clean
+.PHONY: all size netlist layout views tables wiring test signoff long mc clean
 
 all: layout
 
@@ -43,6 +43,19 @@ test:
 
 signoff: all
 	signoff run signoff/cscg.toml
+
+# The map bench outside CI: the long form with 12 calibration levels and 512
+# measured updates, and more mismatch samples, each printing the precision
+# with the tt calibration reused.
+RUNS ?= 40
+CORNERS ?= tt,ss,ff
+MAP_AT = --at map=tent --at bits=0 --at rate_mhz=5
+
+long: all
+	HEIMAP_MAP_FORM=long signoff sim signoff/cscg.toml map --corner $(CORNERS) --samples 0 $(MAP_AT)
+
+mc: all
+	HEIMAP_MAP_FORM=mc signoff sim signoff/cscg.toml map --corner $(CORNERS) --samples $(RUNS) $(MAP_AT)
 
 clean:
 	rm -rf build

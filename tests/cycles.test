@@ -88,7 +88,7 @@ test cycles-1.1 {SW_RST is high from the start and in every cycle} -body {
 
 test cycles-1.2 {the phases keep their share of the cycle at 10 MHz} -body {
     lmap time [cycles::phase SW_COMP 100e-9] { format %.4g $time }
-} -result {1.25e-08 8.25e-08}
+} -result {1.25e-08 8.75e-08}
 
 test cycles-1.3 {SW_INIT is high during SW_RST of the chosen cycles only} -body {
     cycles::control SW_RST $period 3 {1}

@@ -218,7 +218,7 @@ test map-9.2 {a garbled pairs file is refused} -body {
 # THE WHOLE BENCH ON A BEHAVIOURAL CELL
 # The bench runs in its own tclsh with ngspice replaced by the behavioural
 # cell of the case file, and with the SIGNOFF_ settings given.
-proc behaviour_bench {header seed} {
+proc behaviour_bench {header seed {record {}}} {
     set folder [fresh_folder map_behaviour]
     file mkdir $folder
     set netlist [file join $folder cells.spice]
@@ -230,7 +230,9 @@ proc behaviour_bench {header seed} {
             MAP tent BITS 0 RATE_MHZ 5 SEED $seed] {
         set ::env(SIGNOFF_$key) $value
     }
+    if {$record ne {}} { set ::env(BEHAVIOUR_RECORD) $record }
     set code [catch {exec tclsh [file join $::project tests cases map_behaviour.tcl] 2>@1} output options]
+    unset -nocomplain ::env(BEHAVIOUR_RECORD)
     if {$code} {
         set code [lindex [dict get $options -errorcode] end]
         set output [regsub {\nchild process exited abnormally$} $output {}]
@@ -257,6 +259,11 @@ test map-10.3 {a garbled header stops the bench with status 1} -body {
     lassign [behaviour_bench $sample_header ""] code text
     set code
 } -result 1
+
+test map-10.4 {garbled waveform data stops the bench with status 1 and no precision} -body {
+    lassign [behaviour_bench $corner_header "" garbled] code text
+    list $code [regexp {precision_bits} $text] [regexp {has a row that is not 3 numbers} $text]
+} -result {1 0 1}
 
 # ONE SEED, ONE DRAW
 # The calibration and the map are two ngspice runs on one header. Two decks

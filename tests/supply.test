@@ -118,27 +118,27 @@ wrdata run.txt v(out) i(vcomparator)
 # PHASE EDGES
 test supply-1.1 {the timing budget's shares come from its edges} -body {
     list $heimap::spec::start_share $heimap::spec::hold_share
-} -result {0.125 0.115}
+} -result {0.125 0.065}
 
 test supply-1.2 {the phase edges keep their shares of the cycle at 10 MHz} -body {
     dict map {name time} [heimap::spec::phases {update_rate_mhz 10}] { format %.4g [expr {$time * 1e9}] }
-} -result {auto_zero_end 10 start 11 compare 12.5 window_end 82.5 hold 87.5 hold_end 99 cycle 100}
+} -result {auto_zero_end 10 start 11 compare 12.5 window_end 87.5 hold 92.5 hold_end 99 cycle 100}
 
 # PHASE WEIGHTING
 test supply-2.1 {the weighting of made-up currents over a short and a cut cycle is the hand calculation} -body {
     set parts [heimap::comparator::weigh $phases $steady [list $short $long]]
     list [microamps $parts] [format %.4f $hand_ua]
-} -result {{auto_zero 2.0000 start 0.1750 ramp 5.0000 rest 2.8500 hold 1.8750 total 11.9000} 11.9000}
+} -result {{auto_zero 2.0000 start 0.1750 ramp 5.0000 rest 3.1000 hold 1.1250 total 11.4000} 11.4000}
 
 test supply-2.2 {the cycles weigh the same in the other order} -body {
     microamps [heimap::comparator::weigh $phases $steady [list $long $short]]
-} -result {auto_zero 2.0000 start 0.1750 ramp 5.0000 rest 2.8500 hold 1.8750 total 11.9000}
+} -result {auto_zero 2.0000 start 0.1750 ramp 5.0000 rest 3.1000 hold 1.1250 total 11.4000}
 
 test supply-2.3 {a ramp that ends at the window's end leaves the rest that a longer one does} -body {
-    set at_end [dict replace $long pulse 140e-9]
+    set at_end [dict replace $long pulse 150e-9]
     list [microamps [heimap::comparator::weigh $phases $steady [list $at_end]]] \
          [microamps [heimap::comparator::weigh $phases $steady [list $long]]]
-} -result {{auto_zero 2.0000 start 0.1500 ramp 7.0000 rest 0.5500 hold 1.8750 total 11.5750} {auto_zero 2.0000 start 0.1500 ramp 7.0000 rest 0.5500 hold 1.8750 total 11.5750}}
+} -result {{auto_zero 2.0000 start 0.1500 ramp 7.0000 rest 0.5500 hold 1.1250 total 10.8250} {auto_zero 2.0000 start 0.1500 ramp 7.0000 rest 0.5500 hold 1.1250 total 10.8250}}
 
 test supply-2.4 {a missing steady current fails} -body {
     heimap::comparator::weigh $phases [dict remove $steady hold] [list $short]

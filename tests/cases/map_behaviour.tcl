@@ -62,9 +62,16 @@ proc behaviour::rows {spec period plan} {
 }
 
 
+# With BEHAVIOUR_RECORD set to garbled, the record goes through a file whose
+# third row ends in a word, as a cut ngspice output would.
 proc cycles::run {settings spec ports period plan name title} {
     incr cycles::simulated [dict get $plan count]
-    behaviour::rows $spec $period $plan
+    set rows [behaviour::rows $spec $period $plan]
+    if {![info exists ::env(BEHAVIOUR_RECORD)]} { return $rows }
+    lset rows 2 end abc
+    set path [file join [dict get $settings dir] $name.txt]
+    heimap::write_file $path "time v(pwm_out) v(ppm_out)\n[join $rows \n]\n"
+    bench::read_columns $path [cycles::vectors $plan]
 }
 
 set bench::predicted [file join $here map_predicted.json]
