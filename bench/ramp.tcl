@@ -3,8 +3,11 @@ source [file join [file dirname [file normalize [info script]]] cycles.tcl]
 namespace eval ramp {
     # Steps of PL under VREF in units of swing, set by SW_INIT one cycle each.
     # The first two give the pedestal as their intercept, the last the full
-    # scale.
-    variable steps {0.1 0.2 1.0}
+    # scale. A whole swing ended its pulse after the ramp window at ss, where
+    # SW_STT cut it, so the last step is 0.8 swing and is scaled up.
+    variable steps {0.1 0.2 0.8}
+    # A pulse that ends this close to the end of the ramp window was cut.
+    variable cut 2e-9
     # A lead cycle at half the swing comes first, because the first cycle
     # starts from the operating point and its pulse ran about 1 ns longer at
     # tt than the same step in a later cycle.
@@ -29,8 +32,8 @@ proc ramp::plan {spec} {
 
 # Pedestal and full scale from pulse widths at steps in units of swing, as
 # {pedestal full_scale}. The pedestal is the intercept of the line through
-# the first two steps, and the full scale is the width at one swing less
-# the pedestal.
+# the first two steps, and the full scale is the width at the last step less
+# the pedestal, scaled to one swing.
 proc ramp::full_scale {steps widths} {
     if {[llength $steps] != 3 || [llength $widths] != 3} {
         heimap::fail "the full scale needs three steps and three widths, not [llength $steps] and [llength $widths]"
@@ -40,15 +43,15 @@ proc ramp::full_scale {steps widths} {
     }
     lassign $steps low high whole
     lassign $widths short long full
-    if {$low >= $high || abs($whole - 1.0) > 1e-9} {
-        heimap::fail "the steps $steps are not two rising small steps and one swing"
+    if {$low >= $high || $whole <= $high || $whole > 1.0 + 1e-9} {
+        heimap::fail "the steps $steps are not two rising small steps and a larger one of at most one swing"
     }
     if {$long <= $short} {
         heimap::fail [format "the pulse at %.2f swing (%.3f ns) is no longer than at %.2f swing (%.3f ns), so no pedestal can be drawn" \
             $high [expr {$long * 1e9}] $low [expr {$short * 1e9}]]
     }
     set pedestal [expr {($high * $short - $low * $long) / ($high - $low)}]
-    list $pedestal [expr {$full - $pedestal}]
+    list $pedestal [expr {($full - $pedestal) / $whole}]
 }
 
 # MAIN
@@ -67,7 +70,15 @@ proc ramp::run {} {
     set rows [cycles::run $settings $spec $ports $period $plan ramp "full scale of $cycles::cell"]
     set found [cycles::pulses $rows $period $count [dict get $settings vdd]]
     set measured [cycles::indices $count]
-    set widths [cycles::widths [cycles::single $found $measured]]
+    set pulses [cycles::single $found $measured]
+    set widths [cycles::widths $pulses]
+    set window_end [lindex [cycles::phase SW_COMP $period] 1]
+    foreach pulse $pulses index $measured {
+        if {[lindex $pulse 1] - $index * $period > $window_end - $ramp::cut} {
+            heimap::fail [format "the pulse of cycle %d ends %.2f ns into the cycle, at the end of the ramp window, so it was cut" \
+                [expr {$index + 1}] [expr {([lindex $pulse 1] - $index * $period) * 1e9}]]
+        }
+    }
     foreach width $widths index $measured level [concat $ramp::lead $steps] {
         puts stdout [format "cycle %d: PL at VREF - %.2f swing, PWM_OUT %.3f ns" [expr {$index + 1}] $level [expr {$width * 1e9}]]
     }

@@ -183,6 +183,14 @@ test cycles-4.1 {the pedestal is the intercept of the two small steps and the fu
     lmap value [ramp::full_scale {0.1 0.2 1.0} {22e-9 32e-9 112e-9}] { format %.4f [expr {$value * 1e9}] }
 } -result {12.0000 100.0000}
 
+test cycles-4.1.1 {a last step of 0.8 swing is scaled to one swing} -body {
+    lmap value [ramp::full_scale {0.1 0.2 0.8} {22e-9 32e-9 92e-9}] { format %.4f [expr {$value * 1e9}] }
+} -result {12.0000 100.0000}
+
+test cycles-4.1.2 {a last step no larger than the second, or over one swing, fails} -body {
+    list [catch {ramp::full_scale {0.1 0.2 0.2} {22e-9 32e-9 32e-9}}] [catch {ramp::full_scale {0.1 0.2 1.1} {22e-9 32e-9 122e-9}}]
+} -result {1 1}
+
 test cycles-4.2 {the widths of the stand-in at tt give its pedestal and full scale} -body {
     lmap value [ramp::full_scale {0.1 0.2 1.0} {20.758e-9 30.778e-9 114.853e-9}] { format %.3f [expr {$value * 1e9}] }
 } -result {10.738 104.115}
@@ -205,7 +213,7 @@ test cycles-4.5 {a full scale just inside 10% of the prediction passes and one j
 test cycles-4.6 {the plan sets each step under VREF with SW_INIT after a lead cycle} -body {
     set plan [ramp::plan [heimap::spec::read $default_spec]]
     list [dict get $plan count] [dict get $plan init] [lsort -unique [dict get $plan vnon]]
-} -result {4 {0 0.65 1 0.73 2 0.71 3 0.55} 0.15}
+} -result {4 {0 0.65 1 0.73 2 0.71 3 0.59} 0.15}
 
 # The ramp removes the charge that the step put on PM, so Iramp is C2 swing
 # over the full scale even with C1 and PM's parasitics on PM. Sizing on
