@@ -105,13 +105,13 @@ Two commands set up and check everything on a fresh machine.
 | command | does |
 |---|---|
 | `make` | sizes the default specification `specs/cscg_5mhz.tcl`, writes the netlists to build/cells/ and the layouts to build/gds/ |
-| `make test` | runs the tcltest suites in tests/ and ends with a line `N passed, N failed` |
+| `make test` | runs the tcltest suites in tests/, which end with a line `N passed, N failed`, and then the pytest suite of the numpy maps |
 
 A test that fails and is listed with its reason in tests/misses.txt is printed as a listed miss and does not fail `make test`.
 
 Each test file runs in its own tclsh and run folder build/tests/NAME, as many at once as `nproc` gives or `make test JOBS=N` sets, and `tclsh tests/all.tcl -file sampler.test` runs one file alone.
 
-Other targets are `make tables` (regenerates tables/ from the kit's models), `make wiring` (extracts the sampler's layout with `signoff extract` and writes its wiring table), `make views` (copies the built netlists, cscg's included, into cells/ for committing) and `make signoff`.
+Other targets are `make tables` (regenerates tables/ from the kit's models), `make wiring` (extracts the sampler's and the whole cell's layouts with `signoff extract` and writes their wiring tables), `make views` (copies the built netlists, cscg's included, into cells/ for committing) and `make signoff`. Two targets run the map bench outside CI through `signoff sim`: `make long` with 12 calibration levels and 512 measured updates at each corner, and `make mc RUNS=N` with N mismatch samples at each corner, each with the precision of the tt calibration reused.
 
 The tool's commands are these.
 
@@ -122,14 +122,17 @@ The tool's commands are these.
 | `bin/heimap netlist` | sizes | build/cells/CELL.spice |
 | `bin/heimap layout` | sizes | build/layout/CELL.tcl, build/gds/CELL.gds, the whole cell after its sub-cells |
 | `bin/heimap wiring CELL EXTRACTED` | an extracted netlist of the cell | tables/wiring/CELL.tsv, the wiring capacitance per pair of nets |
+| `bin/heimap waveform RECORD MAP BITS ?-into FILE?` | a calibration record of the map bench | the gate waveform VNON(t) of one cycle for tent, logistic or neuron, ideal (0) or quantized to 7 or 5 bits |
 
-A bad specification stops the tool with one line before anything is written. It is refused for a missing or unknown key, a garbled dict, a value of the wrong kind, a gate range outside the tables, a window that the delay stages cannot give, a kit other than ihp-sg13g2, a timing budget that does not fit one cycle, or a VREF and swing that put PM less than 100 mV under the lowest supply or PL at or below VSS. Auto-zero with the start of the ramp takes 12.5% of the cycle and the hold 11.5%, and the remaining 76% must hold a ramp window of 1.4 times full_scale_ns followed by the sampling window window_ns.
+A bad specification stops the tool with one line before anything is written. It is refused for a missing or unknown key, a garbled dict, a value of the wrong kind, a gate range outside the tables, a window that the delay stages cannot give, a kit other than ihp-sg13g2, a timing budget that does not fit one cycle, or a VREF and swing that put PM less than 100 mV under the lowest supply or PL at or below VSS. Auto-zero with the start of the ramp takes 12.5% of the cycle and the hold 6.5%, and the remaining 81% must hold a ramp window of 1.4 times full_scale_ns followed by the sampling window window_ns. After sizing, the timing invariant holds a pulse of x = 1.10 inside the ramp window and its sample before SW_INV at every corner, with the pedestal predicted from a transient of the drawn whole cell with the wiring of its extraction.
 
 ## Sign-off
 
 The project is signed off by `signoff`, the machine's sign-off command, which must be installed for `make signoff` and CI. `signoff run signoff/cscg.toml` checks DRC, LVS and extraction of every drawn cell, runs the benches of bench/ on the extracted netlists at tt, ss and ff, compares the locked limits of `signoff/cscg.limits.toml`, and plants the faults of tests/faults/. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The benches ramp, supply, whole_cases and whole_release run the extracted whole cell through its own phase logic. Their plans and figures are in doc/whole_cell_benches.md, and the whole cell's note is doc/cscg.md.
+
+The bench map calibrates each die and runs the tent, logistic or neuron map on the gate waveform that `heimap waveform` builds from the calibration. Its precision is taken against the numpy maps of bench/maps.py, written apart from the tool's own map code. doc/precision.md gives its design and figures, and `python3 bench/plot_map.py` draws a return map from the pairs that a run leaves in its folder.
 
 Every simulation runs on ngspice's KLU solver except the noise analyses, which ngspice 45 runs only on its sparse solver, and the comparator noise bench, which keeps the sparse solver throughout. KLU is set for signoff's runs under [spice] in signoff/cscg.toml and for the tool's runs in the start-up file that it writes beside each deck. The bench solver holds KLU against the sparse solver on the extracted whole cell in every signoff run. Two more benches have no row and run only through `signoff sim`: steps compares step controls against a fine reference, and levers measures what the wiring's RC nodes and the logic's devices cost. `tclsh bench/figures.tcl BEFORE AFTER` lists every figure of two signoff runs side by side. doc/solver.md gives the figures and the CPU budget of the map runs.
 
@@ -144,5 +147,6 @@ Every simulation runs on ngspice's KLU solver except the noise analyses, which n
 | IHP SG13G2 PDK 0.3.0 under PDK_ROOT | PSP models, OSDI libraries, Magic technology and device generators |
 | Magic 8.3 | layout from the kit's device generators |
 | Netgen, KLayout | run by signoff for LVS and DRC |
+| Python 3 with numpy, pytest and matplotlib | the reference maps and precision of bench/maps.py, their tests, the return-map plot |
 
-No Python is used yet, so there is no pytest suite. The PDK must lie under PDK_ROOT (default /opt/pdk), and ngspice needs PDK=ihp-sg13g2, which the tool sets itself.
+CI installs numpy, pytest and matplotlib with pip where python3 lacks them. The PDK must lie under PDK_ROOT (default /opt/pdk), and ngspice needs PDK=ihp-sg13g2, which the tool sets itself.

@@ -97,8 +97,8 @@ The comparator draws more than I1's bias. The restoring inverter is skewed to sw
 | auto-zero | 0 to 20 | I1 closed on itself at the auto-zero level, and both restoring inverters near their switching points |
 | start | 20 to 25 | P1 falling once the offset sink is on, then settling after the step at SW_STT |
 | ramp | 25 to the end of the pulse | I1 as P1 follows PR down, and the restoring inverters as P1 reaches its crossing |
-| rest | end of the pulse to 175 | the decision, then I1 and the restoring inverter with P1 at its rest level |
-| hold | 175 to 200 | I1 with P1 pulled to VSS, at nearly the full supply across the input PMOS, and P1's rise back to auto-zero |
+| rest | end of the pulse to 185 | the decision, then I1 and the restoring inverter with P1 at its rest level |
+| hold | 185 to 200 | I1 with P1 pulled to VSS, at nearly the full supply across the input PMOS, and P1's rise back to auto-zero |
 
 ### Normal operation
 

@@ -24,9 +24,9 @@ The phase inputs at 5 MHz are these. They keep their share of the cycle at other
 |---|---|---|
 | SW_RST | 0 to 20 | auto-zero of I1, S1 closed, arms the PWM latch |
 | SW_INIT | 0 to 20, in the cycles that need it | VINIT onto PL |
-| SW_STT | 22 to 165 | S2 closed, PL back to VREF, step onto PM |
-| SW_COMP | 25 to 165 | starts the ramp and PWM_OUT |
-| SW_INV | 175 to 198 | holds the comparator |
+| SW_STT | 22 to 175 | S2 closed, PL back to VREF, step onto PM |
+| SW_COMP | 25 to 175 | starts the ramp and PWM_OUT |
+| SW_INV | 185 to 198 | holds the comparator |
 
 Within a cycle the cell orders itself. At the crossing S1 closes and PWM_OUT and the ramp fall. S2 opens one delay stage later, once S1 and S2 have brought PM and PL back to VREF, and the PPM generator's pulse, which steers the source into PL, starts as S2 has opened.
 

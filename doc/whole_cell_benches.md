@@ -17,9 +17,9 @@ Four command benches, ramp, supply, whole_cases and whole_release, run the whole
 |---|---|
 | SW_RST | 0 to 20 |
 | SW_INIT | 0 to 20 of the cycles that a bench chooses |
-| SW_STT | 22 to 165 |
-| SW_COMP | 25 to 165 |
-| SW_INV | 175 to 198 |
+| SW_STT | 22 to 175 |
+| SW_COMP | 25 to 175 |
+| SW_INV | 185 to 198 |
 
 The phases keep their share of the cycle at other rates. The rate is the row's `rate_mhz` where signoff sets one, else the specification's update rate.
 
@@ -29,12 +29,12 @@ The decks set `reltol=1e-4`, a longest step of 1 ns, 1 TOhm shunts on every node
 
 | bench | cycles | plan | figures |
 |---|---|---|---|
-| ramp | 4 | a lead cycle at VREF - 0.5 swing, then SW_INIT sets PL to VREF - 0.1, 0.2 and 1.0 swing, one cycle each, VNON at the bottom of the gate range | pedestal_ns, full_scale_ns, full_scale_error_pct |
+| ramp | 4 | a lead cycle at VREF - 0.5 swing, then SW_INIT sets PL to VREF - 0.1, 0.2 and 0.8 swing, one cycle each, VNON at the bottom of the gate range | pedestal_ns, pedestal_error_pct, full_scale_ns, full_scale_error_pct |
 | supply | 16 | SW_INIT in the first cycle at VREF - 0.5 swing, then 16 gate levels spread evenly over the gate range in bit-reversed order | idd_vdd_ua, idd_vref_ua, idd_bias_ua, idd_ua, idd_error_pct, valid_cycles, window_overruns |
 | whole_cases | 7 | the first two cases below | pulses_per_cycle, extra_pulses, restart_margin_ns |
 | whole_release | 2 | the release steps below | injection_own_lsb and each release step |
 
-The pedestal is the intercept of the widths at 0.1 and 0.2 swing, and the full scale is the width at one swing less the pedestal. The lead cycle is there because the first cycle starts from the operating point, and its pulse ran about 1 ns longer at tt than the same step in a later cycle.
+The pedestal is the intercept of the widths at 0.1 and 0.2 swing, and the full scale is the width at 0.8 swing less the pedestal, divided by 0.8. A whole swing ended its pulse after the ramp window at ss, where the fall of SW_STT cut it, so the earlier full scale at ss read a cut pulse. The bench now refuses a pulse that ends within 2 ns of the window's end. The lead cycle is there because the first cycle starts from the operating point, and its pulse ran about 1 ns longer at tt than the same step in a later cycle.
 
 The supply figure is the mean current that VDD, VREF and the bias supply deliver over the 16 cycles, each counted positive when it delivers and with its sign otherwise. The bench says whether VREF delivers or sinks. The 16 levels come from `heimap::supply::levels`, which the tool's prediction reads too. Where predicted.json holds no corner at the run's conditions, as under the row supply_current at 1.2 V, the bench prints no error figure.
 
@@ -49,6 +49,16 @@ PM, PL, S1 and S2 are probed inside the cell by name, or on one of their pieces 
 ## Figures of the extracted cell
 
 The figures below were measured by `signoff run signoff/cscg.toml` on commit 43b616e, on the netlist extracted with R and C. The supply bench's currents did not change in `signoff sim signoff/cscg.toml supply --corner tt,ss,ff` on commit 905820c, whose tool predicts the supply anew, and the predictions and errors are those of that run.
+
+After the ramp window was lengthened to 175 ns and the hold moved to 185 ns, and with the full scale taken from 0.8 swing, `signoff sim signoff/cscg.toml ramp --corner tt,ss,ff` on commit 9c620b6 read the figures below. The tool's pedestal is now predicted from the drawn whole cell with its extracted wiring (doc/comparator.md). The full scale at ss lies 8.8% over the tool's, close to the row's 10%, where the cut pulse had read 1.1%.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pedestal_ns (predicted) | 22.77 (22.88) | 29.84 (29.29) | 17.62 (17.44) |
+| full_scale_ns (predicted) | 106.80 (100.61) | 123.63 (113.65) | 88.07 (87.49) |
+| full_scale_error_pct | 6.15 | 8.77 | 0.66 |
+
+The earlier figures of the table below were read with the old edges and the cut whole swing.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
