@@ -436,6 +436,103 @@ proc map::run {} {
     cycles::account
 }
 
+# SECOND SIMULATION AT ONE POINT
+
+# A PWL's value at a time, from its points {time level}
+proc map::level_at {points time} {
+    set before [lindex $points 0]
+    foreach point $points {
+        lassign $point t v
+        if {$t >= $time} {
+            lassign $before t0 v0
+            if {$t <= $t0} { return $v }
+            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set before $point
+    }
+    lindex $points end 1
+}
+
+# The width that the transfer record gives a gate level, by straight lines
+# between its levels
+proc map::transfer_width {record gate} {
+    set levels [dict get $record levels]
+    if {$gate < [lindex $levels 0 0] || $gate > [lindex $levels end 0]} {
+        heimap::fail "gate level $gate lies outside the calibration's levels"
+    }
+    foreach low [lrange $levels 0 end-1] high [lrange $levels 1 end] {
+        lassign $low v0 w0
+        lassign $high v1 w1
+        if {$gate <= $v1} { return [expr {$w0 + ($w1 - $w0) * ($gate - $v0) / ($v1 - $v0)}] }
+    }
+}
+
+# The map cycle whose width lies nearest a chosen x among the measured ones
+proc map::chosen_cycle {judged settling pedestal full_scale goal} {
+    set best {}
+    for {set index [expr {$settling - 1}]} {$index < [llength $judged] - 1} {incr index} {
+        lassign [lindex $judged $index] valid width
+        lassign [lindex $judged [expr {$index + 1}]] next_valid
+        if {!$valid || !$next_valid} continue
+        set distance [expr {abs(($width - $pedestal) / $full_scale - $goal)}]
+        if {$best eq {} || $distance < [lindex $best 1]} { set best [list $index $distance] }
+    }
+    if {$best eq {}} { heimap::fail "no valid map cycle to check" }
+    lindex $best 0
+}
+
+# A calibration and a short map at the run's corner, then two cycles that
+# start from the width of one map cycle with the gate held at the level that
+# the waveform had at the centre of that cycle's window. The second cycle's
+# width is held against the map's next width and the transfer record's.
+proc map::check {} {
+    variable counts
+    variable tolerance
+    set settings [bench::settings]
+    set spec [bench::specification $bench::predicted]
+    set corner [bench::predicted_corner $bench::predicted $settings]
+    set figures [bench::prediction $bench::predicted $corner {dt_ns c2_ff cpl_ff iramp_ua}]
+    set header [heimap::read_file [dict get $settings header]]
+    set numeric [file join [dict get $settings dir] numeric_header.spice]
+    heimap::write_file $numeric [numeric_header $header]\n
+    set settings [dict replace $settings header $numeric]
+    set period [cycles::period [dict get $spec update_rate_mhz]]
+    set ports [cycles::ports [heimap::read_file [dict get $settings netlist]] $cycles::cell]
+    set width [dict get [heimap::netlist::read_sizes $map::sizes] cscg_sampler source w]
+    lassign [dict get $counts stretch] settling measured
+
+    set record [calibrate $settings $spec $ports $period $figures $width [dict get $spec calibration_levels] calibration]
+    set points [thin [heimap::waveform::build $record tent 0] $tolerance]
+    lassign [orbit $settings $spec $ports $period $record tent 0 [expr {$settling + $measured}] $settling map] judged
+    set pedestal [expr {[dict get $record pedestal_ns] * 1e-9}]
+    set full [expr {[dict get $record full_scale_ns] * 1e-9}]
+    set index [chosen_cycle $judged $settling $pedestal $full 0.25]
+    set width_ns [expr {[lindex $judged $index 1] * 1e9}]
+    set next_ns [expr {[lindex $judged [expr {$index + 1}] 1] * 1e9}]
+    set centre [expr {[dict get $record pwm_rise_ns] + $width_ns + [dict get $record delay_ns] + [dict get $record window_ns] / 2.0}]
+    set gate [level_at $points $centre]
+
+    set vinit [expr {[dict get $spec vref] - ($width_ns - [dict get $record pedestal_ns]) / [dict get $record per_swing_ns] * [dict get $spec swing]}]
+    set plan [dict create count 2 vnon [list $gate $gate] init [dict create 0 [format %.6g $vinit]] cards $map::cards]
+    set rows [cycles::run $settings $spec $ports $period $plan held "one point of the map on $cycles::cell"]
+    set found [cycles::widths [cycles::single [cycles::pulses $rows $period 2 [dict get $settings vdd]] {0 1}]]
+    lassign [lmap value $found { expr {$value * 1e9} }] start_ns check_ns
+    set transfer_ns [transfer_width $record $gate]
+
+    puts stdout [format "map cycle %d: PWM_OUT %.3f ns, gate %.5f V at the window's centre %.3f ns into the cycle, next PWM_OUT %.3f ns" \
+        [expr {$index + 1}] $width_ns $gate $centre $next_ns]
+    bench::figure chosen_width_ns $width_ns
+    bench::figure started_width_ns $start_ns
+    bench::figure gate_v $gate
+    bench::figure map_next_width_ns $next_ns
+    bench::figure held_next_width_ns $check_ns
+    bench::figure transfer_width_ns $transfer_ns
+    bench::figure held_against_map_ns [expr {$check_ns - $next_ns}]
+    bench::figure held_against_transfer_ns [expr {$check_ns - $transfer_ns}]
+    cycles::account
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[lindex $::argv 0] eq "check"} { exit [bench::main { map::check }] }
     exit [bench::main { map::run }]
 }

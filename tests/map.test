@@ -295,4 +295,20 @@ test map-11.1 {a calibration deck and a map deck on one seed draw the same misma
         [expr {[llength [lsearch -all -inline -not -exact [lmap a $held b $other { expr {$a == $b} }] 1]] > 0}]
 } -result {1 1 1}
 
+# ONE POINT
+test map-12.1 {the transfer width is a straight line between the levels, and a gate outside them is refused} -body {
+    set record {levels {{0.3 20} {0.4 40} {0.5 70}}}
+    list [format %.6f [map::transfer_width $record 0.35]] [format %.6f [map::transfer_width $record 0.45]] [refused { map::transfer_width $record 0.55 }]
+} -result {30.000000 55.000000 {1 REFUSED}}
+
+test map-12.2 {the chosen cycle is the valid one nearest the goal, in either order} -body {
+    set judged [map::judge [plain_cycles {40 45.5 43 52 60}] $period]
+    set reversed [map::judge [plain_cycles {60 52 43 45.5 40}] $period]
+    list [map::chosen_cycle $judged 1 20e-9 100e-9 0.25] [map::chosen_cycle $reversed 1 20e-9 100e-9 0.25]
+} -result {1 3}
+
+test map-12.3 {a PWL is read between its points and held past its ends} -body {
+    list [map::level_at {{0 0.2} {10 0.4}} 5] [map::level_at {{0 0.2} {10 0.4}} 12] [map::level_at {{1 0.2} {10 0.4}} 0]
+} -result {0.30000000000000004 0.4 0.2}
+
 cleanupTests
