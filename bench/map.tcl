@@ -28,6 +28,15 @@ namespace eval map {
     # of 10 pA ran all five and moved the calibration widths at tt by 0.11 ns
     # at most, so the map's decks add it to the benches' options.
     variable cards {".options abstol=1e-11"}
+    # Two of 120 mismatch samples still stopped with it, at the same piece of
+    # VSS. A run that stops there is run again with 100 pA, which ran both and
+    # moved a first update by 0.03 ns at tt, and then on the sparse solver,
+    # which ran both too at four times the CPU. Every attempt's cycles count.
+    variable fallbacks {
+        {".options abstol=1e-10"}
+        {".options abstol=1e-10" ".options sparse"}
+    }
+    variable retries 0
     variable python python3
     variable sizes [file join $heimap::output sizes.tcl]
     variable maps [file join [file dirname [file normalize [info script]]] maps.py]
@@ -326,10 +335,30 @@ proc map::precision {path map} {
 
 # RUNS
 
+# A run of a plan, run again with each fallback while ngspice stops on too
+# small a time step. Any other failure stops the bench.
+proc map::simulate {settings spec ports period plan name title} {
+    variable fallbacks
+    variable retries
+    set attempts [concat [list [dict get $plan cards]] $fallbacks]
+    foreach cards $attempts index [cycles::indices [llength $attempts]] {
+        dict set plan cards $cards
+        if {![catch {cycles::run $settings $spec $ports $period $plan $name $title} rows options]} { return $rows }
+        if {![regexp {Timestep too small; time = ([-+0-9.eE]+)} $rows -> time] || $index == [llength $attempts] - 1} {
+            return -options $options $rows
+        }
+        set folder [dict get $settings dir]
+        file rename -force [file join $folder $name.log] [file join $folder ${name}_stopped_[expr {$index + 1}].log]
+        incr retries
+        puts stdout [format "%s: ngspice gave up at %.4g us with %s, run again with %s" $name [expr {$time * 1e6}] \
+            [join $cards {, }] [join [lindex $attempts [expr {$index + 1}]] {, }]]
+    }
+}
+
 proc map::calibrate {settings spec ports period figures width count name} {
     set levels [levels $figures $spec $width $count]
     set plan [calibration_plan $spec $levels]
-    set rows [cycles::run $settings $spec $ports $period $plan $name "calibration of $cycles::cell"]
+    set rows [simulate $settings $spec $ports $period $plan $name "calibration of $cycles::cell"]
     set found [cycles::pulses $rows $period [dict get $plan count] [dict get $settings vdd]]
     record $found $period $spec $levels [dict get $settings corner]
 }
@@ -339,7 +368,7 @@ proc map::orbit {settings spec ports period record map bits count settling name}
     variable tolerance
     set points [thin [heimap::waveform::build $record $map $bits] $tolerance]
     set plan [map_plan $points $count $period [start_level $record $spec]]
-    set rows [cycles::run $settings $spec $ports $period $plan $name "$map map on $cycles::cell"]
+    set rows [simulate $settings $spec $ports $period $plan $name "$map map on $cycles::cell"]
     set found [cycles::pulses $rows $period $count [dict get $settings vdd]]
     set judged [judge $found $period]
     set full [expr {[dict get $record full_scale_ns] * 1e-9}]
@@ -433,6 +462,7 @@ proc map::run {} {
         }
         bench::figure uncalibrated_precision_bits $uncalibrated
     }
+    bench::figure retries $map::retries
     cycles::account
 }
 
@@ -514,7 +544,7 @@ proc map::check {} {
 
     set vinit [expr {[dict get $spec vref] - ($width_ns - [dict get $record pedestal_ns]) / [dict get $record per_swing_ns] * [dict get $spec swing]}]
     set plan [dict create count 2 vnon [list $gate $gate] init [dict create 0 [format %.6g $vinit]] cards $map::cards]
-    set rows [cycles::run $settings $spec $ports $period $plan held "one point of the map on $cycles::cell"]
+    set rows [simulate $settings $spec $ports $period $plan held "one point of the map on $cycles::cell"]
     set found [cycles::widths [cycles::single [cycles::pulses $rows $period 2 [dict get $settings vdd]] {0 1}]]
     lassign [lmap value $found { expr {$value * 1e9} }] start_ns check_ns
     set transfer_ns [transfer_width $record $gate]

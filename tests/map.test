@@ -311,4 +311,48 @@ test map-12.3 {a PWL is read between its points and held past its ends} -body {
     list [map::level_at {{0 0.2} {10 0.4}} 5] [map::level_at {{0 0.2} {10 0.4}} 12] [map::level_at {{1 0.2} {10 0.4}} 0]
 } -result {0.30000000000000004 0.4 0.2}
 
+# RUNS AGAIN
+# ngspice stands in as a procedure that stops on a small time step for the
+# first given number of attempts, or fails otherwise
+proc stopping_run {stops other} {
+    set ::attempts {}
+    proc cycles::run {settings spec ports period plan name title} [format {
+        lappend ::attempts [dict get $plan cards]
+        heimap::write_file [file join [dict get $settings dir] $name.log] "log"
+        if {%s} { heimap::fail "ngspice failed on deck.sp: another failure" }
+        if {[llength $::attempts] <= %d} {
+            heimap::fail "ngspice failed on deck.sp: doAnalyses: TRAN:  Timestep too small; time = 1.68836e-06, timestep = 1.25e-21: trouble with node \"xdut.vss\""
+        }
+        return rows
+    } $other $stops]
+}
+
+proc with_stopping_run {stops other} {
+    rename cycles::run saved_cycles_run
+    stopping_run $stops $other
+    set map::retries 0
+    set folder [file join $::scratch_root stopping]
+    file mkdir $folder
+    set code [catch {map::simulate [dict create dir $folder] {} {} 200e-9 [dict create cards $map::cards] map title} result]
+    rename cycles::run {}
+    rename saved_cycles_run cycles::run
+    list $code $result $map::retries [llength $::attempts] [join [lindex $::attempts end] "; "]
+}
+
+test map-13.1 {a run that stops on a small time step once is run again with 100 pA} -body {
+    with_stopping_run 1 0
+} -result {0 rows 1 2 {.options abstol=1e-10}}
+
+test map-13.2 {twice, and it runs on the sparse solver} -body {
+    with_stopping_run 2 0
+} -result {0 rows 2 3 {.options abstol=1e-10; .options sparse}}
+
+test map-13.3 {a run that stops on every attempt fails} -body {
+    lrange [with_stopping_run 3 0] 0 0
+} -result 1
+
+test map-13.4 {another failure is not run again} -body {
+    lrange [with_stopping_run 0 1] 2 3
+} -result {0 1}
+
 cleanupTests
