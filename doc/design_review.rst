@@ -44,17 +44,17 @@ First review
      - serious
      - The precision fault shared the saturation fault's patch in the sizing code, so the build stopped and nothing was caught.
      - Two faults. The saturation fault halves the width in the sizing code. The precision fault halves it where the netlist and layout are written.
-     - *Covered* for the saturation fault, half_source_width_saturation, which ``heimap size`` catches. *Later* for half_source_width_precision, which needs the map bench.
+     - *Covered* for the saturation fault, half_source_width_saturation, which ``heimap size`` catches. *Open* for half_source_width_precision: the tent precision row does not catch it (see R12), and the same patch is caught by the source reach row as the fault half_source_width_reach.
    * - R7
      - serious
      - The reserve was sized from the tt window, so a halved source still reached the tent's peak at tt and ff.
      - The source is sized on charge at every corner for a least reach of 1.2, and the reach is printed at every corner.
-     - *Covered* for the sizing: test sampler-6 and the printed reach. *Later* for the precision faults. The fault dropped_ppm_stage is to remove one of the two delay stages of the PPM generator, which cuts dt roughly in half. Only the tent precision row of the whole cell can catch it, so it is planted with that row, and its pending row stays until then.
+     - *Covered* for the sizing: test sampler-6 and the printed reach. The fault dropped_ppm_stage removes the second delay stage of the PPM generator, dt falls to about half, and the map's reach to 0.54 to 0.61, which the tent precision row catches with 1.4 to 2.7 bits. The halved source keeps a reach of 0.89 to 0.98 at tt, ss and ff, since the extracted source reaches 1.6 to 2.2 there and only the ss cold crossing sits near 1.2, so the map keeps over 6 bits (R12).
    * - R8
      - serious
      - Evenly spread calibration levels asked for samples of up to 1.9 of full scale at ss, driving PL toward VSS.
      - A search per die for the level that gives x = 1.05, and a plain failure when it lies outside the gate range.
-     - *Later*, with the calibration.
+     - *Replaced* by R11. The levels are spread in predicted x up to 1.10, and the timing budget holds x = 1.10 inside the window (R16). No search is made.
    * - R9
      - serious
      - S1 carried the whole sample current, and its drop was in no budget. A 1 um gate took PL near 0 V at ss.
@@ -74,17 +74,17 @@ First review
      - minor
      - A pedestal measured at zero input may give no pulse.
      - T0 is the intercept of two small steps.
-     - *Later*, with the calibration.
+     - *Covered.* The calibration's pedestal cycles, test map-8.1 on hand-made widths and map-8.2 for steps that give no longer pulse.
    * - M3
      - minor
      - The update rate had no slack at 5 MHz.
      - The rate is the clock rate times the share of valid cycles.
-     - *Later*, with the map bench.
+     - *Covered.* Tests map-4.1 to map-4.7, one missed cycle in 35 giving 4.86 MHz among them, and the row update_rate, met at tt, ss and ff.
    * - M4
      - minor
      - The 10 MHz tent precision falls near 5.9 bits at ss because the window averages the peak.
      - The row stays a printed stretch row.
-     - *Later*. See also case S3 below.
+     - *Measured, not met.* The map bench at 10 MHz gave 4.7 bits and 8.9 MHz at ss, and 8.0 and 8.1 bits at tt and ff. See also case S3 below.
    * - M5
      - minor
      - The source's floor current at ff and 125 C put tent outputs below 0.12 out of reach.
@@ -182,3 +182,42 @@ These cases were found by running the whole-cell benches by hand on a stand-in s
      - The extraction numbers the RC pieces in a new order in each run. With the benches' steps that order alone moves a PWM_OUT width by up to 0.2 ns over three cycles, and the sparse solver stopped at ff with some orders.
      - The binding solver row compares the solvers with fine steps. The scatter is counted in the benches' accuracy.
      - Open. The stretch row solver_agreement_bench prints it.
+
+Map bench
+---------
+
+These findings come from the plan's review of the map bench's calibration and budget, and R16 from measuring the extracted cell. The figures are those of the precision note, from ``signoff sim signoff/cscg.toml map --corner tt,ss,ff`` on commit 4a38e61.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - State
+   * - R11
+     - Levels spread evenly in gate voltage fell where the source is off, and the inversion error exceeded its share.
+     - The levels are spread evenly in the x that the tables predict, from 0.04 to 1.10. The quantized waveforms span the levels for x = 0 and x = 1.05.
+     - *Covered.* Tests map-7.1 to map-7.3 hold the spread, the waveform tests hold the inversion on a straight line, a cubic and a dead zone, and the tent rows are met at tt, ss and ff with 7.6 to 8.5 bits.
+   * - R12
+     - A halved source or a dropped PPM stage would stop the calibration, a crash and no catch.
+     - The bench prints the reach, clips the waveform to the gate range, runs the map and prints its precision, and exits non-zero only when a simulation fails or its input is garbled.
+     - *Covered* for the bench: test map-10.1 prints the reach of 1.040 and a precision and exits 0, map-10.3 and map-10.4 stop on a garbled header and record. dropped_ppm_stage is caught by the tent precision row. *Open* for half_source_width_precision, which the row does not catch, see R7.
+   * - R13
+     - The CI budget left out runs and met 60 minutes only on eight cores.
+     - Every simulated cycle is counted and printed. The reused calibration runs only on the binding rows and under make mc.
+     - *Measured, does not hold on two cores.* The map runs cost 4.0 s to 7.1 s per cycle with other runs on the machine, about 17,900 s of CPU for all map rows, so two cores need well over 100 minutes. The CI times are in the closing figures of each landing.
+   * - R14
+     - The plan's switch currents at ss and ff were stale.
+     - The reach rule per corner.
+     - *Covered* by the rows source_reach and source_reach_cold.
+   * - R15
+     - The bifurcation sweep was too coarse for the period-3 window.
+     - Steps of 0.001 with 30 settling and 32 recorded updates.
+     - *Later.* The sweep is not built, and its row stays listed.
+   * - R16
+     - The timing budget did not close at ss after extraction: the tent's peak ended its window after SW_INV.
+     - The ramp window runs to 175 ns and the hold from 185 ns. The tool predicts the pedestal from three cycles of the whole cell as drawn with the wiring of its extraction, and its timing invariant holds x = 1.10 and its sample inside the budget at every corner.
+     - *Covered.* Tests pedestal-* hold the check just inside and past both limits and the prediction against the extracted pedestal. The row pedestal_prediction reads 0.5%, 1.9% and 1.0%, and update_rate is met at ss, where the sample after x = 1.10 ends 6.0 ns before SW_INV.
+

@@ -1,0 +1,144 @@
+# Precision of the map
+
+The map bench measures the return map of the extracted cscg, the figure that the whole project exists for. Each run calibrates the die it simulates, builds the gate waveform of the map from that calibration, and runs the map from x = 0.3. The precision is taken against the reference maps of `bench/maps.py`, written in numpy apart from the tool's own map code in lib/heimap/waveform.tcl.
+
+## Design
+
+### Calibration
+
+A calibration takes two pedestal cycles and one cycle per calibration level, 10 cycles with the default 8 levels.
+
+| cycles | drive | gives |
+|---|---|---|
+| 1 and 2 | SW_INIT at VREF - 0.2 and VREF - 0.1 swing | T0 as the intercept of the two widths, and the width per swing |
+| 2 to 9 | VNON held at level k through cycle k + 1 | G(V), the width in the next cycle |
+| all | | dt, the PWM_OUT rise within the cycle and the delay from the PWM_OUT fall to the PPM_OUT rise, read at the pins |
+
+The levels are spread evenly in the x that the tables predict at the corner, from 0.04 to 1.10. The prediction is the source current of the tables at VREF - swing / 2, over the predicted dt, C2, Cpl and Iramp. A level that the prediction cannot reach is held at the top of the gate range. The record is written as calibration.tcl in the run's folder.
+
+The state is x = (T - T0) / Tfs with Tfs the specification's full_scale_ns at every corner. A pulse of x = 1.10 therefore ends 110 ns after T0 at every corner, and the corner's own ramp slope sets only the voltage on C2.
+
+### Waveform
+
+`heimap waveform` inverts G by monotone cubic interpolation of V against width. Levels whose widths rise by 0.05 ns or less are merged, with the highest kept, so a dead zone below the threshold gives a function. The waveform of one cycle is VNON(t_c) = G^-1(T0 + Tfs f(x)), evaluated at the window's centre t_c = rise + T + delay + dt / 2 and clipped to the gate range. The quantized forms hold it in 2^b steps over Tfs and round it to 2^b levels between the gate levels for x = 0 and x = 1.05.
+
+The bench keeps a PWL point only where dropping it would move the gate by more than 0.2 mV, about 38 points per cycle for the ideal tent. The map's cycles then cost what the calibration's cost, 4.3 s and 4.4 s per cycle at tt in one run. The 7-bit forms keep their 256 step edges and cost 6.2 s to 7.1 s per cycle.
+
+### Map run and figures
+
+The first map cycle starts from SW_INIT at the width of x = 0.3, and the waveform drives VNON in every cycle. A cycle is valid when it holds one PWM_OUT pulse that ends more than 2 ns before the ramp window's end and one PPM_OUT pulse that ends before SW_INV rises.
+
+| figure | meaning |
+|---|---|
+| precision_bits | -log2 of the RMS of x(n+1) - f(x(n)) over the measured pairs, f from bench/maps.py |
+| pass_5bit | 1 when precision_bits is at least 5 |
+| update_rate_mhz | the clock rate times the share of valid map cycles |
+| reach | the x of the top calibration level |
+| rms_error, pairs | the RMS error and the pairs it was taken over |
+| pedestal_ns, window_ns, delay_ns | the calibration's T0, dt and PPM delay |
+| calibration_cycles, settling_updates, measured_updates | the run's counts |
+| uncalibrated_precision_bits | the precision with the tt calibration without mismatch reused, on the binding runs and under `make mc` |
+| retries | runs made again after ngspice gave up on a small time step |
+| cycles, cpu_per_cycle_s, cpu_seconds | every simulated cycle and its CPU |
+
+| run | settling updates | measured updates | cycles |
+|---|---|---|---|
+| binding rows and the faults on them | 3 | 32 | 45, and 45 more at ss and ff for the reused calibration |
+| a mismatch sample | 2 | 12 | 24 |
+| a stretch row | 2 | 16 | 28 |
+| `make long`, 12 levels | 3 | 512 | 529 |
+
+A mismatch sample is told apart by the header that signoff gives it. Its .lib sections end in _mismatch and SIGNOFF_SEED is set. A header with one and not the other stops the bench. The binding run is the tent map, ideal, at the specification's rate. At another rate IBIAS scales with the rate, so the full scale keeps its share of the cycle.
+
+The reused calibration runs the same netlist on a header rewritten to the typical sections, 27 C and the nominal supply, and its x is read with the tt T0. At tt without mismatch it is the run's own calibration, so the figure is the calibrated one.
+
+### Solver settings
+
+The decks keep the benches' step control and add an absolute current tolerance of 10 pA. With the default 1 pA, 5 of 40 mismatch samples at tt stopped on a time step too small at a piece of VSS under the ramp's mirror, and 10 pA ran all five, moving the calibration widths at tt by 0.11 ns at most. With 10 pA, 2 of 120 samples still stopped in their map runs. A run that stops there is run again with 100 pA and then on the sparse solver, and both ran the two samples. Every attempt's cycles are counted.
+
+signoff writes each parameter of the row into the header, the map's name too, and ngspice stops on `.param map=tent`. The decks therefore include a copy of the header without parameters that are not numbers.
+
+## Results
+
+The figures below come from `signoff sim signoff/cscg.toml map --corner tt,ss,ff -j 6` on commit 4a38e61, which ran every row of the map bench, 150 runs and about 3,860 cycles, in 51 minutes beside other work. That commit had no retries, so two mismatch samples gave no figure.
+
+### Binding rows
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| precision_bits | 7.59 | 7.92 | 8.53 |
+| uncalibrated_precision_bits | 7.59 | 2.46 | 3.45 |
+| update_rate_mhz | 5 | 5 | 5 |
+| reach | 1.046 | 1.112 | 0.985 |
+| pedestal_ns | 22.31 | 29.04 | 16.92 |
+| window_ns | 5.02 | 7.70 | 3.47 |
+| cpu_per_cycle_s | 4.59 | 4.36 | 4.90 |
+
+The rows update_rate and tent_precision are met at tt, ss and ff. Without its own calibration a die at ss or ff loses 4 to 5.5 bits. The reach falls short of 1.05 at tt and ff, since the tables predict a little more current than the extracted source gives, and the bench runs on the clipped waveform. The tent needs x = 0.98 at most.
+
+![Return map of the tent](precision/tent.png)
+
+The plot is drawn by `python3 bench/plot_map.py --map tent --out doc/precision/tent.png doc/precision/tent_tt.txt doc/precision/tent_ss.txt doc/precision/tent_ff.txt` from the pairs of the three binding runs, copied from their run folders with the run named in each file.
+
+### Error budget
+
+| source | plan (% of full scale) | measured |
+|---|---|---|
+| inversion between calibration levels | 0.2 | within the rest below |
+| dt smoothing of the tent's peak | 0.6 | RMS 0.83%, 0.68% and 0.18% at tt, ss and ff over the pairs within 0.06 of x = 0.5 (6, 6 and 2 pairs) |
+| comparator noise and kT/C | 0.1 | not in the map runs, which simulate without noise; 137 uV and 125 uV at tt from their benches, 0.07% and 0.06% of the 0.2 V swing |
+| injection, settling and memory | 0.6 | RMS 0.42%, 0.32% and 0.28% over the other pairs, with a mean of -0.34%, -0.19% and -0.14% |
+| total | 0.77 | 0.52%, 0.41% and 0.27% |
+
+The measured total lies under the plan's at every corner. Part of the rest is a constant offset, the map's mean falling 0.14% to 0.34% under f. The peak is worst at tt, where one pair at x = 0.50 lay 1.8% under the tent's 0.98.
+
+### Mismatch
+
+| corner | samples with a figure | passing 5 bits | least precision (bits) |
+|---|---|---|---|
+| tt | 39 of 40 | 39 | 7.01 |
+| ss | 39 of 40 | 39 | 6.08 |
+| ff | 40 of 40 | 40 | 6.39 |
+
+Sample 13 at tt and sample 22 at ss stopped on a time step too small in their map runs. Both ran with the fallbacks, which came after this run, and the row tent_precision_mc was then judged in the clean-clone CI run.
+
+### Stretch rows
+
+| map | bits | tt | ss | ff |
+|---|---|---|---|---|
+| tent | 0 at 10 MHz | 8.01, 10 MHz | 4.68, 8.89 MHz | 8.13, 10 MHz |
+| tent | 7 | 8.29 | 8.74 | 8.92 |
+| tent | 5 | 7.02 | 7.09 | 6.88 |
+| logistic | 0 | 7.76 | 6.79 | 7.58 |
+| logistic | 7 | 7.43 | 6.98 | 8.53 |
+| logistic | 5 | 6.56 | 5.09 | 6.77 |
+| neuron | 0 | 7.80 | 7.20 | 8.44 |
+| neuron | 7 | 7.53 | 7.14 | 8.90 |
+| neuron | 5 | 6.38 | 6.31 | 6.98 |
+
+Every stretch row but the two at 10 MHz is met. At 10 MHz and ss, 2 of 18 map cycles were not valid and the precision fell to 4.7 bits. The window of 7.7 ns is 0.15 of the 50 ns full scale there, and the sample after the longest pulses leaves little of the shorter hold. The Lyapunov exponent of the 5-bit logistic map is not built, and its row stays listed.
+
+### One point against a second simulation
+
+The study map_check (`signoff sim signoff/cscg.toml map_check --corner tt`, on commit 6df22ca) calibrates, runs 18 map cycles, and takes the cycle nearest x = 0.25. It starts two cycles from that width with SW_INIT, with VNON held at the level that the waveform had at that cycle's window centre.
+
+| figure | value |
+|---|---|
+| chosen PWM_OUT width, map run | 44.13 ns |
+| the same width started from SW_INIT | 44.03 ns |
+| gate level at the window's centre | 0.4485 V |
+| next width, map run | 64.64 ns |
+| next width, gate held | 64.89 ns |
+| next width, transfer record between its levels | 65.40 ns |
+
+The held gate lands 0.25 ns from the map's next width, and the straight line between calibration levels 0.52 ns from the held gate. Both are well under the 20 ns that the next width moved by, so a factor of 2, a swapped edge or a wrong sense of the waveform would show.
+
+## CPU
+
+The map runs took 4.0 s to 5.5 s per cycle with other runs on the machine, and the 7-bit waveforms 5.7 s to 7.1 s. The whole command of the run above took 17,900 s of CPU, extraction included. The CI budget with these counts is given in the closing figures of the CI run, and the two-core time is over the 100 minutes allowed.
+
+## Known weaknesses
+
+- The fault half_source_width_precision is not caught by the tent precision row. The extracted source reaches 1.6 to 2.2 at tt, ss and ff, so half of it still clips only the top of the tent, and the map kept 6.6 to 8.5 bits. The source reach row catches the same patch.
+- The tables predict the top level's x about 5% high at tt, so the top level reached 1.045 where 1.10 was asked.
+- The tent precision at 10 MHz and ss misses, as the plan expected.
