@@ -18,11 +18,11 @@ proc judged {corner changes} {
 }
 
 # DEFAULT SPECIFICATION
-test sampler-1 {the default specification passes every invariant and prints the tables of the PPM generator, the sampler, the comparator, the init switch with the bias mirror, the supply and the comparator's phases at every corner} -body {
+test sampler-1 {the default specification passes every invariant and prints the tables of the PPM generator, the sampler, the comparator, the init switch with the bias mirror, the supply, the comparator's phases and the timing budget at every corner} -body {
     set into [fresh_folder default_size]
     lassign [run_heimap size -into $into] status output errors
     set corners [lmap line [split $output \n] {lindex $line 0}]
-    list $status [expr {[lsearch -all -inline -regexp $corners {^(tt|ss|ff|ss_cold|ff_hot)$}] eq [concat {*}[lrepeat 6 [heimap::corners::names]]]}] \
+    list $status [expr {[lsearch -all -inline -regexp $corners {^(tt|ss|ff|ss_cold|ff_hot)$}] eq [concat {*}[lrepeat 7 [heimap::corners::names]]]}] \
         [file exists [file join $into sizes.tcl]] [file exists [file join $into predicted.json]]
 } -result {0 1 1 1}
 
