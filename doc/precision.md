@@ -102,6 +102,8 @@ The measured total lies under the plan's at every corner. Part of the rest is a 
 
 Sample 13 at tt and sample 22 at ss stopped on a time step too small in their map runs. Both ran with the fallbacks, which came after this run, and the row tent_precision_mc was then judged in the clean-clone CI run.
 
+`make mc RUNS=3 CORNERS=ss` on commit 99a0708 printed the reused calibration beside each sample. The three samples gave 8.50, 6.95 and 8.90 bits calibrated and 2.12, 2.11 and 2.41 bits with the tt calibration, and the corner run 8.32 and 2.45 bits.
+
 ### Stretch rows
 
 | map | bits | tt | ss | ff |
