@@ -31,7 +31,7 @@ namespace eval map {
     # Two of 120 mismatch samples still stopped with it, at the same piece of
     # VSS. A run that stops there is run again with 100 pA, which ran both and
     # moved a first update by 0.03 ns at tt, and then on the sparse solver,
-    # which ran both too at four times the CPU. Every attempt's cycles count.
+    # which ran both too at four times the CPU.
     variable fallbacks {
         {".options abstol=1e-10"}
         {".options abstol=1e-10" ".options sparse"}
@@ -347,8 +347,13 @@ proc map::simulate {settings spec ports period plan name title} {
         if {![regexp {Timestep too small; time = ([-+0-9.eE]+)} $rows -> time] || $index == [llength $attempts] - 1} {
             return -options $options $rows
         }
+        # The stopped attempt's CPU and the cycles it reached are counted too.
         set folder [dict get $settings dir]
-        file rename -force [file join $folder $name.log] [file join $folder ${name}_stopped_[expr {$index + 1}].log]
+        set stopped [file join $folder ${name}_stopped_[expr {$index + 1}]]
+        file rename -force [file join $folder $name.log] $stopped.log
+        file rename -force [file join $folder $name.cpu] $stopped.cpu
+        set bench::cpu [expr {$bench::cpu + [heimap::child_seconds $stopped.cpu]}]
+        incr cycles::simulated [expr {int(ceil($time / $period))}]
         incr retries
         puts stdout [format "%s: ngspice gave up at %.4g us with %s, run again with %s" $name [expr {$time * 1e6}] \
             [join $cards {, }] [join [lindex $attempts [expr {$index + 1}]] {, }]]

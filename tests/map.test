@@ -319,6 +319,7 @@ proc stopping_run {stops other} {
     proc cycles::run {settings spec ports period plan name title} [format {
         lappend ::attempts [dict get $plan cards]
         heimap::write_file [file join [dict get $settings dir] $name.log] "log"
+        heimap::write_file [file join [dict get $settings dir] $name.cpu] "0m0.000s 0m0.000s\n1m2.500s 0m0.500s\n"
         if {%s} { heimap::fail "ngspice failed on deck.sp: another failure" }
         if {[llength $::attempts] <= %d} {
             heimap::fail "ngspice failed on deck.sp: doAnalyses: TRAN:  Timestep too small; time = 1.68836e-06, timestep = 1.25e-21: trouble with node \"xdut.vss\""
@@ -331,6 +332,8 @@ proc with_stopping_run {stops other} {
     rename cycles::run saved_cycles_run
     stopping_run $stops $other
     set map::retries 0
+    set bench::cpu 0.0
+    set cycles::simulated 0
     set folder [file join $::scratch_root stopping]
     file mkdir $folder
     set code [catch {map::simulate [dict create dir $folder] {} {} 200e-9 [dict create cards $map::cards] map title} result]
@@ -338,6 +341,11 @@ proc with_stopping_run {stops other} {
     rename saved_cycles_run cycles::run
     list $code $result $map::retries [llength $::attempts] [join [lindex $::attempts end] "; "]
 }
+
+test map-13.5 {a stopped attempt's CPU and the cycles it reached are counted} -body {
+    with_stopping_run 1 0
+    list $bench::cpu $cycles::simulated
+} -result {63.0 9}
 
 test map-13.1 {a run that stops on a small time step once is run again with 100 pA} -body {
     with_stopping_run 1 0

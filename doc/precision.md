@@ -54,7 +54,7 @@ The reused calibration runs the same netlist on a header rewritten to the typica
 
 ### Solver settings
 
-The decks keep the benches' step control and add an absolute current tolerance of 10 pA. With the default 1 pA, 5 of 40 mismatch samples at tt stopped on a time step too small at a piece of VSS under the ramp's mirror, and 10 pA ran all five, moving the calibration widths at tt by 0.11 ns at most. With 10 pA, 2 of 120 samples still stopped in their map runs. A run that stops there is run again with 100 pA and then on the sparse solver, and both ran the two samples. Every attempt's cycles are counted.
+The decks keep the benches' step control and add an absolute current tolerance of 10 pA. With the default 1 pA, 5 of 40 mismatch samples at tt stopped on a time step too small at a piece of VSS under the ramp's mirror, and 10 pA ran all five, moving the calibration widths at tt by 0.11 ns at most. With 10 pA, 2 of 120 samples still stopped in their map runs. A run that stops there is run again with 100 pA and then on the sparse solver, and both ran the two samples. The stopped attempt's CPU and the cycles it reached are counted with the rest.
 
 signoff writes each parameter of the row into the header, the map's name too, and ngspice stops on `.param map=tent`. The decks therefore include a copy of the header without parameters that are not numbers.
 
@@ -101,6 +101,8 @@ The measured total lies under the plan's at every corner. Part of the rest is a 
 | ff | 40 of 40 | 40 | 6.39 |
 
 Sample 13 at tt and sample 22 at ss stopped on a time step too small in their map runs. Both ran with the fallbacks, which came after this run, and the row tent_precision_mc was then judged in the clean-clone CI run.
+
+`make long CORNERS=tt` on commit 99a0708 gave 8.11 bits over 512 measured pairs, 5 MHz and a reach of 1.045, with 12 calibration levels. Its map run stopped once at 14.7 us on a time step too small, without mismatch, and ran again with 100 pA. It took 43.5 minutes on one core. That commit counted 2,202 s of CPU and 529 cycles and left out the stopped attempt's, which the bench now counts.
 
 `make mc RUNS=3 CORNERS=ss` on commit 99a0708 printed the reused calibration beside each sample. The three samples gave 8.50, 6.95 and 8.90 bits calibrated and 2.12, 2.11 and 2.41 bits with the tt calibration, and the corner run 8.32 and 2.45 bits.
 
