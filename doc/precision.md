@@ -82,7 +82,7 @@ The plot is drawn by `python3 bench/plot_map.py --map tent --out doc/precision/t
 
 ### Error budget
 
-| source | plan (% of full scale) | measured |
+| source | budget (% of full scale) | measured |
 |---|---|---|
 | inversion between calibration levels | 0.2 | within the rest below |
 | dt smoothing of the tent's peak | 0.6 | RMS 0.83%, 0.68% and 0.18% at tt, ss and ff over the pairs within 0.06 of x = 0.5 (6, 6 and 2 pairs) |
@@ -90,7 +90,7 @@ The plot is drawn by `python3 bench/plot_map.py --map tent --out doc/precision/t
 | injection, settling and memory | 0.6 | RMS 0.42%, 0.32% and 0.28% over the other pairs, with a mean of -0.34%, -0.19% and -0.14% |
 | total | 0.77 | 0.52%, 0.41% and 0.27% |
 
-The measured total lies under the plan's at every corner. Part of the rest is a constant offset, the map's mean falling 0.14% to 0.34% under f. The peak is worst at tt, where one pair at x = 0.50 lay 1.8% under the tent's 0.98.
+The budget is that of the heimap architecture (Budgets, Precision at 6 bits). The measured total lies under it at every corner. Part of the rest is a constant offset, the map's mean falling 0.14% to 0.34% under f. The peak is worst at tt, where one pair at x = 0.50 lay 1.8% under the tent's 0.98.
 
 ### Mismatch
 
@@ -145,4 +145,4 @@ The map runs took 4.0 s to 5.5 s per cycle with other runs on the machine, and t
 
 - The fault half_source_width_precision is not caught by the tent precision row. The extracted source reaches 1.6 to 2.2 at tt, ss and ff, so half of it still clips only the top of the tent, and the map kept 6.6 to 8.5 bits. The source reach row catches the same patch.
 - The tables predict the top level's x about 5% high at tt, so the top level reached 1.045 where 1.10 was asked.
-- The tent precision at 10 MHz and ss misses, as the plan expected.
+- The tent precision at 10 MHz and ss misses, as finding M4 of the design review expected.
