@@ -28,12 +28,15 @@ namespace eval map {
     # of 10 pA ran all five and moved the calibration widths at tt by 0.11 ns
     # at most, so the map's decks add it to the benches' options.
     variable cards {".options abstol=1e-11"}
-    # Two of 120 mismatch samples still stopped with it, at the same piece of
-    # VSS. A run that stops there is run again with 100 pA, which ran both and
-    # moved a first update by 0.03 ns at tt, and then on the sparse solver,
-    # which ran both too at four times the CPU.
+    # A few mismatch samples still stopped with it, at the same piece of VSS.
+    # A run that stops there is run again with 100 pA, which ran two samples
+    # at tt and ss and moved a first update by 0.03 ns at tt, then with half
+    # the relative tolerance, which ran two samples at ff that 100 pA did not,
+    # then with 1 nA, and last on the sparse solver at four times the CPU.
     variable fallbacks {
         {".options abstol=1e-10"}
+        {".options abstol=1e-11 reltol=5e-5"}
+        {".options abstol=1e-9"}
         {".options abstol=1e-10" ".options sparse"}
     }
     variable retries 0

@@ -351,12 +351,16 @@ test map-13.1 {a run that stops on a small time step once is run again with 100 
     with_stopping_run 1 0
 } -result {0 rows 1 2 {.options abstol=1e-10}}
 
-test map-13.2 {twice, and it runs on the sparse solver} -body {
+test map-13.2 {twice, and it runs with half the relative tolerance} -body {
     with_stopping_run 2 0
-} -result {0 rows 2 3 {.options abstol=1e-10; .options sparse}}
+} -result {0 rows 2 3 {.options abstol=1e-11 reltol=5e-5}}
+
+test map-13.2.1 {four times, and it runs on the sparse solver} -body {
+    with_stopping_run 4 0
+} -result {0 rows 4 5 {.options abstol=1e-10; .options sparse}}
 
 test map-13.3 {a run that stops on every attempt fails} -body {
-    lrange [with_stopping_run 3 0] 0 0
+    lrange [with_stopping_run 5 0] 0 0
 } -result 1
 
 test map-13.4 {another failure is not run again} -body {
