@@ -54,7 +54,7 @@ The reused calibration runs the same netlist on a header rewritten to the typica
 
 ### Solver settings
 
-The decks keep the benches' step control and add an absolute current tolerance of 10 pA. With the default 1 pA, 5 of 40 mismatch samples at tt stopped on a time step too small at a piece of VSS under the ramp's mirror, and 10 pA ran all five, moving the calibration widths at tt by 0.11 ns at most. With 10 pA, 2 of 120 samples still stopped in their map runs. A run that stops there is run again with 100 pA and then on the sparse solver, and both ran the two samples. The stopped attempt's CPU and the cycles it reached are counted with the rest.
+The decks keep the benches' step control and add an absolute current tolerance of 10 pA. With the default 1 pA, 5 of 40 mismatch samples at tt stopped on a time step too small at a piece of VSS under the ramp's mirror, and 10 pA ran all five, moving the calibration widths at tt by 0.11 ns at most. With 10 pA, 2 of 120 samples still stopped in their map runs. A run that stops there is run again with 100 pA, which ran both. In the next CI run two samples at ff stopped in their calibration at 58 ns and 61 ns with 10 pA, 100 pA and the sparse solver alike, and half the relative tolerance (5e-5), 1 nA and a longest step of 0.5 ns each ran both. The fallbacks are therefore 100 pA, half the relative tolerance, 1 nA and last the sparse solver, tried in that order. The stopped attempt's CPU and the cycles it reached are counted with the rest.
 
 signoff writes each parameter of the row into the header, the map's name too, and ngspice stops on `.param map=tent`. The decks therefore include a copy of the header without parameters that are not numbers.
 
