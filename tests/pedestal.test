@@ -55,6 +55,17 @@ test pedestal-1.7 {wiring onto a net that the drawn cell does not hold fails} -b
     heimap::wiring::flat_subckt cscg [default_library] [dict create {PWM_OUT xcomparator_p2} 1e-15]
 } -returnCodes error -result {the wiring of cscg reaches net xcomparator_p2, which the drawn cell does not hold}
 
+test pedestal-1.8 {pairs reaching a net that the drawn cell does not hold are left out, whichever comes first} -body {
+    set pairs [dict create {PWM_OUT pr} 1e-15 {xppm_delayed9 VSS} 2e-15 {VSS xppm_delayed8} 0.5e-15]
+    lassign [heimap::wiring::held cscg [default_library] $pairs] held left_out missing
+    list [dict keys $held] [dict keys $left_out] $missing [heimap::wiring::stale_note tables/wiring/cscg.tsv $left_out $missing]
+} -result {{{PWM_OUT pr}} {{xppm_delayed9 VSS} {VSS xppm_delayed8}} {xppm_delayed8 xppm_delayed9} {tables/wiring/cscg.tsv is stale: 2 pairs with 2.50 fF reach nets that the drawn cell does not hold (xppm_delayed8, xppm_delayed9) and are left out; run make wiring after the layout}}
+
+test pedestal-1.9 {a table whose nets the drawn cell all holds leaves nothing out} -body {
+    lassign [heimap::wiring::held cscg [default_library] [heimap::wiring::table cscg]] held left_out missing
+    list [expr {[dict size $held] == [dict size [heimap::wiring::table cscg]]}] [dict size $left_out] $missing
+} -result {1 0 {}}
+
 # PEDESTAL FROM A RECORD
 # A record of PWM_OUT at 1.2 V with 0.1 ns edges, from {rise fall} pulses,
 # and high at the end where the last fall is empty

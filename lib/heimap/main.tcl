@@ -226,7 +226,8 @@ proc heimap::command_size {arguments} {
     # Three cycles of the whole cell as drawn, with the wiring of its
     # extraction, give the pedestal at each corner of the tables, since the
     # timing budget needs it at every one.
-    set wiring [wiring::table cscg]
+    lassign [wiring::held cscg $sizes [wiring::table cscg]] wiring stale missing
+    if {[dict size $stale]} { say [wiring::stale_note [wiring::table_path cscg] $stale $missing] }
     set spent 0.0
     dict for {corner figures} $predicted {
         set found [pedestal::transient $spec $sizes $corner $wiring]

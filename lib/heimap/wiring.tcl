@@ -140,6 +140,36 @@ proc heimap::wiring::nets {cell library} {
     lindex [flatten $cell $library] 1
 }
 
+# Pairs split into those whose nets the drawn cell holds and those it
+# doesn't. A table extracted before the cell lost a net is stale, and the
+# layout that would refresh it needs heimap size first, so the caller leaves
+# the stale pairs out and says so. Returns {held left_out missing}.
+proc heimap::wiring::held {cell library pairs} {
+    set nets [nets $cell $library]
+    set held [dict create]
+    set left_out [dict create]
+    set missing {}
+    dict for {pair value} $pairs {
+        set inside 1
+        foreach net $pair {
+            if {$net ni $nets} {
+                set inside 0
+                if {$net ni $missing} { lappend missing $net }
+            }
+        }
+        if {$inside} { dict set held $pair $value } else { dict set left_out $pair $value }
+    }
+    list $held $left_out [lsort $missing]
+}
+
+proc heimap::wiring::stale_note {path stale nets} {
+    set farads 0.0
+    dict for {pair value} $stale { set farads [expr {$farads + $value}] }
+    set named [join [lrange $nets 0 2] {, }][expr {[llength $nets] > 3 ? ", ..." : ""}]
+    format "%s is stale: %d pairs with %.2f fF reach nets that the drawn cell does not hold (%s) and are left out; run make wiring after the layout" \
+        [heimap::relative $path] [dict size $stale] [expr {$farads * 1e15}] $named
+}
+
 # The cell as drawn and flattened, with its wiring as capacitor cards
 proc heimap::wiring::flat_subckt {cell library pairs} {
     lassign [flatten $cell $library] cards nets
