@@ -176,17 +176,17 @@ proc map::calibration_plan {spec levels} {
 
 # The gate waveform repeated over the run, with the first cycle from SW_INIT
 proc map::map_plan {points count period vinit} {
-    set changes {}
+    set curve {}
     set span [expr {$period * 1e9}]
     for {set index 0} {$index < $count} {incr index} {
         foreach point $points {
             lassign $point time level
             if {$time >= $span} continue
-            lappend changes [format "%.6g %.6g" [expr {($index * $span + $time) * 1e-9}] $level]
+            lappend curve [list [expr {($index * $span + $time) * 1e-9}] $level]
         }
     }
-    lappend changes [format "%.6g %.6g" [expr {$count * $period}] [lindex $points end 1]]
-    dict create count $count gate "pwl([join $changes])" vnon {} init [dict create 0 [format %.6g $vinit]] cards $map::cards
+    lappend curve [list [expr {$count * $period}] [lindex $points end 1]]
+    dict create count $count curve $curve vnon {} init [dict create 0 [format %.6g $vinit]] cards $map::cards
 }
 
 # Fewer PWL points: a point goes where the line between its kept
@@ -463,7 +463,12 @@ proc map::run {} {
             set reused [dict replace $settings header $typical vdd [heimap::corners::get tt vdd] corner tt]
             set tt_figures [lindex [at_rate $spec [bench::prediction $bench::predicted tt {dt_ns c2_ff cpl_ff iramp_ua}] $rate] 1]
             set tt_record [calibrate $reused $spec $ports $period $tt_figures $width $levels typical_calibration]
-            lassign [orbit $settings $spec $ports $period $tt_record $map $bits $count $settling reused_map] - tt_pairs
+            # The reused map runs as short as a mismatch sample, since its
+            # figure lies bits under the calibrated one and the faults' runs
+            # on the binding row pay for it at two corners.
+            lassign [dict get $counts sample] reused_settling reused_measured
+            puts stdout "run with the tt calibration reused: $reused_settling settling and $reused_measured measured updates"
+            lassign [orbit $settings $spec $ports $period $tt_record $map $bits [expr {$reused_settling + $reused_measured}] $reused_settling reused_map] - tt_pairs
             set tt_path [file join [dict get $settings dir] reused_pairs.txt]
             write_pairs $tt_path $tt_pairs $map [dict get $settings corner] "the tt calibration reused"
             set uncalibrated [lindex [precision $tt_path $map] 2]

@@ -98,6 +98,40 @@ test cycles-1.4 {a gate level is held through its cycle and changes as the next 
     cycles::held {0.15 0.7 0.4} $period
 } -result {pwl(0 0.15 2e-07 0.15 2.001e-07 0.7 4e-07 0.7 4.001e-07 0.4)}
 
+test cycles-1.4.1 {a gate curve becomes a behavioural PWL of time} -body {
+    cycles::curve {{0 0.3} {1.5e-8 0.45} {2.00000001e-7 0.3}}
+} -result {bvnon vnon 0 v=pwl(time, 0, 0.3, 1.5e-08, 0.45, 2.00000001e-07, 0.3)}
+
+test cycles-1.4.2 {a gate curve whose times do not rise fails} -body {
+    cycles::curve {{0 0.3} {2e-8 0.45} {2e-8 0.5}}
+} -returnCodes error -result {the gate curve's times do not rise at 2e-08}
+
+test cycles-1.4.3 {a garbled gate curve fails} -body {
+    list [catch {cycles::curve {{0 0.3} {2e-8 high}}} message] $message [catch {cycles::curve {{0 0.3}}} single] $single
+} -result {1 {the gate curve's point '2e-8 high' is not a time and a level} 1 {a gate curve needs two points at least, not 1}}
+
+test cycles-1.4.4 {the behavioural gate gives the PWL source's level between and at its points} -body {
+    set folder [heimap::spice_folder [fresh_folder cycles_curve]]
+    set points {{0 0.2} {3e-9 0.2} {3.1e-9 0.35} {7.5e-9 0.6} {9e-9 0.25} {2e-8 0.25}}
+    set pwl "pwl([join [lmap point $points { join $point }]])"
+    heimap::write_file [file join $folder run.sp] "behavioural gate against a PWL source
+[cycles::curve $points]
+vwhole whole 0 $pwl
+rload vnon 0 1k
+rwhole whole 0 1k
+.control
+tran 1e-11 2e-8 0 0.5e-9
+let apart = abs(v(vnon) - v(whole))
+let most = maximum(apart)
+let upper = maximum(v(vnon))
+print most upper
+.endc
+.end
+"
+    set log [heimap::run_spice $folder [file join $folder run.sp]]
+    list [expr {[printed $log most] < 2e-3}] [format %.3f [printed $log upper]]
+} -result {1 0.600}
+
 test cycles-1.5 {a control in a cycle outside the run fails} -body {
     cycles::control SW_RST $period 2 {2}
 } -returnCodes error -result {cycle 3 lies outside the run of 2 cycles}

@@ -213,3 +213,20 @@ print onoise_total
     set total [printed $log onoise_total]
     expr {$total * $total * 5e-12 / ($heimap::boltzmann * [heimap::corners::kelvin $corner])}
 }
+
+# Sizes the default with some keys changed and returns {status line_count
+# stderr written}, leaving no output folder behind
+proc sized {name changes} {
+    set into [fresh_folder $name]
+    lassign [run_heimap size -into $into [spec_with $name.tcl $changes]] status output errors
+    set written [file exists [file join $into sizes.tcl]]
+    set touched [file exists $into]
+    file delete -force $into
+    list $status [llength [split $errors \n]] $errors [expr {$written ? "written" : $touched ? "touched" : "nothing"}]
+}
+
+proc default_with {changes} {
+    set spec [heimap::spec::read $::default_spec]
+    dict for {key value} $changes { dict set spec $key $value }
+    return $spec
+}

@@ -160,15 +160,31 @@ proc heimap::child_seconds {path} {
 # reports elapsed time in this build, so the CPU time is taken from the
 # shell's account of its child instead.
 proc heimap::run_spice {folder deck} {
-    variable spice_seconds
-    variable spice_total
+    finish_spice [start_spice $folder $deck]
+}
+
+# Starts a deck in the background. Decks started together run at once, one
+# ngspice each, and each is read back by finish_spice.
+proc heimap::start_spice {folder deck} {
     set ::env(PDK) ihp-sg13g2
     set name [file rootname [file tail $deck]]
     set log [file join $folder $name.log]
     set account [file join $folder $name.cpu]
     file delete $log $account
     set script {cd "$1" || exit 97; ngspice -b "$2" > "$3" 2>&1; status=$?; times > "$4"; exit $status}
-    set status [catch {exec bash -c $script heimap $folder [file tail $deck] $log $account} message]
+    set channel [open |[list bash -c $script heimap $folder [file tail $deck] $log $account 2>@1] r]
+    dict create channel $channel deck $deck log $log account $account
+}
+
+proc heimap::finish_spice {run} {
+    variable spice_seconds
+    variable spice_total
+    set channel [dict get $run channel]
+    set deck [dict get $run deck]
+    set log [dict get $run log]
+    set message [read $channel]
+    set status [catch {close $channel} closing]
+    if {$status} { append message $closing }
     if {![file isfile $log]} {
         fail "ngspice wrote no log for [relative $deck]: [lindex [split $message \n] 0]"
     }
@@ -180,7 +196,7 @@ proc heimap::run_spice {folder deck} {
     if {$status} {
         fail "ngspice stopped on [relative $deck]: [lindex [split [string trim $message] \n] 0]"
     }
-    set spice_seconds [child_seconds $account]
+    set spice_seconds [child_seconds [dict get $run account]]
     set spice_total [expr {$spice_total + $spice_seconds}]
     return $text
 }

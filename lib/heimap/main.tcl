@@ -229,8 +229,12 @@ proc heimap::command_size {arguments} {
     lassign [wiring::held cscg $sizes [wiring::table cscg]] wiring stale missing
     if {[dict size $stale]} { say [wiring::stale_note [wiring::table_path cscg] $stale $missing] }
     set spent 0.0
+    set started [dict create]
+    foreach corner [dict keys $predicted] {
+        dict set started $corner [pedestal::start $spec $sizes $corner $wiring]
+    }
     dict for {corner figures} $predicted {
-        set found [pedestal::transient $spec $sizes $corner $wiring]
+        set found [pedestal::finish $spec $corner [dict get $started $corner]]
         set spent [expr {$spent + [dict get $found pedestal_cpu_s]}]
         dict set predicted $corner [dict merge $figures [dict remove $found pedestal_cpu_s]]
     }

@@ -193,7 +193,11 @@ proc heimap::pedestal::intercept {steps widths} {
 # with the wiring of its extraction lumped per pair of nets. Returns a dict
 # of the figures in ns and the run's CPU seconds.
 proc heimap::pedestal::transient {spec library corner {wiring {}}} {
-    variable steps
+    finish $spec $corner [start $spec $library $corner $wiring]
+}
+
+# Writes and starts the run of one corner, so that the corners run at once
+proc heimap::pedestal::start {spec library corner {wiring {}}} {
     if {$wiring eq {}} { set wiring [heimap::wiring::table cscg] }
     set run [heimap::spice_folder [folder $corner]]
     set subckt [heimap::wiring::flat_subckt cscg $library $wiring]
@@ -204,8 +208,14 @@ proc heimap::pedestal::transient {spec library corner {wiring {}}} {
     heimap::write_file [file join $run pedestal.sp] [join [concat [list "* pedestal of cscg at $corner" \
         ".lib cornerMOSlv.lib mos_[dict get $c process]" ".lib cornerCAP.lib cap_[dict get $c cap]" \
         ".temp [dict get $c temp]" ".include cscg.spice"] $body [list .end]] \n]\n
-    heimap::run_spice $run [file join $run pedestal.sp]
-    set pulses [pulses [read_record [file join $run pedestal.txt]] [dict get $c vdd]]
+    dict merge [heimap::start_spice $run [file join $run pedestal.sp]] [dict create run $run]
+}
+
+proc heimap::pedestal::finish {spec corner started} {
+    variable steps
+    heimap::finish_spice $started
+    set c [heimap::corners::get $corner]
+    set pulses [pulses [read_record [file join [dict get $started run] pedestal.txt]] [dict get $c vdd]]
     set widths [widths $pulses [dict get [heimap::spec::phases $spec] cycle] [expr {[llength $steps] + 1}]]
     set pedestal [intercept $steps $widths]
     dict create pedestal_ns [expr {$pedestal * 1e9}] \

@@ -22,10 +22,9 @@ proc behaviour::sample_x {gate} {
 }
 
 proc behaviour::gate_at {plan index time} {
-    if {![dict exists $plan gate]} { return [lindex [dict get $plan vnon] $index] }
-    set values [regexp -all -inline {[-+0-9.eE]+} [string range [dict get $plan gate] 4 end]]
+    if {![dict exists $plan curve]} { return [lindex [dict get $plan vnon] $index] }
     set before {}
-    foreach {t v} $values {
+    foreach {t v} [concat {*}[dict get $plan curve]] {
         if {$t >= $time} {
             if {$before eq {}} { return $v }
             lassign $before t0 v0
