@@ -11,7 +11,6 @@ namespace eval cycles {
         SW_INV  {185 198}
     }
     variable reference_ns 200.0
-    variable edge 100e-12
     variable step 10e-12
     # The floating plates move by tens of millivolts at each edge of the
     # cell, and ngspice's default reltol of 1e-3 lost enough of that charge
@@ -57,17 +56,9 @@ proc cycles::indices {count} {
 # WAVEFORMS
 
 # A PWL source from a starting level and {time level} changes, each made
-# over one edge
+# over one edge, as heimap size draws the pedestal's controls
 proc cycles::pwl {start changes} {
-    variable edge
-    set points [list 0 $start]
-    set level $start
-    foreach change $changes {
-        lassign $change time next
-        lappend points [format %.6g $time] $level [format %.6g [expr {$time + $edge}]] $next
-        set level $next
-    }
-    return "pwl([join $points])"
+    heimap::pedestal::pwl $start $changes
 }
 
 # A phase control that is high in the listed cycles, or in all of them

@@ -392,36 +392,43 @@ proc map::show {judged period} {
     }
 }
 
+# Settings, specification, prediction, ports and source width of a run,
+# with the header rewritten without the parameters that are not numbers
+proc map::setup {} {
+    set settings [bench::settings]
+    set spec [bench::specification $bench::predicted]
+    set corner [bench::predicted_corner $bench::predicted $settings]
+    set figures [bench::prediction $bench::predicted $corner {dt_ns c2_ff cpl_ff iramp_ua}]
+    set header [heimap::read_file [dict get $settings header]]
+    set numeric [file join [dict get $settings dir] numeric_header.spice]
+    heimap::write_file $numeric [numeric_header $header]\n
+    set ports [cycles::ports [heimap::read_file [dict get $settings netlist]] $cycles::cell]
+    set width [dict get [heimap::netlist::read_sizes $map::sizes] cscg_sampler source w]
+    dict create settings [dict replace $settings header $numeric] spec $spec corner $corner figures $figures \
+        header $header ports $ports width $width
+}
+
 # MAIN
 
 proc map::run {} {
     variable counts
     variable long_levels
     variable reach_goal
-    set settings [bench::settings]
-    set spec [bench::specification $bench::predicted]
-    set corner [bench::predicted_corner $bench::predicted $settings]
-    set figures [bench::prediction $bench::predicted $corner {dt_ns c2_ff cpl_ff iramp_ua}]
+    set opened [setup]
+    dict with opened {}
     set map [parameter map {tent logistic neuron}]
     set bits [parameter bits {0 5 7}]
     set rate [bench::rate $spec]
     set form [expr {[info exists ::env(HEIMAP_MAP_FORM)] ? $::env(HEIMAP_MAP_FORM) : ""}]
     if {$form ni {"" long mc}} { heimap::fail "HEIMAP_MAP_FORM is '$form', not long or mc" }
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
-    set header [heimap::read_file [dict get $settings header]]
     set sample [is_sample $header $seed]
-    set numeric [file join [dict get $settings dir] numeric_header.spice]
-    heimap::write_file $numeric [numeric_header $header]\n
-    set settings [dict replace $settings header $numeric]
     set header [numeric_header $header]
     set kind [kind $sample $map $bits $rate $spec $form]
     lassign [at_rate $spec $figures $rate] spec figures
     lassign [dict get $counts $kind] settling measured
     set levels [expr {$kind eq "long" ? $long_levels : [dict get $spec calibration_levels]}]
     set period [cycles::period $rate]
-    set ports [cycles::ports [heimap::read_file [dict get $settings netlist]] $cycles::cell]
-    set sizes [heimap::netlist::read_sizes $map::sizes]
-    set width [dict get $sizes cscg_sampler source w]
     set count [expr {$settling + $measured}]
     puts stdout "run: $kind, $map map, $bits bits, $rate MHz, $levels calibration levels, $settling settling and $measured measured updates"
 
@@ -531,17 +538,9 @@ proc map::chosen_cycle {judged settling pedestal full_scale goal} {
 proc map::check {} {
     variable counts
     variable tolerance
-    set settings [bench::settings]
-    set spec [bench::specification $bench::predicted]
-    set corner [bench::predicted_corner $bench::predicted $settings]
-    set figures [bench::prediction $bench::predicted $corner {dt_ns c2_ff cpl_ff iramp_ua}]
-    set header [heimap::read_file [dict get $settings header]]
-    set numeric [file join [dict get $settings dir] numeric_header.spice]
-    heimap::write_file $numeric [numeric_header $header]\n
-    set settings [dict replace $settings header $numeric]
+    set opened [setup]
+    dict with opened {}
     set period [cycles::period [dict get $spec update_rate_mhz]]
-    set ports [cycles::ports [heimap::read_file [dict get $settings netlist]] $cycles::cell]
-    set width [dict get [heimap::netlist::read_sizes $map::sizes] cscg_sampler source w]
     lassign [dict get $counts stretch] settling measured
 
     set record [calibrate $settings $spec $ports $period $figures $width [dict get $spec calibration_levels] calibration]
