@@ -392,6 +392,31 @@ proc map::show {judged period} {
     }
 }
 
+# A row's parameter that is 0 or 1, and 0 where the row leaves it out
+proc map::flag {name} {
+    set key SIGNOFF_[string toupper $name]
+    if {![info exists ::env($key)] || $::env($key) eq ""} { return 0 }
+    set value $::env($key)
+    if {![heimap::is_number $value] || ($value != 0 && $value != 1)} { heimap::fail "$key is '$value', not 0 or 1" }
+    expr {$value == 1 ? 1 : 0}
+}
+
+# The precision of the map at the run's corner on the waveform of a
+# calibration taken at tt without mismatch, 27 C and the nominal supply
+proc map::reused_precision {settings spec ports period header rate map bits width levels settling measured} {
+    set typical [file join [dict get $settings dir] typical_header.spice]
+    heimap::write_file $typical [typical_header $header [heimap::corners::get tt vdd]]
+    set reused [dict replace $settings header $typical vdd [heimap::corners::get tt vdd] corner tt]
+    set tt_figures [lindex [at_rate $spec [bench::prediction $bench::predicted tt {dt_ns c2_ff cpl_ff iramp_ua}] $rate] 1]
+    set tt_record [calibrate $reused $spec $ports $period $tt_figures $width $levels typical_calibration]
+    heimap::write_file [file join [dict get $settings dir] typical_calibration.tcl] "$tt_record\n"
+    puts stdout "map on the tt calibration: $settling settling and $measured measured updates"
+    lassign [orbit $settings $spec $ports $period $tt_record $map $bits [expr {$settling + $measured}] $settling reused_map] - tt_pairs
+    set tt_path [file join [dict get $settings dir] reused_pairs.txt]
+    write_pairs $tt_path $tt_pairs $map [dict get $settings corner] "the tt calibration reused"
+    lindex [precision $tt_path $map] 2
+}
+
 # Settings, specification, prediction, ports and source width of a run,
 # with the header rewritten without the parameters that are not numbers
 proc map::setup {} {
@@ -432,6 +457,16 @@ proc map::run {} {
     set count [expr {$settling + $measured}]
     puts stdout "run: $kind, $map map, $bits bits, $rate MHz, $levels calibration levels, $settling settling and $measured measured updates"
 
+    # A run of the reused calibration alone
+    if {[flag reused]} {
+        if {$sample} { heimap::fail "the reused tt calibration is run without mismatch, and this header draws it" }
+        puts stdout "the tt calibration without mismatch, reused at $corner"
+        bench::figure uncalibrated_precision_bits [reused_precision $settings $spec $ports $period $header $rate $map $bits $width $levels $settling $measured]
+        bench::figure retries $map::retries
+        cycles::account
+        return
+    }
+
     # Calibration
     set record [calibrate $settings $spec $ports $period $figures $width $levels calibration]
     heimap::write_file [file join [dict get $settings dir] calibration.tcl] "$record\n"
@@ -460,26 +495,11 @@ proc map::run {} {
     bench::figure settling_updates $settling
     bench::figure measured_updates $measured
 
-    # The tt calibration without mismatch, reused
-    if {$kind eq "binding" || $form eq "mc"} {
-        if {$corner eq "tt" && !$sample} {
-            set uncalibrated $bits_found
-        } else {
-            set typical [file join [dict get $settings dir] typical_header.spice]
-            heimap::write_file $typical [typical_header $header [heimap::corners::get tt vdd]]
-            set reused [dict replace $settings header $typical vdd [heimap::corners::get tt vdd] corner tt]
-            set tt_figures [lindex [at_rate $spec [bench::prediction $bench::predicted tt {dt_ns c2_ff cpl_ff iramp_ua}] $rate] 1]
-            set tt_record [calibrate $reused $spec $ports $period $tt_figures $width $levels typical_calibration]
-            # The reused map runs as short as a mismatch sample, since its
-            # figure lies bits under the calibrated one and the faults' runs
-            # on the binding row pay for it at two corners.
-            lassign [dict get $counts sample] reused_settling reused_measured
-            puts stdout "run with the tt calibration reused: $reused_settling settling and $reused_measured measured updates"
-            lassign [orbit $settings $spec $ports $period $tt_record $map $bits [expr {$reused_settling + $reused_measured}] $reused_settling reused_map] - tt_pairs
-            set tt_path [file join [dict get $settings dir] reused_pairs.txt]
-            write_pairs $tt_path $tt_pairs $map [dict get $settings corner] "the tt calibration reused"
-            set uncalibrated [lindex [precision $tt_path $map] 2]
-        }
+    # The tt calibration without mismatch, reused on every sample
+    if {$form eq "mc"} {
+        lassign [dict get $counts sample] reused_settling reused_measured
+        set uncalibrated [expr {$corner eq "tt" && !$sample ? $bits_found :
+            [reused_precision $settings $spec $ports $period $header $rate $map $bits $width $levels $reused_settling $reused_measured]}]
         bench::figure uncalibrated_precision_bits $uncalibrated
     }
     bench::figure retries $map::retries

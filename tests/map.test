@@ -218,7 +218,7 @@ test map-9.2 {a garbled pairs file is refused} -body {
 # THE WHOLE BENCH ON A BEHAVIOURAL CELL
 # The bench runs in its own tclsh with ngspice replaced by the behavioural
 # cell of the case file, and with the SIGNOFF_ settings given.
-proc behaviour_bench {header seed {record {}}} {
+proc behaviour_bench {header seed {record {}} {more {}}} {
     set folder [fresh_folder map_behaviour]
     file mkdir $folder
     set netlist [file join $folder cells.spice]
@@ -227,7 +227,7 @@ proc behaviour_bench {header seed {record {}}} {
     heimap::write_file $header_path $header
     set saved [array get ::env SIGNOFF_*]
     foreach {key value} [list CORNER tt PROCESS tt DIR $folder HEADER $header_path NETLIST $netlist VDD 1.2 TEMP 27 \
-            MAP tent BITS 0 RATE_MHZ 5 SEED $seed] {
+            MAP tent BITS 0 RATE_MHZ 5 SEED $seed {*}$more] {
         set ::env(SIGNOFF_$key) $value
     }
     if {$record ne {}} { set ::env(BEHAVIOUR_RECORD) $record }
@@ -244,11 +244,24 @@ proc behaviour_bench {header seed {record {}}} {
 
 test map-10.1 {a die whose top level reaches x = 1.04 prints that reach and a precision, and exits 0} -body {
     lassign [behaviour_bench $corner_header ""] code text
-    set figures [bench::values $text {reach precision_bits pass_5bit update_rate_mhz pairs uncalibrated_precision_bits calibration_cycles}]
+    set figures [bench::values $text {reach precision_bits pass_5bit update_rate_mhz pairs calibration_cycles}]
     list $code [format %.3f [dict get $figures reach]] [expr {[dict get $figures precision_bits] > 0}] \
         [dict get $figures update_rate_mhz] [dict get $figures pairs] [dict get $figures calibration_cycles] \
-        [regexp {reaches x = 1.040, short of 1.05} $text]
-} -result {0 1.040 1 5 32 10 1}
+        [regexp {reaches x = 1.040, short of 1.05} $text] [regexp {uncalibrated} $text]
+} -result {0 1.040 1 5 32 10 1 0}
+
+test map-10.1.1 {a run of the reused tt calibration prints its precision alone, from 32 measured updates} -body {
+    lassign [behaviour_bench $corner_header "" "" {REUSED 1.0}] code text
+    set figures [bench::values $text {uncalibrated_precision_bits}]
+    list $code [expr {[dict get $figures uncalibrated_precision_bits] > 0}] [regexp {precision_bits = } [regsub -all {uncalibrated_precision_bits} $text {}]] \
+        [regexp {map on the tt calibration: 3 settling and 32 measured updates} $text]
+} -result {0 1 0 1}
+
+test map-10.1.2 {a reused run on a mismatch sample, and a garbled reused flag, stop the bench with status 1} -body {
+    lassign [behaviour_bench $sample_header 4 "" {REUSED 1}] sample_code sample_text
+    lassign [behaviour_bench $corner_header "" "" {REUSED yes}] flag_code flag_text
+    list $sample_code [regexp {draws it} $sample_text] $flag_code [regexp {SIGNOFF_REUSED is 'yes', not 0 or 1} $flag_text]
+} -result {1 1 1 1}
 
 test map-10.2 {a mismatch sample runs 2 settling and 12 measured updates and prints no uncalibrated figure} -body {
     lassign [behaviour_bench $sample_header 4] code text

@@ -22,7 +22,7 @@ The state is x = (T - T0) / Tfs with Tfs the specification's full_scale_ns at ev
 
 `heimap waveform` inverts G by monotone cubic interpolation of V against width. Levels whose widths rise by 0.05 ns or less are merged, with the highest kept, so a dead zone below the threshold gives a function. The waveform of one cycle is VNON(t_c) = G^-1(T0 + Tfs f(x)), evaluated at the window's centre t_c = rise + T + delay + dt / 2 and clipped to the gate range. The quantized forms hold it in 2^b steps over Tfs and round it to 2^b levels between the gate levels for x = 0 and x = 1.05.
 
-The bench keeps a PWL point only where dropping it would move the gate by more than 0.2 mV, about 38 points per cycle for the ideal tent. The map's cycles then cost what the calibration's cost, 4.3 s and 4.4 s per cycle at tt in one run. The 7-bit forms keep their 256 step edges and cost 6.2 s to 7.1 s per cycle.
+The bench keeps a point of the waveform only where dropping it would move the gate by more than 0.2 mV, about 38 points per cycle for the ideal tent. A PWL source makes each point a breakpoint of the transient, and ngspice cuts its step after every breakpoint. The map runs therefore drive VNON from a behavioural source, `bvnon vnon 0 v=pwl(time, ...)`, which takes the same points and sets no breakpoints, so the step control alone follows the waveform. We ran the map decks of the tt binding run and the tt 7-bit tent run from the CI run of commit 69bf872 both ways. The behavioural source took 17% fewer time points for the ideal tent and 2.5 times fewer for the 7-bit tent, whose 256 step edges had each cut the step. Over the first four map cycles of the ideal tent its widths kept within 0.19 ns of the PWL source's. Both sources lay up to 0.8 ns from the same deck at reltol 1e-5 and steps of 0.2 ns at most, since the orbit doubles every difference. The calibration holds its levels a whole cycle and keeps its PWL source. Test cycles-1.4.4 holds the behavioural source to the PWL source's level within 2 mV in one ngspice run.
 
 ### Map run and figures
 
@@ -43,14 +43,14 @@ The first map cycle starts from SW_INIT at the width of x = 0.3, and the wavefor
 
 | run | settling updates | measured updates | cycles |
 |---|---|---|---|
-| binding rows and the faults on them | 3 | 32 | 45, and 45 more at ss and ff for the reused calibration |
+| binding rows and the faults on them | 3 | 32 | 45, and 24 more at ss and ff for the reused calibration |
 | a mismatch sample | 2 | 12 | 24 |
 | a stretch row | 2 | 16 | 28 |
 | `make long`, 12 levels | 3 | 512 | 529 |
 
 A mismatch sample is told apart by the header that signoff gives it. Its .lib sections end in _mismatch and SIGNOFF_SEED is set. A header with one and not the other stops the bench. The binding run is the tent map, ideal, at the specification's rate. At another rate IBIAS scales with the rate, so the full scale keeps its share of the cycle.
 
-The reused calibration runs the same netlist on a header rewritten to the typical sections, 27 C and the nominal supply, and its x is read with the tt T0. At tt without mismatch it is the run's own calibration, so the figure is the calibrated one.
+The reused calibration runs the same netlist on a header rewritten to the typical sections, 27 C and the nominal supply, and its x is read with the tt T0. Its map runs with the counts of a mismatch sample, 2 settling and 12 measured updates. The figure lies 4 to 6 bits under the calibrated one at ss and ff, which 12 pairs show as well as 32, and the faults on the binding row pay for the reused run at two corners. At tt without mismatch it is the run's own calibration, so the figure is the calibrated one.
 
 ### Solver settings
 
