@@ -44,7 +44,7 @@ First review
      - serious
      - The precision fault shared the saturation fault's patch in the sizing code, so the build stopped and nothing was caught.
      - Two faults. The saturation fault halves the width in the sizing code. The precision fault halves it where the netlist and layout are written.
-     - *Covered* for the saturation fault, half_source_width_saturation, which ``heimap size`` catches. *Open* for half_source_width_precision: the tent precision row does not catch it (see R12), and the same patch is caught by the source reach row as the fault half_source_width_reach.
+     - *Covered* for the saturation fault, half_source_width_saturation, which ``heimap size`` catches. *Covered, narrowly,* for half_source_width_precision: the tent precision row catches it at ff only, with 5.81 bits and a reach of 0.89, in the faults stage of the CI run of commit fd923c5 (see R12). The same patch is caught at every corner by the source reach row as the fault half_source_width_reach.
    * - R7
      - serious
      - The reserve was sized from the tt window, so a halved source still reached the tent's peak at tt and ff.
@@ -203,11 +203,11 @@ These findings come from the plan's review of the map bench's calibration and bu
    * - R12
      - A halved source or a dropped PPM stage would stop the calibration, a crash and no catch.
      - The bench prints the reach, clips the waveform to the gate range, runs the map and prints its precision, and exits non-zero only when a simulation fails or its input is garbled.
-     - *Covered* for the bench: test map-10.1 prints the reach of 1.040 and a precision and exits 0, map-10.3 and map-10.4 stop on a garbled header and record. dropped_ppm_stage is caught by the tent precision row. *Open* for half_source_width_precision, which the row does not catch, see R7.
+     - *Covered* for the bench: test map-10.1 prints the reach of 1.040 and a precision and exits 0, map-10.3 and map-10.4 stop on a garbled header and record. In the faults stage of the CI run of commit fd923c5 the tent precision row caught dropped_ppm_stage with 1.4 to 2.7 bits at every corner, and half_source_width_precision at ff only, see R6. heimap size leaves out the pairs of a wiring table that a cell without the dropped stage no longer holds, so that the fault builds (tests pedestal-1.8 and pedestal-1.9).
    * - R13
      - The CI budget left out runs and met 60 minutes only on eight cores.
-     - Every simulated cycle is counted and printed. The reused calibration runs only on the binding rows and under make mc.
-     - *Measured, does not hold on two cores.* The map runs cost 4.0 s to 7.1 s per cycle with other runs on the machine, about 17,900 s of CPU for all map rows, so two cores need well over 100 minutes. The CI times are in the closing figures of each landing.
+     - Every simulated cycle is counted and printed. The reused calibration runs under its own stretch row at ss and ff and under make mc, so the faults' runs leave it out. The map's gate is a behavioural source without breakpoints.
+     - *Measured, does not hold on two cores.* In the CI run of commit fd923c5 the map runs cost 3.1 s to 5.8 s per cycle with all cores busy, 15,211 s of CPU for 3,896 cycles, so two cores need well over 100 minutes. The CI times are in the closing figures of each landing.
    * - R14
      - The plan's switch currents at ss and ff were stale.
      - The reach rule per corner.

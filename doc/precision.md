@@ -37,20 +37,21 @@ The first map cycle starts from SW_INIT at the width of x = 0.3, and the wavefor
 | rms_error, pairs | the RMS error and the pairs it was taken over |
 | pedestal_ns, window_ns, delay_ns | the calibration's T0, dt and PPM delay |
 | calibration_cycles, settling_updates, measured_updates | the run's counts |
-| uncalibrated_precision_bits | the precision with the tt calibration without mismatch reused, on the binding runs and under `make mc` |
+| uncalibrated_precision_bits | the precision with the tt calibration without mismatch reused, on the runs of the row tent_precision_uncalibrated and under `make mc` |
 | retries | runs made again after ngspice gave up on a small time step |
 | cycles, cpu_per_cycle_s, cpu_seconds | every simulated cycle and its CPU |
 
 | run | settling updates | measured updates | cycles |
 |---|---|---|---|
-| binding rows and the faults on them | 3 | 32 | 45, and 24 more at ss and ff for the reused calibration |
+| binding rows and the faults on them | 3 | 32 | 45 |
+| the reused tt calibration at ss and ff | 3 | 32 | 45 |
 | a mismatch sample | 2 | 12 | 24 |
 | a stretch row | 2 | 16 | 28 |
 | `make long`, 12 levels | 3 | 512 | 529 |
 
 A mismatch sample is told apart by the header that signoff gives it. Its .lib sections end in _mismatch and SIGNOFF_SEED is set. A header with one and not the other stops the bench. The binding run is the tent map, ideal, at the specification's rate. At another rate IBIAS scales with the rate, so the full scale keeps its share of the cycle.
 
-The reused calibration runs the same netlist on a header rewritten to the typical sections, 27 C and the nominal supply, and its x is read with the tt T0. Its map runs with the counts of a mismatch sample, 2 settling and 12 measured updates. The figure lies 4 to 6 bits under the calibrated one at ss and ff, which 12 pairs show as well as 32, and the faults on the binding row pay for the reused run at two corners. At tt without mismatch it is the run's own calibration, so the figure is the calibrated one.
+The reused calibration runs under the stretch row tent_precision_uncalibrated, whose runs have the parameter reused = 1 and do nothing else. It runs the same netlist on a header rewritten to the typical sections, 27 C and the nominal supply, and its x is read with the tt T0. The row is judged at ss and ff only. Under `make mc` each sample runs the reused calibration after its own, with a mismatch sample's counts. The binding runs leave it out, so that the faults' runs of the binding row do not pay for it at two corners. At tt without mismatch the reused calibration is the run's own, so the figure is the calibrated one.
 
 ### Solver settings
 
@@ -60,25 +61,29 @@ signoff writes each parameter of the row into the header, the map's name too, an
 
 ## Results
 
-The figures below come from `signoff sim signoff/cscg.toml map --corner tt,ss,ff -j 6` on commit 4a38e61, which ran every row of the map bench, 150 runs and about 3,860 cycles, in 51 minutes beside other work. That commit had no retries, so two mismatch samples gave no figure.
+The figures below come from the clean-clone `.ci/run` of commit fd923c5, held to six cores (taskset) while a two-core run of the same commit took the other two. At that commit each binding run at ss and ff also ran the reused calibration, with 12 measured pairs. It now runs under its own row.
 
 ### Binding rows
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| precision_bits | 7.59 | 7.92 | 8.53 |
-| uncalibrated_precision_bits | 7.59 | 2.46 | 3.45 |
+| precision_bits | 7.61 | 7.45 | 8.49 |
+| uncalibrated_precision_bits | 7.61 | 2.23 | 3.27 |
 | update_rate_mhz | 5 | 5 | 5 |
-| reach | 1.046 | 1.112 | 0.985 |
-| pedestal_ns | 22.31 | 29.04 | 16.92 |
+| reach | 1.045 | 1.112 | 0.986 |
+| pedestal_ns | 22.30 | 29.03 | 16.91 |
 | window_ns | 5.02 | 7.70 | 3.47 |
-| cpu_per_cycle_s | 4.59 | 4.36 | 4.90 |
+| cpu_per_cycle_s | 4.63 | 4.32 | 5.19 |
 
-The rows update_rate and tent_precision are met at tt, ss and ff. Without its own calibration a die at ss or ff loses 4 to 5.5 bits. The reach falls short of 1.05 at tt and ff, since the tables predict a little more current than the extracted source gives, and the bench runs on the clipped waveform. The tent needs x = 0.98 at most.
+The rows update_rate and tent_precision are met at tt, ss and ff. Without its own calibration a die at ss or ff loses 4 to 5 bits. The reach falls short of 1.05 at tt and ff, since the tables predict a little more current than the extracted source gives, and the bench runs on the clipped waveform. The tent needs x = 0.98 at most.
+
+### Return map
+
+The plot and the error budget below come from an earlier run, `signoff sim signoff/cscg.toml map --corner tt,ss,ff -j 6` on commit 4a38e61, whose map runs drove VNON from a PWL source. It gave 7.59, 7.92 and 8.53 bits at tt, ss and ff.
 
 ![Return map of the tent](precision/tent.png)
 
-The plot is drawn by `python3 bench/plot_map.py --map tent --out doc/precision/tent.png doc/precision/tent_tt.txt doc/precision/tent_ss.txt doc/precision/tent_ff.txt` from the pairs of the three binding runs, copied from their run folders with the run named in each file.
+The plot is drawn by `python3 bench/plot_map.py --map tent --out doc/precision/tent.png doc/precision/tent_tt.txt doc/precision/tent_ss.txt doc/precision/tent_ff.txt` from the pairs of the three binding runs of that commit, copied from their run folders with the run named in each file.
 
 ### Error budget
 
@@ -94,13 +99,13 @@ The budget is that of the heimap architecture (Budgets, Precision at 6 bits). Th
 
 ### Mismatch
 
-| corner | samples with a figure | passing 5 bits | least precision (bits) |
-|---|---|---|---|
-| tt | 39 of 40 | 39 | 7.01 |
-| ss | 39 of 40 | 39 | 6.08 |
-| ff | 40 of 40 | 40 | 6.39 |
+| corner | samples with a figure | passing 5 bits | least precision (bits) | mean (bits) |
+|---|---|---|---|---|
+| tt | 40 of 40 | 40 | 7.00 | 7.99 |
+| ss | 40 of 40 | 40 | 5.93 | 8.08 |
+| ff | 40 of 40 | 40 | 7.38 | 8.48 |
 
-Sample 13 at tt and sample 22 at ss stopped on a time step too small in their map runs. Both ran with the fallbacks, which came after this run, and the row tent_precision_mc was then judged in the clean-clone CI run.
+These are from the CI run of commit fd923c5. Of its 150 map runs, 4 were run once more and 3 twice after ngspice gave up on a small time step, and all gave a figure.
 
 `make long CORNERS=tt` on commit 99a0708 gave 8.11 bits over 512 measured pairs, 5 MHz and a reach of 1.045, with 12 calibration levels. Its map run stopped once at 14.7 us on a time step too small, without mismatch, and ran again with 100 pA. It took 43.5 minutes on one core. That commit counted 2,202 s of CPU and 529 cycles and left out the stopped attempt's, which the bench now counts.
 
@@ -110,17 +115,17 @@ Sample 13 at tt and sample 22 at ss stopped on a time step too small in their ma
 
 | map | bits | tt | ss | ff |
 |---|---|---|---|---|
-| tent | 0 at 10 MHz | 8.01, 10 MHz | 4.68, 8.89 MHz | 8.13, 10 MHz |
-| tent | 7 | 8.29 | 8.74 | 8.92 |
-| tent | 5 | 7.02 | 7.09 | 6.88 |
-| logistic | 0 | 7.76 | 6.79 | 7.58 |
-| logistic | 7 | 7.43 | 6.98 | 8.53 |
-| logistic | 5 | 6.56 | 5.09 | 6.77 |
-| neuron | 0 | 7.80 | 7.20 | 8.44 |
-| neuron | 7 | 7.53 | 7.14 | 8.90 |
-| neuron | 5 | 6.38 | 6.31 | 6.98 |
+| tent | 0 at 10 MHz | 7.05, 10 MHz | 4.74, 9.44 MHz | 7.98, 10 MHz |
+| tent | 7 | 7.14 | 8.72 | 8.46 |
+| tent | 5 | 6.59 | 7.37 | 6.64 |
+| logistic | 0 | 7.48 | 8.13 | 8.76 |
+| logistic | 7 | 8.29 | 6.87 | 8.23 |
+| logistic | 5 | 5.74 | 5.49 | 6.40 |
+| neuron | 0 | 7.69 | 7.38 | 8.36 |
+| neuron | 7 | 7.96 | 7.24 | 8.14 |
+| neuron | 5 | 6.43 | 6.55 | 7.08 |
 
-Every stretch row but the two at 10 MHz is met. At 10 MHz and ss, 2 of 18 map cycles were not valid and the precision fell to 4.7 bits. The window of 7.7 ns is 0.15 of the 50 ns full scale there, and the sample after the longest pulses leaves little of the shorter hold. The Lyapunov exponent of the 5-bit logistic map is not built, and its row stays listed.
+The table is from the CI run of commit fd923c5. Every stretch row but the two at 10 MHz is met. At 10 MHz and ss, 1 of 18 map cycles was not valid and the precision fell to 4.7 bits. The window of 7.7 ns is 0.15 of the 50 ns full scale there, and the sample after the longest pulses leaves little of the shorter hold. The Lyapunov exponent of the 5-bit logistic map is not built, and its row stays listed.
 
 ### One point against a second simulation
 
@@ -139,10 +144,10 @@ The held gate lands 0.25 ns from the map's next width, and the straight line bet
 
 ## CPU
 
-The map runs took 4.0 s to 5.5 s per cycle with other runs on the machine, and the 7-bit waveforms 5.7 s to 7.1 s. The whole command of the run above took 17,900 s of CPU, extraction included. The CI budget with these counts is given in the closing figures of the CI run, and the two-core time is over the 100 minutes allowed.
+In the CI run of commit fd923c5 the 150 map runs simulated 3,896 cycles in 15,211 s of CPU, from 3.06 s to 5.81 s per cycle with all eight cores busy. The 7-bit waveforms took 3.3 s to 4.1 s per cycle there, where the PWL source had cost 5.7 s to 6.3 s in the CI run of commit 69bf872. Held to two cores, the map runs alone need over two hours, far over the 100 minutes allowed, and the per-cycle cost of the extracted cell is what must come down.
 
 ## Known weaknesses
 
-- The fault half_source_width_precision is not caught by the tent precision row. The extracted source reaches 1.6 to 2.2 at tt, ss and ff, so half of it still clips only the top of the tent, and the map kept 6.6 to 8.5 bits. The source reach row catches the same patch.
+- The fault half_source_width_precision is caught by the tent precision row at ff only, and narrowly. In the faults stage of the CI run of commit fd923c5 the halved source reached x = 0.92, 0.98 and 0.89 at tt, ss and ff, and the map gave 6.44, 7.58 and 5.81 bits. Only where the orbit crosses the clipped peak does the error show, so a shorter or luckier orbit can miss the fault. The source reach row catches the same patch at every corner it runs.
 - The tables predict the top level's x about 5% high at tt, so the top level reached 1.045 where 1.10 was asked.
 - The tent precision at 10 MHz and ss misses, as finding M4 of the design review expected.
