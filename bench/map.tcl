@@ -41,7 +41,6 @@ namespace eval map {
     }
     variable retries 0
     variable python python3
-    variable sizes [file join $heimap::output sizes.tcl]
     variable maps [file join [file dirname [file normalize [info script]]] maps.py]
 }
 
@@ -423,12 +422,15 @@ proc map::setup {} {
     set settings [bench::settings]
     set spec [bench::specification $bench::predicted]
     set corner [bench::predicted_corner $bench::predicted $settings]
-    set figures [bench::prediction $bench::predicted $corner {dt_ns c2_ff cpl_ff iramp_ua}]
+    set figures [bench::prediction $bench::predicted $corner {dt_ns c2_ff cpl_ff iramp_ua source_w_um}]
     set header [heimap::read_file [dict get $settings header]]
     set numeric [file join [dict get $settings dir] numeric_header.spice]
     heimap::write_file $numeric [numeric_header $header]\n
     set ports [cycles::ports [heimap::read_file [dict get $settings netlist]] $cycles::cell]
-    set width [dict get [heimap::netlist::read_sizes $map::sizes] cscg_sampler source w]
+    # The calibration levels are placed by the sizing's prediction, as a
+    # waveform table's calibration codes would be set at design time, and
+    # never by the width that the netlist was drawn with.
+    set width [dict get $figures source_w_um]
     dict create settings [dict replace $settings header $numeric] spec $spec corner $corner figures $figures \
         header $header ports $ports width $width
 }

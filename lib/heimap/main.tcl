@@ -152,6 +152,7 @@ proc heimap::command_size {arguments} {
     set predicted [sampler::all_figures $spec $sampler_sizes]
     dict for {corner figures} $predicted {
         dict set predicted $corner [dict merge $figures [dict get $ppm_figures $corner]]
+        dict set predicted $corner source_w_um [dict get $sampler_sizes source w]
     }
 
     # RELEASES FROM A TRANSIENT OF THE SCHEMATIC

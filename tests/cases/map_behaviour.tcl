@@ -76,5 +76,4 @@ proc cycles::run {settings spec ports period plan name title} {
 set bench::predicted [file join $here map_predicted.json]
 set behaviour::figures [dict get [bench::read_prediction $bench::predicted] corners tt]
 set behaviour::spec [bench::specification $bench::predicted]
-set map::sizes [file join $here map_sizes.tcl]
 exit [bench::main { map::run }]
