@@ -44,7 +44,7 @@ First review
      - serious
      - The precision fault shared the saturation fault's patch in the sizing code, so the build stopped and nothing was caught.
      - Two faults. The saturation fault halves the width in the sizing code. The precision fault halves it where the netlist and layout are written.
-     - *Covered* for the saturation fault, half_source_width_saturation, which ``heimap size`` catches. *Covered, narrowly,* for half_source_width_precision: the tent precision row catches it at ff only, with 5.81 bits and a reach of 0.89, in the faults stage of the CI run of commit fd923c5 (see R12). The same patch is caught at every corner by the source reach row as the fault half_source_width_reach.
+     - *Covered* for the saturation fault, half_source_width_saturation, which ``heimap size`` catches. *Covered* for half_source_width_precision since the map bench places its calibration levels by the sizing's predicted width: with the patch the top level reaches x = 0.52 to 0.58 and the map gives 1.2 to 2.0 bits at tt, ss and ff (see R12). The same patch is caught at every corner by the source reach row as the fault half_source_width_reach.
    * - R7
      - serious
      - The reserve was sized from the tt window, so a halved source still reached the tent's peak at tt and ff.
@@ -203,7 +203,7 @@ These findings come from the plan's review of the map bench's calibration and bu
    * - R12
      - A halved source or a dropped PPM stage would stop the calibration, a crash and no catch.
      - The bench prints the reach, clips the waveform to the gate range, runs the map and prints its precision, and exits non-zero only when a simulation fails or its input is garbled.
-     - *Covered* for the bench: test map-10.1 prints the reach of 1.040 and a precision and exits 0, map-10.3 and map-10.4 stop on a garbled header and record. In the faults stage of the CI run of commit fd923c5 the tent precision row caught dropped_ppm_stage with 1.4 to 2.7 bits at every corner, and half_source_width_precision at ff only, see R6. heimap size leaves out the pairs of a wiring table that a cell without the dropped stage no longer holds, so that the fault builds (tests pedestal-1.8 and pedestal-1.9).
+     - *Covered* for the bench: test map-10.1 prints the reach of 1.040 and a precision and exits 0, map-10.3 and map-10.4 stop on a garbled header and record. In the faults stage of the CI run of commit fd923c5 the tent precision row caught dropped_ppm_stage with 1.4 to 2.7 bits at every corner, and half_source_width_precision at ff only, by the orbit's luck, while the bench still read the drawn width. It now reads the predicted width, see R6. heimap size leaves out the pairs of a wiring table that a cell without the dropped stage no longer holds, so that the fault builds (tests pedestal-1.8 and pedestal-1.9).
    * - R13
      - The CI budget left out runs and met 60 minutes only on eight cores.
      - Every simulated cycle is counted and printed. The reused calibration runs under its own stretch row at ss and ff and under make mc, so the faults' runs leave it out. The map's gate is a behavioural source without breakpoints.

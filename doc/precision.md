@@ -14,7 +14,7 @@ A calibration takes two pedestal cycles and one cycle per calibration level, 10 
 | 2 to 9 | VNON held at level k through cycle k + 1 | G(V), the width in the next cycle |
 | all | | dt, the PWM_OUT rise within the cycle and the delay from the PWM_OUT fall to the PPM_OUT rise, read at the pins |
 
-The levels are spread evenly in the x that the tables predict at the corner, from 0.04 to 1.10. The prediction is the source current of the tables at VREF - swing / 2, over the predicted dt, C2, Cpl and Iramp. A level that the prediction cannot reach is held at the top of the gate range. The record is written as calibration.tcl in the run's folder.
+The levels are spread evenly in the x that the tables predict at the corner, from 0.04 to 1.10. The prediction is the source current of the tables at VREF - swing / 2, over the predicted dt, C2, Cpl and Iramp. Every one of these, the source's width too, is read from the predictions that `heimap size` writes, as a waveform table's calibration codes would be set at design time. The width that the netlist was drawn with is never read, so a drawn source that departs from the sizing shows in the reach. A level that the prediction cannot reach is held at the top of the gate range. The record is written as calibration.tcl in the run's folder.
 
 The state is x = (T - T0) / Tfs with Tfs the specification's full_scale_ns at every corner. A pulse of x = 1.10 therefore ends 110 ns after T0 at every corner, and the corner's own ramp slope sets only the voltage on C2.
 
@@ -107,6 +107,10 @@ The budget is that of the heimap architecture (Budgets, Precision at 6 bits). Th
 
 These are from the CI run of commit fd923c5. Of its 150 map runs, 4 were run once more and 3 twice after ngspice gave up on a small time step, and all gave a figure.
 
+### Faults
+
+The halved source of half_source_width_precision was at first planted where the bench also read the width, so the calibration placed its levels for the halved source and the map kept 5.8 to 8.5 bits. In the faults stage of the CI run of commit ab24a81 it passed the tent precision row at every corner, and in that of commit fd923c5 it failed at ff alone, by the orbit's luck. The bench now takes the width from the sizing's predictions. `signoff sim signoff/cscg.toml map --corner tt,ss,ff --samples 0` with the patch applied, on commit 3f04651, gave 1.56, 2.02 and 1.24 bits with a reach of 0.55, 0.58 and 0.52. dropped_ppm_stage gave 1.4 to 2.7 bits with a reach of 0.54 to 0.61 in both CI runs.
+
 `make long CORNERS=tt` on commit 99a0708 gave 8.11 bits over 512 measured pairs, 5 MHz and a reach of 1.045, with 12 calibration levels. Its map run stopped once at 14.7 us on a time step too small, without mismatch, and ran again with 100 pA. It took 43.5 minutes on one core. That commit counted 2,202 s of CPU and 529 cycles and left out the stopped attempt's, which the bench now counts.
 
 `make mc RUNS=3 CORNERS=ss` on commit 99a0708 printed the reused calibration beside each sample. The three samples gave 8.50, 6.95 and 8.90 bits calibrated and 2.12, 2.11 and 2.41 bits with the tt calibration, and the corner run 8.32 and 2.45 bits.
@@ -148,6 +152,6 @@ In the CI run of commit fd923c5 the 150 map runs simulated 3,896 cycles in 15,21
 
 ## Known weaknesses
 
-- The fault half_source_width_precision is caught by the tent precision row at ff only, and narrowly. In the faults stage of the CI run of commit fd923c5 the halved source reached x = 0.92, 0.98 and 0.89 at tt, ss and ff, and the map gave 6.44, 7.58 and 5.81 bits. Only where the orbit crosses the clipped peak does the error show, so a shorter or luckier orbit can miss the fault. The source reach row catches the same patch at every corner it runs.
+- Each extraction of the whole cell names and splits its nets a little differently, and the chaotic orbit doubles every difference. Two CI runs of the same netlist therefore give different orbits and precision figures, 7.61 and 7.74 bits at tt in the runs of commits fd923c5 and ab24a81. A figure near its limit can pass in one run and fail in the next.
 - The tables predict the top level's x about 5% high at tt, so the top level reached 1.045 where 1.10 was asked.
 - The tent precision at 10 MHz and ss misses, as finding M4 of the design review expected.
