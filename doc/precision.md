@@ -109,7 +109,7 @@ These are from the CI run of commit fd923c5. Of its 150 map runs, 4 were run onc
 
 ### Faults
 
-The halved source of half_source_width_precision was at first planted where the bench also read the width, so the calibration placed its levels for the halved source and the map kept 5.8 to 8.5 bits. In the faults stage of the CI run of commit ab24a81 it passed the tent precision row at every corner, and in that of commit fd923c5 it failed at ff alone, by the orbit's luck. The bench now takes the width from the sizing's predictions. `signoff sim signoff/cscg.toml map --corner tt,ss,ff --samples 0` with the patch applied, on commit 3f04651, gave 1.56, 2.02 and 1.24 bits with a reach of 0.55, 0.58 and 0.52. dropped_ppm_stage gave 1.4 to 2.7 bits with a reach of 0.54 to 0.61 in both CI runs.
+The halved source of half_source_width_precision was at first planted where the bench also read the width, so the calibration placed its levels for the halved source and the map kept 5.8 to 8.5 bits. In the faults stage of the CI run of commit 56c0f38 it passed the tent precision row at every corner, and in that of commit fd923c5 it failed at ff alone, by the orbit's luck. The bench now takes the width from the sizing's predictions. `signoff sim signoff/cscg.toml map --corner tt,ss,ff --samples 0` with the patch applied, on commit 3f04651, gave 1.56, 2.02 and 1.24 bits with a reach of 0.55, 0.58 and 0.52. dropped_ppm_stage gave 1.4 to 2.7 bits with a reach of 0.54 to 0.61 in both CI runs.
 
 `make long CORNERS=tt` on commit 99a0708 gave 8.11 bits over 512 measured pairs, 5 MHz and a reach of 1.045, with 12 calibration levels. Its map run stopped once at 14.7 us on a time step too small, without mismatch, and ran again with 100 pA. It took 43.5 minutes on one core. That commit counted 2,202 s of CPU and 529 cycles and left out the stopped attempt's, which the bench now counts.
 
@@ -152,6 +152,6 @@ In the CI run of commit fd923c5 the 150 map runs simulated 3,896 cycles in 15,21
 
 ## Known weaknesses
 
-- Each extraction of the whole cell names and splits its nets a little differently, and the chaotic orbit doubles every difference. Two CI runs of the same netlist therefore give different orbits and precision figures, 7.61 and 7.74 bits at tt in the runs of commits fd923c5 and ab24a81. A figure near its limit can pass in one run and fail in the next.
+- Each extraction of the whole cell names and splits its nets a little differently, and the chaotic orbit doubles every difference. Two CI runs of the same netlist therefore give different orbits and precision figures, 7.61 and 7.74 bits at tt in the runs of commits fd923c5 and 56c0f38. A figure near its limit can pass in one run and fail in the next.
 - The tables predict the top level's x about 5% high at tt, so the top level reached 1.045 where 1.10 was asked.
 - The tent precision at 10 MHz and ss misses, as finding M4 of the design review expected.
