@@ -31,6 +31,21 @@ namespace eval cycles {
     }
     variable simulated 0
     variable log {}
+
+    # RUNS AGAIN
+    # The map bench runs with abstol=1e-11, since mismatch samples stopped on
+    # a small time step at one piece of VSS without it. A few still stopped.
+    # A run that stops there is run again with 100 pA, which ran two samples
+    # at tt and ss and moved a first update by 0.03 ns at tt, then with half
+    # the relative tolerance, which ran two samples at ff that 100 pA did not,
+    # then with 1 nA, and last on the sparse solver at four times the CPU.
+    variable fallbacks {
+        {".options abstol=1e-10"}
+        {".options abstol=1e-11 reltol=5e-5"}
+        {".options abstol=1e-9"}
+        {".options abstol=1e-10" ".options sparse"}
+    }
+    variable retries 0
 }
 
 # TIMING
@@ -224,6 +239,32 @@ proc cycles::run {settings spec ports period plan name title} {
     set log [bench::run_spice $folder $name [bench::deck $settings $title $lines]]
     incr simulated [dict get $plan count]
     bench::read_columns [file join $folder $name.txt] [vectors $plan]
+}
+
+# A run of a plan, run again with each fallback while ngspice stops on too
+# small a time step. Any other failure stops the bench.
+proc cycles::simulate {settings spec ports period plan name title} {
+    variable fallbacks
+    variable retries
+    set first [expr {[dict exists $plan cards] ? [dict get $plan cards] : {}}]
+    set attempts [concat [list $first] $fallbacks]
+    foreach cards $attempts index [cycles::indices [llength $attempts]] {
+        dict set plan cards $cards
+        if {![catch {cycles::run $settings $spec $ports $period $plan $name $title} rows options]} { return $rows }
+        if {![regexp {Timestep too small; time = ([-+0-9.eE]+)} $rows -> time] || $index == [llength $attempts] - 1} {
+            return -options $options $rows
+        }
+        # The stopped attempt's CPU and the cycles it reached are counted too.
+        set folder [dict get $settings dir]
+        set stopped [file join $folder ${name}_stopped_[expr {$index + 1}]]
+        file rename -force [file join $folder $name.log] $stopped.log
+        file rename -force [file join $folder $name.cpu] $stopped.cpu
+        set bench::cpu [expr {$bench::cpu + [heimap::child_seconds $stopped.cpu]}]
+        incr cycles::simulated [expr {int(ceil($time / $period))}]
+        incr retries
+        puts stdout [format "%s: ngspice gave up at %.4g us with %s, run again with %s" $name [expr {$time * 1e6}] \
+            [expr {[llength $cards] ? [join $cards {, }] : "the benches' options"}] [join [lindex $attempts [expr {$index + 1}]] {, }]]
+    }
 }
 
 # What a run records: PWM_OUT and PPM_OUT, then the plan's own vectors

@@ -28,18 +28,6 @@ namespace eval map {
     # of 10 pA ran all five and moved the calibration widths at tt by 0.11 ns
     # at most, so the map's decks add it to the benches' options.
     variable cards {".options abstol=1e-11"}
-    # A few mismatch samples still stopped with it, at the same piece of VSS.
-    # A run that stops there is run again with 100 pA, which ran two samples
-    # at tt and ss and moved a first update by 0.03 ns at tt, then with half
-    # the relative tolerance, which ran two samples at ff that 100 pA did not,
-    # then with 1 nA, and last on the sparse solver at four times the CPU.
-    variable fallbacks {
-        {".options abstol=1e-10"}
-        {".options abstol=1e-11 reltol=5e-5"}
-        {".options abstol=1e-9"}
-        {".options abstol=1e-10" ".options sparse"}
-    }
-    variable retries 0
     variable python python3
     variable maps [file join [file dirname [file normalize [info script]]] maps.py]
 }
@@ -337,35 +325,10 @@ proc map::precision {path map} {
 
 # RUNS
 
-# A run of a plan, run again with each fallback while ngspice stops on too
-# small a time step. Any other failure stops the bench.
-proc map::simulate {settings spec ports period plan name title} {
-    variable fallbacks
-    variable retries
-    set attempts [concat [list [dict get $plan cards]] $fallbacks]
-    foreach cards $attempts index [cycles::indices [llength $attempts]] {
-        dict set plan cards $cards
-        if {![catch {cycles::run $settings $spec $ports $period $plan $name $title} rows options]} { return $rows }
-        if {![regexp {Timestep too small; time = ([-+0-9.eE]+)} $rows -> time] || $index == [llength $attempts] - 1} {
-            return -options $options $rows
-        }
-        # The stopped attempt's CPU and the cycles it reached are counted too.
-        set folder [dict get $settings dir]
-        set stopped [file join $folder ${name}_stopped_[expr {$index + 1}]]
-        file rename -force [file join $folder $name.log] $stopped.log
-        file rename -force [file join $folder $name.cpu] $stopped.cpu
-        set bench::cpu [expr {$bench::cpu + [heimap::child_seconds $stopped.cpu]}]
-        incr cycles::simulated [expr {int(ceil($time / $period))}]
-        incr retries
-        puts stdout [format "%s: ngspice gave up at %.4g us with %s, run again with %s" $name [expr {$time * 1e6}] \
-            [join $cards {, }] [join [lindex $attempts [expr {$index + 1}]] {, }]]
-    }
-}
-
 proc map::calibrate {settings spec ports period figures width count name} {
     set levels [levels $figures $spec $width $count]
     set plan [calibration_plan $spec $levels]
-    set rows [simulate $settings $spec $ports $period $plan $name "calibration of $cycles::cell"]
+    set rows [cycles::simulate $settings $spec $ports $period $plan $name "calibration of $cycles::cell"]
     set found [cycles::pulses $rows $period [dict get $plan count] [dict get $settings vdd]]
     record $found $period $spec $levels [dict get $settings corner]
 }
@@ -375,7 +338,7 @@ proc map::orbit {settings spec ports period record map bits count settling name}
     variable tolerance
     set points [thin [heimap::waveform::build $record $map $bits] $tolerance]
     set plan [map_plan $points $count $period [start_level $record $spec]]
-    set rows [simulate $settings $spec $ports $period $plan $name "$map map on $cycles::cell"]
+    set rows [cycles::simulate $settings $spec $ports $period $plan $name "$map map on $cycles::cell"]
     set found [cycles::pulses $rows $period $count [dict get $settings vdd]]
     set judged [judge $found $period]
     set full [expr {[dict get $record full_scale_ns] * 1e-9}]
@@ -464,7 +427,7 @@ proc map::run {} {
         if {$sample} { heimap::fail "the reused tt calibration is run without mismatch, and this header draws it" }
         puts stdout "the tt calibration without mismatch, reused at $corner"
         bench::figure uncalibrated_precision_bits [reused_precision $settings $spec $ports $period $header $rate $map $bits $width $levels $settling $measured]
-        bench::figure retries $map::retries
+        bench::figure retries $cycles::retries
         cycles::account
         return
     }
@@ -504,7 +467,7 @@ proc map::run {} {
             [reused_precision $settings $spec $ports $period $header $rate $map $bits $width $levels $reused_settling $reused_measured]}]
         bench::figure uncalibrated_precision_bits $uncalibrated
     }
-    bench::figure retries $map::retries
+    bench::figure retries $cycles::retries
     cycles::account
 }
 
@@ -578,7 +541,7 @@ proc map::check {} {
 
     set vinit [expr {[dict get $spec vref] - ($width_ns - [dict get $record pedestal_ns]) / [dict get $record per_swing_ns] * [dict get $spec swing]}]
     set plan [dict create count 2 vnon [list $gate $gate] init [dict create 0 [format %.6g $vinit]] cards $map::cards]
-    set rows [simulate $settings $spec $ports $period $plan held "one point of the map on $cycles::cell"]
+    set rows [cycles::simulate $settings $spec $ports $period $plan held "one point of the map on $cycles::cell"]
     set found [cycles::widths [cycles::single [cycles::pulses $rows $period 2 [dict get $settings vdd]] {0 1}]]
     lassign [lmap value $found { expr {$value * 1e9} }] start_ns check_ns
     set transfer_ns [transfer_width $record $gate]

@@ -67,7 +67,7 @@ proc ramp::run {} {
     set plan [ramp::plan $spec]
     set count [dict get $plan count]
 
-    set rows [cycles::run $settings $spec $ports $period $plan ramp "full scale of $cycles::cell"]
+    set rows [cycles::simulate $settings $spec $ports $period $plan ramp "full scale of $cycles::cell"]
     set found [cycles::pulses $rows $period $count [dict get $settings vdd]]
     set measured [cycles::indices $count]
     set pulses [cycles::single $found $measured]

@@ -92,7 +92,7 @@ proc supply::run {} {
     set plan [plan $spec]
     set count [dict get $plan count]
 
-    set rows [cycles::run $settings $spec $ports $period $plan supply "supply current of $cycles::cell"]
+    set rows [cycles::simulate $settings $spec $ports $period $plan supply "supply current of $cycles::cell"]
     set found [cycles::pulses $rows $period $count [dict get $settings vdd]]
     set end [lindex [cycles::phase SW_STT $period] 1]
     set valid 0

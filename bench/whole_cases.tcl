@@ -31,6 +31,12 @@ namespace eval cases {
     variable longest_lag 2.5e-9
     variable least_lag 1.0e-9
     variable clearance 0.2e-9
+
+    # STEP IN THE HOLD
+    # The sample is read once the steering release has settled and again
+    # just before S1 opens in the next cycle.
+    variable hold_settle 2.5e-9
+    variable hold_guard 1.0e-9
 }
 
 # ONE PULSE PER CYCLE
@@ -191,6 +197,36 @@ proc cases::release_step {state name edge next lsb} {
     dict get [sampler::release_step $state $name [lindex $edge 0] $lsb $timing] step
 }
 
+# STEP IN THE HOLD
+
+# The change of V(PM) - V(PL) in LSB while the sample is held, as {hold
+# auto_zero from middle to}. The hold runs from the settled steering release
+# of the first cycle to just before SW_INV falls, and takes in the logic's
+# edges at SW_INV and the PPM generator restoring its delay stages. The
+# auto-zero step runs on from there to just before S1 opens in the second
+# cycle, where I1's input swings through C1 while S1 holds PM. Columns are
+# those of the release record.
+proc cases::hold_step {rows period vdd lsb} {
+    variable hold_settle
+    variable hold_guard
+    lassign [cycles::phase SW_STT $period] start_rise
+    lassign [cycles::phase SW_RST $period] - reset_end
+    lassign [cycles::phase SW_INV $period] - hold_fall
+    set s2 [edge $rows 6 [expr {$start_rise + 1e-9}] $vdd fall]
+    set steer [edge $rows 2 [lindex $s2 1] $vdd fall]
+    set s1 [edge $rows 5 [expr {$period + $reset_end - 1e-9}] $vdd fall]
+    set from [expr {[lindex $steer 1] + $hold_settle}]
+    set middle [expr {$hold_fall - $hold_guard}]
+    set to [expr {[lindex $s1 0] - $hold_guard}]
+    if {$middle <= $from} {
+        heimap::fail [format "the hold from %.2f ns to %.2f ns is empty" [expr {$from * 1e9}] [expr {$middle * 1e9}]]
+    }
+    set state [lmap row $rows { list [lindex $row 0] [expr {[lindex $row 3] - [lindex $row 4]}] }]
+    set values [lmap time [list $from $middle $to] { bench::value_at $state 1 $time }]
+    lassign $values first held last
+    list [expr {($held - $first) / $lsb}] [expr {($last - $held) / $lsb}] $from $middle $to
+}
+
 # MAIN
 
 proc cases::run {mode} {
@@ -209,7 +245,7 @@ proc cases::run {mode} {
         set inner [dict create]
         foreach net {PM PL S1 S2} { dict set inner $net [cycles::inner $text $net] }
         set plan [release_plan $spec $inner]
-        set rows [cycles::run $settings $spec $ports $period $plan release "release steps of $cycles::cell"]
+        set rows [cycles::simulate $settings $spec $ports $period $plan release "release steps of $cycles::cell"]
         set steps [release_steps $rows $period $vdd $lsb]
         dict for {name step} $steps { bench::figure injection_own_${name}_lsb $step }
         set largest [sampler::largest_step $steps]
@@ -221,16 +257,24 @@ proc cases::run {mode} {
 
     # ONE PULSE PER CYCLE
     set plan [pulse_plan $spec $period]
-    set rows [cycles::run $settings $spec $ports $period $plan one_pulse "one pulse per cycle of $cycles::cell"]
+    set rows [cycles::simulate $settings $spec $ports $period $plan one_pulse "one pulse per cycle of $cycles::cell"]
     set found [cycles::pulses $rows $period [dict get $plan count] $vdd]
     foreach cycle $found index [cycles::indices [llength $found]] {
         puts stdout [format "one pulse, cycle %d: %d PWM_OUT and %d PPM_OUT pulses" [expr {$index + 1}] {*}[lmap pulses $cycle { llength $pulses }]]
     }
     before_kick $found $period
 
+    # STEP IN THE HOLD
+    set inner [dict create]
+    foreach net {PM PL S1 S2} { dict set inner $net [cycles::inner $text $net] }
+    set rows [cycles::simulate $settings $spec $ports $period [release_plan $spec $inner] hold "step in the hold of $cycles::cell"]
+    lassign [hold_step $rows $period $vdd $lsb] hold auto_zero from middle to
+    puts stdout [format "hold: V(PM) - V(PL) moves %.4f LSB from %.2f ns to %.2f ns, and %.4f LSB from there to %.2f ns" \
+        $hold [expr {$from * 1e9}] [expr {$middle * 1e9}] $auto_zero [expr {$to * 1e9}]]
+
     # RESTART FROM A ZERO SAMPLE
     set plan [restart_plan $spec]
-    set rows [cycles::run $settings $spec $ports $period $plan restart "restart from a zero sample of $cycles::cell"]
+    set rows [cycles::simulate $settings $spec $ports $period $plan restart "restart from a zero sample of $cycles::cell"]
     set count [dict get $plan count]
     set restarted [cycles::widths [cycles::single [cycles::pulses $rows $period $count $vdd] [lrange [cycles::indices $count] 1 end]]]
     foreach width $restarted index [cycles::indices [llength $restarted]] {
@@ -244,6 +288,8 @@ proc cases::run {mode} {
     bench::figure restart_least_cycle $least
     bench::figure predicted_dt_ns [expr {$window * 1e9}]
     bench::figure restart_margin_ns [expr {$margin * 1e9}]
+    bench::figure hold_step_lsb [expr {abs($hold)}]
+    bench::figure auto_zero_step_lsb $auto_zero
     cycles::account
 }
 

@@ -97,13 +97,14 @@ test cscg-7 {every net's metal is one piece with its pins' metal and its port la
     list $clean $removed [string match {net PR is in * pieces} [join $cut]]
 } -result {{} 1 1}
 
-test cscg-8 {nothing of the top level lies over a plate, and every port label lies on the die's edge} -body {
+test cscg-8 {nothing of the top level but the shield and its ties lies over a plate, and every port label lies on the die's edge} -body {
     heimap::assembly::script cscg [whole_sizes]
     set over 0
     foreach name {sampler ramp} {
         set leaf [heimap::assembly::leaf [dict get [heimap::assembly::instances cscg [whole_sizes]] $name cell] [whole_sizes]]
         set plate [heimap::assembly::moved [dict get $leaf plate] {*}[dict get $heimap::assembly::placed $name]]
         foreach shape $heimap::assembly::shapes {
+            if {[lindex $shape 5] eq "VSS" && [lindex $shape 0] in {m4 via3}} continue
             if {[lindex $shape 0] in {m4 m5 via4 via5} && [heimap::assembly::gap [lrange $shape 1 4] $plate] <= 0.0} { incr over }
         }
     }
@@ -114,5 +115,77 @@ test cscg-8 {nothing of the top level lies over a plate, and every port label li
     }]
     list $over [llength $heimap::assembly::labels] $edges
 } -result {0 13 {}}
+
+# Share of a box that a list of boxes covers, the boxes not overlapping
+proc covered {box boxes} {
+    lassign $box x1 y1 x2 y2
+    set area 0.0
+    foreach other $boxes {
+        lassign $other ox1 oy1 ox2 oy2
+        set w [expr {min($x2, $ox2) - max($x1, $ox1)}]
+        set h [expr {min($y2, $oy2) - max($y1, $oy1)}]
+        if {$w > 0 && $h > 0} { set area [expr {$area + $w * $h}] }
+    }
+    expr {$area / (($x2 - $x1) * ($y2 - $y1))}
+}
+
+test cscg-9 {a Metal4 plane on VSS lies under most of each plate and is tied down to VSS by stacks under it} -body {
+    heimap::assembly::script cscg [whole_sizes]
+    set found {}
+    foreach name {sampler ramp} {
+        set leaf [heimap::assembly::leaf [dict get [heimap::assembly::instances cscg [whole_sizes]] $name cell] [whole_sizes]]
+        set plate [heimap::assembly::moved [dict get $leaf plate] {*}[dict get $heimap::assembly::placed $name]]
+        set shields {}
+        set ties 0
+        foreach shape $heimap::assembly::shapes {
+            lassign $shape layer bx1 by1 bx2 by2 net
+            if {$net ne "VSS" || [heimap::assembly::gap [list $bx1 $by1 $bx2 $by2] $plate] > 0.0} continue
+            if {$layer eq "m4" && $bx2 - $bx1 > 5.0} { lappend shields [list $bx1 $by1 $bx2 $by2] }
+            if {$layer eq "via3"} { incr ties }
+        }
+        lappend found $name [expr {[covered $plate $shields] > 0.9}] [expr {$ties >= 1}]
+    }
+    return $found
+} -result {sampler 1 1 ramp 1 1}
+
+test cscg-10 {a floor plan's entry must be an instance with a number, and a plate goes over or beside} -setup {
+    set kept $heimap::assembly::plans
+} -body {
+    set found {}
+    foreach change {{rows {{logic} {sampler init bias {ramp wide}} {comparator ppm}}} {plates under}} {
+        set heimap::assembly::plans $kept
+        dict set heimap::assembly::plans cscg {*}$change
+        catch { heimap::assembly::script cscg [whole_sizes] } result
+        lappend found $result
+    }
+    join $found \n
+} -cleanup {
+    set heimap::assembly::plans $kept
+} -result {assembly of cscg: the floor plan's entry {ramp wide} is not an instance and the x of its origin
+assembly of cscg: plates go over the later rows or beside them, not under}
+
+test cscg-11 {an instance given an x inside the cell before it is refused} -setup {
+    set kept $heimap::assembly::plans
+    dict set heimap::assembly::plans cscg rows {{logic} {sampler init bias {ramp 40.0}} {comparator ppm}}
+} -body {
+    heimap::assembly::script cscg [whole_sizes]
+} -cleanup {
+    set heimap::assembly::plans $kept
+} -returnCodes error -result {assembly of cscg: ramp cannot stand at x = 40.0, the cell before it ends at 49.890}
+
+test cscg-12 {a plate over another cell's Metal4 is refused} -setup {
+    set kept $heimap::assembly::plans
+    dict set heimap::assembly::plans cscg rows {{logic} {sampler init {ramp 40.0} bias} {comparator ppm}}
+} -body {
+    heimap::assembly::script cscg [whole_sizes]
+} -cleanup {
+    set heimap::assembly::plans $kept
+} -returnCodes error -match glob -result {assembly of cscg: * of ppm at (4*, *) lies under the plate of ramp}
+
+test cscg-13 {the cell as planned measures less than the area row's 3000 um2} -body {
+    heimap::assembly::script cscg [whole_sizes]
+    lassign [heimap::assembly::extent] x1 y1 x2 y2
+    expr {($x2 - $x1) * ($y2 - $y1) < 3000.0}
+} -result 1
 
 cleanupTests

@@ -81,6 +81,23 @@ proc release_record {s1 s2 steer} {
     return $rows
 }
 
+# Two cycles of a held sample: S2 and the steering switch open in the first,
+# S1 opens after auto-zero in the second, and V(PM) - V(PL) takes a step of
+# the given LSB at the given time. An S1 that stays closed leaves no opening.
+proc hold_record {step at {s1_opens 1}} {
+    set lsb [expr {0.2 / 64}]
+    set rows {}
+    for {set index 0} {$index <= 8000} {incr index} {
+        set time [expr {$index * 0.05}]
+        set s1 [expr {$time < 20.0 ? 1.2 : $time < 60.2 ? 0.0 : $time < 220.0 || !$s1_opens ? 1.2 : $time < 220.1 ? 1.2 * (1 - ($time - 220.0) / 0.1) : 0.0}]
+        set s2 [expr {$time < 22.0 ? 0.0 : $time < 22.1 ? 1.2 * ($time - 22.0) / 0.1 : $time < 60.0 ? 1.2 : $time < 60.1 ? 1.2 * (1 - ($time - 60.0) / 0.1) : 0.0}]
+        set ppm [expr {$time < 60.4 ? 0.0 : $time < 65.4 ? 1.2 : $time < 65.5 ? 1.2 * (1 - ($time - 65.4) / 0.1) : 0.0}]
+        set state [expr {5.0 + ($time >= $at ? $step : 0.0)}]
+        lappend rows [list [expr {$time * 1e-9}] 0.0 $ppm [expr {0.75 + $state * $lsb}] 0.75 $s1 $s2]
+    }
+    return $rows
+}
+
 # PHASES AND WAVEFORMS
 test cycles-1.1 {SW_RST is high from the start and in every cycle} -body {
     cycles::control SW_RST $period 2
@@ -384,6 +401,29 @@ test cycles-7.3 {a release too near the next edge fails} -body {
 test cycles-7.4 {the lag stops short of the next edge} -body {
     dict map {key value} [cases::release_timing s1 {20.01e-9 20.09e-9} 22.01e-9] { format %.3f [expr {$value * 1e9}] }
 } -result {edge 0.180 lag 1.620}
+
+test cycles-7.6 {a step in the hold is read from the settled sample to the end of SW_INV} -body {
+    lassign [cases::hold_step [hold_record 0.3 150.0] $period 1.2 [expr {0.2 / 64}]] hold auto_zero from middle to
+    list [format %.4f $hold] [format %.4f $auto_zero] {*}[lmap time [list $from $middle $to] { format %.2f [expr {$time * 1e9}] }]
+} -result {0.3000 0.0000 67.99 197.00 219.01}
+
+test cycles-7.6.1 {a step at the next auto-zero counts apart from the hold} -body {
+    lrange [lmap value [cases::hold_step [hold_record 0.3 205.0] $period 1.2 [expr {0.2 / 64}]] { format %.4f $value }] 0 1
+} -result {0.0000 0.3000}
+
+test cycles-7.7 {a step before the sample settles or after S1 opens is not counted} -body {
+    list [lmap value [lrange [cases::hold_step [hold_record 0.3 66.0] $period 1.2 [expr {0.2 / 64}]] 0 1] { format %.4f $value }] \
+         [lmap value [lrange [cases::hold_step [hold_record 0.3 219.5] $period 1.2 [expr {0.2 / 64}]] 0 1] { format %.4f $value }]
+} -result {{0.0000 0.0000} {0.0000 0.0000}}
+
+test cycles-7.8 {a step just past a quarter LSB keeps its sign, and the figure its size} -body {
+    set step [lindex [cases::hold_step [hold_record -0.26 120.0] $period 1.2 [expr {0.2 / 64}]] 0]
+    list [format %.4f $step] [expr {abs($step) > 0.25}]
+} -result {-0.2600 1}
+
+test cycles-7.9 {a record in which S1 never opens fails} -body {
+    cases::hold_step [hold_record 0.3 150.0 0] $period 1.2 [expr {0.2 / 64}]
+} -returnCodes error -result {column 5 has no fall through 90% of the supply after 219.000 ns}
 
 test cycles-7.5 {the largest release is picked by size in either order} -body {
     list [sampler::largest_step {s1 0.45 s2_1 3.1 steer_1 -0.18}] [sampler::largest_step {steer_1 -0.18 s2_1 3.1 s1 0.45}] \

@@ -344,15 +344,28 @@ proc stopping_run {stops other} {
 proc with_stopping_run {stops other} {
     rename cycles::run saved_cycles_run
     stopping_run $stops $other
-    set map::retries 0
+    set cycles::retries 0
     set bench::cpu 0.0
     set cycles::simulated 0
     set folder [file join $::scratch_root stopping]
     file mkdir $folder
-    set code [catch {map::simulate [dict create dir $folder] {} {} 200e-9 [dict create cards $map::cards] map title} result]
+    set code [catch {cycles::simulate [dict create dir $folder] {} {} 200e-9 [dict create cards $map::cards] map title} result]
     rename cycles::run {}
     rename saved_cycles_run cycles::run
-    list $code $result $map::retries [llength $::attempts] [join [lindex $::attempts end] "; "]
+    list $code $result $cycles::retries [llength $::attempts] [join [lindex $::attempts end] "; "]
+}
+
+test map-13.4.1 {a plan without cards of its own, as the whole-cell benches give, runs first on the benches' options} -body {
+    rename cycles::run saved_cycles_run
+    stopping_run 1 0
+    set cycles::retries 0
+    set folder [file join $::scratch_root stopping_bare]
+    file mkdir $folder
+    set code [catch {cycles::simulate [dict create dir $folder] {} {} 200e-9 [dict create] supply title} result]
+    rename cycles::run {}
+    rename saved_cycles_run cycles::run
+    list $code $result $cycles::retries $::attempts
+} -result {0 rows 1 {{} {".options abstol=1e-10"}}} -output {supply: ngspice gave up at 1.688 us with the benches' options, run again with .options abstol=1e-10
 }
 
 test map-13.5 {a stopped attempt's CPU and the cycles it reached are counted} -body {

@@ -209,3 +209,20 @@ def test_plot_refuses_a_file_without_a_run_line(tmp_path):
     result = run_plot("--map", "tent", "--out", out, path)
     assert result.returncode == 2
     assert not out.exists()
+
+
+# LAYOUT PICTURE
+def test_layout_picture_refuses_a_missing_layout(tmp_path):
+    out = tmp_path / "layout.png"
+    result = subprocess.run([sys.executable, str(BENCH / "plot_layout.py"), "--run", "test", "--out", str(out),
+                             str(tmp_path / "absent.gds")], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no layout at" in result.stderr
+    assert not out.exists()
+
+
+def test_layout_picture_needs_the_run_it_names(tmp_path):
+    result = subprocess.run([sys.executable, str(BENCH / "plot_layout.py"), "--out", str(tmp_path / "layout.png"),
+                             str(tmp_path / "absent.gds")], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "--run" in result.stderr

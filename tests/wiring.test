@@ -54,6 +54,27 @@ test wiring-10 {the committed table of the sampler reads and holds the plate pai
     expr {[dict exists $pairs {PL PM}] && [dict get $pairs {PL PM}] > 0}
 } -result 1
 
+test wiring-10.1 {a net's wiring sums its pairs on either side} -body {
+    set pairs [heimap::wiring::from_extraction [case wiring_rc.spice] $sampler_nets]
+    set path [file join [fresh_folder wiring_on] cscg_sampler.tsv]
+    heimap::wiring::write_table cscg_sampler $pairs $path test
+    lmap net {PM PL sd} { format %.3f [expr {[heimap::wiring::on cscg_sampler $net $path] * 1e15}] }
+} -result {1.800 1.500 0.250}
+
+test wiring-10.2 {a net that the table does not hold fails} -body {
+    set pairs [heimap::wiring::from_extraction [case wiring_rc.spice] $sampler_nets]
+    set path [file join [fresh_folder wiring_on_absent] cscg_sampler.tsv]
+    heimap::wiring::write_table cscg_sampler $pairs $path test
+    heimap::wiring::on cscg_sampler PR $path
+} -returnCodes error -result {the wiring table of cscg_sampler holds no pair on PR}
+
+# The Metal4 shields lie under 356.1 um2 of C2's and 147.8 um2 of C1's bottom
+# plate, and Metal5 over Metal4 gives 67 aF/um2 before its edges, 33.8 fF.
+test wiring-10.3 {PM's wiring to VSS in the whole cell's table is the shields' area capacitance and a little more for their edges} -body {
+    set ratio [expr {[dict get [heimap::wiring::table cscg] {VSS pm}] / 33.8e-15}]
+    list [expr {$ratio > 1.0 && $ratio < 1.4}] [expr {[dict get [heimap::wiring::table cscg] {VSS pm}] > 0.6 * [heimap::wiring::on cscg pm]}]
+} -result {1 1}
+
 # COMMAND
 test wiring-11 {heimap wiring refuses a cell that it does not know} -body {
     lassign [run_heimap wiring -into [fresh_folder wiring_command] nocell [case wiring_rc.spice]] status output errors

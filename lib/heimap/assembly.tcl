@@ -1,6 +1,7 @@
 namespace eval heimap::assembly {
     # Assembly plans by cell
     variable plans [dict create]
+    variable plan_now [dict create]
 
     # FLOOR PLAN
     variable gap         1.0
@@ -95,6 +96,12 @@ proc heimap::assembly::gap {a b} {
     expr {hypot($dx, $dy)}
 }
 
+proc heimap::assembly::intersects {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {min($ax2, $bx2) > max($ax1, $bx1) + 1e-6 && min($ay2, $by2) > max($ay1, $by1) + 1e-6}
+}
+
 proc heimap::assembly::around {x y half} {
     list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -130,6 +137,16 @@ proc heimap::assembly::leaf {cell sizes} {
         set outline [merge_box $outline $plate]
     }
     lassign $outline x1 y1 x2 y2
+    set body [list [expr {min($x1, 0.0)}] [expr {min($y1, -0.1)}] $x2 $y2]
+    if {[llength $plate]} {
+        set body {}
+        foreach shape $shapes {
+            set box [lrange $shape 1 4]
+            set body [expr {[llength $body] ? [merge_box $body $box] : $box}]
+        }
+        lassign $body bx1 by1 bx2 by2
+        set body [list [expr {min($bx1, 0.0)}] [expr {min($by1, -0.1)}] $bx2 $by2]
+    }
     set outline [list [expr {min($x1, 0.0)}] [expr {min($y1, -0.1)}] $x2 $y2]
     set rails [dict create]
     foreach supply {VSS VDD} {
@@ -143,13 +160,15 @@ proc heimap::assembly::leaf {cell sizes} {
         if {$widest eq {}} { heimap::fail "layout of $cell has no $supply rail" }
         dict set rails $supply $widest
     }
-    dict create shapes $shapes plate $plate outline $outline rails $rails
+    dict create shapes $shapes plate $plate outline $outline body $body rails $rails
 }
 
 # FLOOR PLAN
 
 # Each row stands on one baseline, where the substrate-tie rails of its cells
-# line up, and the rows are a channel apart.
+# line up, and the rows are a channel apart. An instance may be given the x
+# of its origin. Where the plan puts the plates over the later rows, a row is
+# as tall as its cells without their plates.
 proc heimap::assembly::place {cell leaves instances} {
     variable plans
     variable gap
@@ -157,9 +176,15 @@ proc heimap::assembly::place {cell leaves instances} {
     variable margins
     set plan [dict get $plans $cell]
     set rows [dict get $plan rows]
+    set over [expr {[dict exists $plan plates] && [dict get $plan plates] eq "over"}]
+    if {[dict exists $plan plates] && !$over} { heimap::fail "assembly of $cell: plates go over the later rows or beside them, not [dict get $plan plates]" }
     set named {}
     foreach row $rows {
-        foreach name $row {
+        foreach item $row {
+            set name [lindex $item 0]
+            if {[llength $item] > 2 || ([llength $item] == 2 && ![string is double -strict [lindex $item 1]])} {
+                heimap::fail "assembly of $cell: the floor plan's entry {$item} is not an instance and the x of its origin"
+            }
             if {![dict exists $instances $name]} { heimap::fail "assembly of $cell: the floor plan places $name, which $cell does not hold" }
             if {$name in $named} { heimap::fail "assembly of $cell: the floor plan places $name twice" }
             lappend named $name
@@ -175,18 +200,56 @@ proc heimap::assembly::place {cell leaves instances} {
     foreach row $rows {
         set x [dict get $margins left]
         set height 0.0
-        foreach name $row {
+        foreach item $row {
+            set name [lindex $item 0]
             lassign [dict get $leaves $name outline] x1 y1 x2 y2
             set origin [snap [expr {$x - $x1}]]
+            if {[llength $item] == 2} {
+                if {[lindex $item 1] < $origin - 1e-6} { heimap::fail "assembly of $cell: $name cannot stand at x = [lindex $item 1], the cell before it ends at [um [expr {$x - $gap}]]" }
+                set origin [snap [lindex $item 1]]
+            }
             dict set placed $name [list $origin $baseline]
             set x [expr {$origin + $x2 + $gap}]
-            set height [expr {max($height, $y2)}]
+            set tall [lindex [dict get $leaves $name [expr {$over ? "body" : "outline"}]] 3]
+            set height [expr {max($height, $tall)}]
+            set top [expr {max($top, $baseline + $y2)}]
         }
         set right [expr {max($right, $x - $gap)}]
-        set top [expr {$baseline + $height}]
-        set baseline [snap [expr {$top + $channel}]]
+        set top [expr {max($top, $baseline + $height)}]
+        set baseline [snap [expr {$baseline + $height + $channel}]]
     }
     list $placed [list 0.0 0.0 [expr {$right + [dict get $margins right]}] [expr {$top + [dict get $margins top]}]]
+}
+
+# Cells may stand under a plate, but no two cells overlap, and no metal of
+# another cell above Metal3 comes within the wide-metal space of the plate's
+# shield.
+proc heimap::assembly::overlaps {cell leaves placed} {
+    variable plate_space
+    set names [dict keys $placed]
+    foreach a $names {
+        lassign [dict get $placed $a] ax ay
+        set body [moved [dict get $leaves $a body] $ax $ay]
+        foreach b $names {
+            if {$b eq $a} continue
+            lassign [dict get $placed $b] bx by
+            if {[string compare $a $b] < 0 && [intersects $body [moved [dict get $leaves $b body] $bx $by]]} {
+                heimap::fail "assembly of $cell: $a and $b overlap"
+            }
+            set plate [dict get $leaves $b plate]
+            if {![llength $plate]} continue
+            lassign [moved $plate $bx $by] px1 py1 px2 py2
+            set keep [list [expr {$px1 - $plate_space}] [expr {$py1 - $plate_space}] [expr {$px2 + $plate_space}] [expr {$py2 + $plate_space}]]
+            foreach shape [dict get $leaves $a shapes] {
+                if {[lindex $shape 0] ni {m4 m5 m6 via3 via4 via5}} continue
+                set box [moved [lrange $shape 1 4] $ax $ay]
+                if {[intersects $box $keep]} {
+                    lassign $box x1 y1
+                    heimap::fail "assembly of $cell: [lindex $shape 0] of $a at ([um $x1], [um $y1]) lies under the plate of $b"
+                }
+            }
+        }
+    }
 }
 
 # ROUTING GRID
@@ -350,7 +413,7 @@ proc heimap::assembly::supplies {cell plan leaves placed instances die} {
     set highest {}
     set vss_top {}
     set vss_bottom {}
-    foreach row [dict get $plan rows] {
+    foreach row [lmap items [dict get $plan rows] { lmap item $items { lindex $item 0 } }] {
         set first [lindex $row 0]
         lassign [dict get $placed $first] left baseline
         lassign [dict get $leaves $first rails VSS] rx1 ry1 rx2 ry2
@@ -698,7 +761,39 @@ proc heimap::assembly::route_net {net pins side} {
         foreach id $path { if {$id ni $tree} { lappend tree $id } }
         foreach shape $found { claim [lindex $shape 0] [lrange $shape 1 4] $net }
     }
+    if {$net in [quiet_nets]} {
+        foreach shape $found { shun [lindex $shape 0] [lrange $shape 1 4] $net }
+    }
     list $found $edge
+}
+
+proc heimap::assembly::quiet_nets {} {
+    variable plan_now
+    expr {[dict exists $plan_now quiet] ? [dict get $plan_now quiet] : {}}
+}
+
+# A quiet net keeps the nodes next to its wires, which no other net has
+# taken yet, so that no other net runs beside it on the next track.
+proc heimap::assembly::shun {layer box net} {
+    variable grid
+    variable owner
+    variable clearance
+    if {$layer ni {m4 m5}} return
+    set pitch $heimap::layout::pitch
+    set reach [expr {$clearance + $pitch}]
+    dict with grid {}
+    lassign $box bx1 by1 bx2 by2
+    set i1 [expr {max(0, int(ceil(($bx1 - $reach - $x0) / $pitch)))}]
+    set i2 [expr {min($nx - 1, int(floor(($bx2 + $reach - $x0) / $pitch)))}]
+    set j1 [expr {max(0, int(ceil(($by1 - $reach - $y0) / $pitch)))}]
+    set j2 [expr {min($ny - 1, int(floor(($by2 + $reach - $y0) / $pitch)))}]
+    set level [expr {$layer eq "m4" ? 0 : 1}]
+    for {set i $i1} {$i <= $i2} {incr i} {
+        for {set j $j1} {$j <= $j2} {incr j} {
+            set id [expr {($level * $ny + $j) * $nx + $i}]
+            if {![info exists owner($id)]} { set owner($id) $net }
+        }
+    }
 }
 
 # Nets are routed in the plan's order and then by their spread. A net that
@@ -819,7 +914,9 @@ proc heimap::assembly::script {cell sizes {nets {}}} {
     }
 
     # FLOOR PLAN
+    variable plan_now $plan
     lassign [place $cell $leaves $instances] placed die
+    overlaps $cell $leaves $placed
     set die [grid $die]
     reset
     set outlines [lmap {name origin} $placed { moved [dict get $leaves $name outline] {*}$origin }]
@@ -827,6 +924,7 @@ proc heimap::assembly::script {cell sizes {nets {}}} {
 
     # SUPPLIES AND PINS
     set supply_nets [supplies $cell $plan $leaves $placed $instances $die]
+    if {[shielded]} { shields $cell $leaves $placed [lindex $supply_nets 0] }
     set sides [sides $cell $plan $nets $supply_nets]
     set routed [dict create]
     set pins [dict create]
@@ -874,9 +972,75 @@ proc heimap::assembly::block_leaves {leaves instances} {
         if {![llength $plate]} continue
         set wide [expr {$plate_space - $space}]
         lassign [moved $plate $x $y] px1 py1 px2 py2
-        obstacle m5 [list [expr {$px1 - $wide}] [expr {$py1 - $wide}] [expr {$px2 + $wide}] [expr {$py2 + $wide}]] ""
-        obstacle m4 [list $px1 $py1 $px2 $py2] ""
+        set keep [list [expr {$px1 - $wide}] [expr {$py1 - $wide}] [expr {$px2 + $wide}] [expr {$py2 + $wide}]]
+        obstacle m5 $keep ""
+        obstacle m4 [expr {[shielded] ? $keep : [list $px1 $py1 $px2 $py2]}] ""
     }
+}
+
+# SHIELDS
+
+proc heimap::assembly::shielded {} {
+    variable plan_now
+    expr {[dict exists $plan_now plates] && [dict get $plan_now plates] eq "over"}
+}
+
+# Under each plate that stands over other cells, a Metal4 plane on VSS
+# shields the bottom plate from the devices and wires below. It keeps the
+# wide-metal space from the plate cell's own lines, which end under the
+# plate's lower margin, and is tied to a VSS rail under it by stacks of cuts.
+proc heimap::assembly::shields {cell leaves placed ground} {
+    variable plate_space
+    variable shapes
+    set wire $heimap::layout::wire
+    set half [expr {$wire / 2.0}]
+    set rails [lmap shape $shapes {
+        expr {[lindex $shape 0] eq "m1" && [lindex $shape 5] eq $ground ? [lrange $shape 1 4] : [continue]}
+    }]
+    set drawn {}
+    dict for {name origin} $placed {
+        set plate [dict get $leaves $name plate]
+        if {![llength $plate]} continue
+        lassign $origin x y
+        lassign [moved $plate $x $y] sx1 sy1 sx2 sy2
+        foreach shape [dict get $leaves $name shapes] {
+            if {[lindex $shape 0] ne "m4"} continue
+            lassign [moved [lrange $shape 1 4] $x $y] mx1 my1 mx2 my2
+            if {$mx2 < $sx1 - $plate_space || $mx1 > $sx2 + $plate_space || $my2 < $sy1 - $plate_space} continue
+            if {$my2 > ($sy1 + $sy2) / 2.0} { heimap::fail "assembly of $cell: a Metal4 line of $name reaches far under its plate" }
+            set sy1 [snap [expr {max($sy1, $my2 + $plate_space)}]]
+        }
+        set shield [list $sx1 $sy1 $sx2 $sy2]
+        draw m4 $shield $ground
+
+        # ties to VSS
+        set ties 0
+        set last -1e9
+        foreach rail $rails {
+            lassign $rail rx1 ry1 rx2 ry2
+            set ty [snap [expr {($ry1 + $ry2) / 2.0}]]
+            if {$ty < $sy1 + 0.3 || $ty > $sy2 - 0.3} continue
+            for {set tx [snap [expr {max($rx1, $sx1) + 0.4}]]} {$tx < min($rx2, $sx2) - 0.4} {set tx [snap [expr {$tx + 0.05}]]} {
+                if {$tx < $last + 4.0} continue
+                set stack [list [list via1 {*}[around $tx $ty 0.1]] \
+                               [list m2 [expr {$tx - 0.3}] [expr {$ty - $half}] [expr {$tx + 0.3}] [expr {$ty + $half}]] \
+                               [list via2 {*}[around $tx $ty 0.1]] \
+                               [list m3 [expr {$tx - 0.3}] [expr {$ty - $half}] [expr {$tx + 0.3}] [expr {$ty + $half}]] \
+                               [list via3 {*}[around $tx $ty 0.1]]]
+                set free 1
+                foreach piece $stack {
+                    if {![clear [lindex $piece 0] [lrange $piece 1 4] $ground]} { set free 0; break }
+                }
+                if {!$free} continue
+                foreach piece $stack { draw [lindex $piece 0] [lrange $piece 1 4] $ground }
+                set last $tx
+                incr ties
+            }
+        }
+        if {!$ties} { heimap::fail "assembly of $cell: the shield under the plate of $name finds no VSS rail to stand on" }
+        lappend drawn $name $ties
+    }
+    return $drawn
 }
 
 # The side of the die that each port reaches; the supplies have their spines

@@ -73,6 +73,21 @@ proc heimap::wiring::table {cell {path {}}} {
     return $pairs
 }
 
+# A net's wiring to all other nets in a cell's table, in farads. The nets
+# between sub-cells are whole only in the whole cell's table.
+proc heimap::wiring::on {cell net {path {}}} {
+    set total 0.0
+    set found 0
+    dict for {pair value} [table $cell $path] {
+        if {$net in $pair} {
+            set total [expr {$total + $value}]
+            incr found
+        }
+    }
+    if {!$found} { heimap::fail "the wiring table of $cell holds no pair on $net" }
+    return $total
+}
+
 # Capacitor cards for a subcircuit, one per pair of nets
 proc heimap::wiring::cards {pairs} {
     set cards {}

@@ -20,10 +20,10 @@ namespace eval heimap::comparator {
     variable bias_cap      {w 10.0 l 4.0 finger 5.0}
     # Wiring as extracted from the first layout of the cell: 9 fF on P1 and
     # 4.6 fF on the offset sink's drain, which the closed switch puts on P1,
-    # 2.6 fF on q and 2.8 fF on PR
+    # and 2.6 fF on q. PR's wiring runs to C1 in the whole cell and is read
+    # from its table.
     variable p1_wiring     13.5e-15
     variable q_wiring      2.6e-15
-    variable pr_wiring     2.8e-15
     # A zero sample must give a pulse this many times the sampling window.
     variable restart_margin 1.25
     # The noise trajectory starts this far above the trip point, where P1 is
@@ -282,7 +282,7 @@ proc heimap::comparator::ramp_from {start slope t} {
 # FIGURES AT ONE CORNER
 
 proc heimap::comparator::input_capacitance {corner sizes v_az} {
-    variable pr_wiring
+    set pr_wiring [heimap::wiring::on cscg pr]
     set vdd [heimap::corners::get $corner vdd]
     set l [dict get $sizes input_p l]
     set vsg [expr {$vdd - $v_az}]

@@ -44,19 +44,24 @@ heimap::netlist::define cscg {
 
 # FLOOR PLAN
 
-# The sampler and the ramp carry their plates at the top, so their pins face
-# the comparator's row. PR, PM and PL, the nodes on the plates, are routed
-# first and so take the shortest ways.
+# The plates stand over the later rows. C2 covers the end of the comparator
+# that holds only its bias, with no pin and no Metal4 under the plate, and C1
+# covers the PPM generator's delay stages beyond its pins, which is why the
+# ramp is given its x. PR, PM and PL, the nodes on the plates, are routed
+# first and so take the shortest ways, and no other net runs on the track
+# beside them. SW_RST once ran beside PR and put 3.2 fF on it, whose kick at
+# the end of auto-zero swamped the comparator's offset at ff.
 heimap::assembly::plan cscg {
     rows {
         {logic}
-        {ppm bias}
-        {comparator}
-        {sampler ramp init}
+        {sampler init bias {ramp 51.9}}
+        {comparator ppm}
     }
+    plates over
     ports {
         left  {VINIT SW_INIT VNON VREF IBIAS SW_RST SW_STT SW_COMP SW_INV}
         right {PWM_OUT PPM_OUT}
     }
     first {PR PM PL}
+    quiet {PR PM PL}
 }

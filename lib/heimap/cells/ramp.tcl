@@ -2,9 +2,6 @@ namespace eval heimap::ramp {
     variable bias_length   4.0
     variable switch_length 0.13
     variable least_width   0.5
-    # PM's wiring to ground across the sampler, the ramp and the whole cell,
-    # an estimate until the whole cell is extracted
-    variable pm_wiring     15e-15
 }
 
 # DEVICE FIGURES
@@ -95,7 +92,8 @@ proc heimap::ramp::devices {diode mirror} {
 # PM's capacitance to ground and through C1 to PR, the ramp's slopes at PM
 # and at PR, and the full-scale width C2 swing / Iramp
 proc heimap::ramp::figures {spec sizes sampler_sizes corner c_pr} {
-    variable pm_wiring
+    # The shield under the plates puts most of PM's wiring to VSS.
+    set pm_wiring [heimap::wiring::on cscg pm]
     variable switch_length
     set vref [dict get $spec vref]
     set c2 [heimap::tables::mim $corner [dict get $sampler_sizes c2 w] [dict get $sampler_sizes c2 l]]
