@@ -44,10 +44,10 @@ test pedestal-1.5 {heimap wiring without sizes fails and writes nothing} -body {
     list $status [string match "heimap: sizes * not found; run heimap size" $errors] [file exists [file join $into cscg.tsv]]
 } -result {1 1 0}
 
-test pedestal-1.6 {the committed table of the whole cell reaches only nets of the drawn cell and holds PWM_OUT to PR} -body {
+test pedestal-1.6 {the committed table of the whole cell reaches only nets of the drawn cell and holds the shields under PM} -body {
     set pairs [heimap::wiring::table cscg]
     set subckt [heimap::wiring::flat_subckt cscg [default_library] $pairs]
-    list [expr {[dict get $pairs {PWM_OUT pr}] > 1e-15 && [dict get $pairs {PWM_OUT pr}] < 2e-15}] \
+    list [expr {[dict get $pairs {VSS pm}] > 30e-15 && [dict get $pairs {VSS pm}] < 50e-15}] \
          [llength [lsearch -all $subckt CWIRE*]] [expr {[llength [lsearch -all $subckt CWIRE*]] == [dict size $pairs]}]
 } -match glob -result {1 * 1}
 
