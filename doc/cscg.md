@@ -48,19 +48,30 @@ The internal nets are S1, S2, PL, PM, PR, cmp_out, nbias and sample. The PPM gen
 
 ## Floor plan
 
-The sub-cells stand in four rows, 1.5 um apart. Each row's cells share one baseline, where their substrate-tie rails line up, and stand 1 um apart. The sampler and the ramp have their plates at the top, so that their pins face the comparator's row.
+The sub-cells stand in three rows, 1.5 um apart, and the plates of C2 and C1 stand over the third row. Each row's cells share one baseline, where their substrate-tie rails line up, and stand at least 1 um apart. A row is as tall as its cells without their plates, so the comparator and the PPM generator stand under the plates of the row below.
 
-| row | instance | origin (um) |
-|---|---|---|
-| top | sampler | 2.00, 31.72 |
-| top | ramp | 22.40, 31.72 |
-| top | init | 36.09, 31.72 |
-| second | comparator | 2.00, 19.97 |
-| third | ppm | 2.00, 11.40 |
-| third | bias | 23.60, 11.40 |
-| bottom | logic | 2.00, 0.90 |
+| row | instance | origin (um) | under a plate |
+|---|---|---|---|
+| bottom | logic | 2.000, 0.895 | no |
+| middle | sampler | 2.000, 11.395 | no |
+| middle | init | 22.400, 11.395 | no |
+| middle | bias | 28.770, 11.395 | no |
+| middle | ramp | 51.900, 11.395 | no |
+| top | comparator | 2.000, 24.595 | its left 19.4 um, under C2 |
+| top | ppm | 44.310, 24.595 | its delay stages, under C1 |
 
-The cell measures 72.29 um by 61.02 um, or 4410.8 um2 as signoff reports it, against the limit of 3000 um2. The logic is one row of columns about 69 um long and sets the width. Of the floor plans tried, with the logic beside the PPM generator, the bias beside the comparator or the init switch first in the top row, only this one was routed to the end. The others stopped on two pieces of S1 on Metal2 that came too close to join or to keep apart.
+The cell measures 72.29 um by 40.70 um, or 2941.8 um2, against the limit of 3000 um2. The first whole cell, with the plates in a top row of their own, measured 72.29 um by 61.02 um, or 4410.8 um2. The logic is still one row of columns, 68.8 um long, and sets the width. The sampler's plate sets the height.
+
+The plan places C2 over the end of the comparator that holds its bias sink and bias capacitor. That end has no pin and no Metal4 of the comparator. C1 covers the PPM generator from 7.6 um on, past its pins and its one Metal4 line, which is why the plan gives the ramp its x. The engine refuses a plan in which a cell under a plate has metal above Metal3 within 0.6 um of the plate, and a plan in which two cells overlap.
+
+## Shields
+
+Both plates have PM as their bottom electrode on Metal5. A Metal4 plane on VSS lies under each plate and shields PM from the devices and wires below.
+
+- The plane covers the plate's outline, the MIM and its 0.6 um margin, except a strip at its lower edge. There it keeps the wide-metal space of 0.6 um from the plate cell's own Metal4 lines, which carry PM and PL up to the plate.
+- Stacks of Via1 to Via3, 4 um apart, tie the plane down to the VSS rail of the row under it wherever the sub-cell's Metal2 and Metal3 leave room. Each plane has three or more.
+- The extraction gives 38.7 fF between PM and VSS, mostly through the planes. The planes lie under 503.9 um2 of Metal5, which gives 33.8 fF at the 67 aF/um2 of Metal5 over Metal4 before the edges.
+- The tool reads PM's wiring, the planes included, and PR's wiring from the whole cell's table, tables/wiring/cscg.tsv, in the ramp's slopes and the comparator's input. The other sub-cells keep their own wiring, since their benches run on their own layouts.
 
 ## Supplies
 
@@ -73,11 +84,16 @@ The cell measures 72.29 um by 61.02 um, or 4410.8 um2 as signoff reports it, aga
 - Each pin is reached by a stack of cuts from its own metal to Metal4. The stack's pads are a wire wide and lie along or across, whichever keeps clear of the sub-cell's other metal.
 - The ramp's PR is the top plate's TopMetal1 tab. It is reached down through TopVia1 to Metal5, at the same place as the sampler's own top-plate landing.
 - Nets are routed on a 0.5 um grid, Metal4 up and down and Metal5 across, by a shortest-path search that grows each net's tree from pin to pin. PR, PM and PL are routed first.
-- Metal4 and Metal5 keep out of the plates, Metal5 by the wide-metal space of 0.6 um. Nothing of the top level is drawn on TopMetal1 or TopMetal2.
+- PR, PM and PL are quiet nets. Once each is routed, the grid nodes beside its wires are closed to the nets that follow, so no other net runs on the next track. In the first routing of this floor plan, SW_RST ran beside PR and put 3.2 fF on it. Its fall at the end of auto-zero pulled PR down by about 18 mV, which swamped the comparator's offset at ff, and the pulse after a zero sample shrank to 0.49 ns. With the quiet nets, SW_RST puts 0.33 fF on PR.
+- Metal4 and Metal5 keep 0.6 um from the plates and their planes. Nothing of the top level is drawn on TopMetal1 or TopMetal2.
 - Two pieces of one net that come nearer than the metal space are joined.
-- After routing, the engine checks that each net's metal is one piece with its pins' metal and its port's label, and stops otherwise.
+- After routing, the engine checks that each net's metal is one piece with its pins' metal and its port's label, and stops otherwise. A plane that no stack ties down is left floating by that check, since VSS has no pin of its own. The wiring step catches it, because the extraction then holds a net that the cell's netlist does not.
 
 The leaf engine gives every port a slot. Where a port's only line lies in a column of one device, the line runs on across the channel into the empty row, since the tracks above it leave no room for a stack. This gave VNON of the sampler and SW_INV of the comparator their own Metal2 lines.
+
+![Layout of cscg](cscg/layout.png)
+
+The picture is drawn by `bench/plot_layout.py` from build/gds/cscg.gds of commit 4c894b7. The plates, Metal5 and TopMetal1 are drawn as frames.
 
 ## Verification
 

@@ -31,7 +31,7 @@ The decks set `reltol=1e-4`, a longest step of 1 ns, 1 TOhm shunts on every node
 |---|---|---|---|
 | ramp | 4 | a lead cycle at VREF - 0.5 swing, then SW_INIT sets PL to VREF - 0.1, 0.2 and 0.8 swing, one cycle each, VNON at the bottom of the gate range | pedestal_ns, pedestal_error_pct, full_scale_ns, full_scale_error_pct |
 | supply | 16 | SW_INIT in the first cycle at VREF - 0.5 swing, then 16 gate levels spread evenly over the gate range in bit-reversed order | idd_vdd_ua, idd_vref_ua, idd_bias_ua, idd_ua, idd_error_pct, valid_cycles, window_overruns |
-| whole_cases | 7 | the first two cases below | pulses_per_cycle, extra_pulses, restart_margin_ns |
+| whole_cases | 9 | the first three cases below | pulses_per_cycle, extra_pulses, restart_margin_ns, hold_step_lsb, auto_zero_step_lsb |
 | whole_release | 2 | the release steps below | injection_own_lsb and each release step |
 
 The pedestal is the intercept of the widths at 0.1 and 0.2 swing, and the full scale is the width at 0.8 swing less the pedestal, divided by 0.8. A whole swing ended its pulse after the ramp window at ss, where the fall of SW_STT cut it, so the earlier full scale at ss read a cut pulse. The bench now refuses a pulse that ends within 2 ns of the window's end. The lead cycle is there because the first cycle starts from the operating point, and its pulse ran about 1 ns longer at tt than the same step in a later cycle.
@@ -42,6 +42,7 @@ The supply figure is the mean current that VDD, VREF and the bias supply deliver
 
 - One pulse per cycle. SW_INIT sets steps of 0.5, 0.2 and 0.05 swing in three cycles. At 0.75 of each cycle, after the pulse and its sample and while SW_COMP is high, VREF rises by 0.3 LSB and falls back as the next cycle starts. S1 holds PM at VREF after the sample, so PM and PR keep the step. PM is not a port, so the step is forced through VREF. The comparator has already returned past its trip point by then, so without the latch the ramp would run again. The figure extra_pulses counts the pulses beyond or short of one PWM_OUT and one PPM_OUT pulse per cycle.
 - Restart from a zero sample. SW_INIT sets half the swing in the first cycle, whose window samples at the bottom of the gate range. The next three cycles run on without SW_INIT at the middle of the range. The margin is the least of their PWM_OUT widths less the corner's predicted dt.
+- Step in the hold. The two cycles of the release steps below run again. The state V(PM) - V(PL) is read 2.5 ns after the steering release of the first cycle and again 1 ns before SW_INV falls. In between, the logic switches with SW_INV and the PPM generator restores its delay stages, which stand under C1, while C2 holds the sample. The row hold_step holds that change under a quarter LSB. The state is read a third time 1 ns before S1 opens in the second cycle, and the change from the second reading is printed as auto_zero_step_lsb. It holds the auto-zero, where I1's input swings through C1 while S1 holds PM.
 - Release steps. Two cycles sample at the bottom of the gate range, the first from SW_INIT at half the swing. The state V(PM) - V(PL) is read across S1's opening in the second cycle and across S2's opening and the steering release in both, with the drift-corrected step of the sampler bench. Each edge is taken from the cell's own S1, S2 and PPM_OUT, from 90% to 10% of the supply, plus 0.1 ns for the switch's own inverter. The step is read before the next edge of the cell.
 
 PM, PL, S1 and S2 are probed inside the cell by name, or on one of their pieces after an "rc" extraction.
