@@ -72,6 +72,8 @@ The cells' note is doc/logic.md.
 - The instance list and the floor plan of cscg are in lib/heimap/cells/cscg.tcl. Its sizes name only the cell of each instance.
 - The netlist writer takes instances of registered cells, and cscg.spice holds the subcircuit of every sub-cell ahead of cscg's own.
 - The assembly engine, lib/heimap/assembly.tcl, places the sub-cells' GDS in rows, ties their supplies to VDD and VSS rails, and routes each net on Metal4 and Metal5 from stacks on the sub-cells' pins.
+- A plan may put the plates over the later rows. The engine then draws a Metal4 plane on VSS under each plate, ties it down to a VSS rail, and refuses a cell under a plate whose metal above Metal3 comes near it. The nets that a plan names quiet keep the next track free of other nets.
+- `$PYTHON_EXE bench/plot_layout.py --run COMMIT --out doc/cscg/layout.png build/gds/cscg.gds` draws the layout's picture with KLayout's Python module.
 
 The cell's note is doc/cscg.md.
 
