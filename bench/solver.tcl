@@ -115,6 +115,12 @@ proc solver::stopped {message} {
     return "the run gave no widths; [regsub -all -nocase {error|timestep|fatal} $message {fault}]"
 }
 
+# A refused run with the benches' steps may be left out, and any other stop
+# fails the bench, the fine steps' above all.
+proc solver::skippable {step options} {
+    expr {$step eq "bench" && [dict exists $options -errorcode] && [lindex [dict get $options -errorcode] 1] eq "REFUSED"}
+}
+
 proc solver::show {name widths cpu} {
     puts stdout [format "%s: PWM_OUT %s ns, %.2f s of CPU per cycle" $name \
         [join [lmap width $widths { format %.3f [expr {$width * 1e9}] }] {, }] $cpu]
@@ -146,7 +152,16 @@ proc solver::compare {} {
         } else {
             lassign $kept cycles::options cycles::longest
         }
-        lassign [run $settings $spec $ports $period $plan solver_klu_$step] klu klu_cpu klu_solver
+        # KLU with the benches' steps stopped at ff on a piece of VDD in one
+        # extraction of the compact layout, where the benches themselves run
+        # again with their fallbacks. Such a stop is printed like the sparse
+        # solver's below and leaves that comparison without a figure.
+        if {[catch {run $settings $spec $ports $period $plan solver_klu_$step} outcome options]} {
+            if {![skippable $step $options]} { return -options $options $outcome }
+            puts stdout "klu, $step steps: no widths, [stopped $outcome]"
+            continue
+        }
+        lassign $outcome klu klu_cpu klu_solver
         if {$klu_solver ne "klu"} { heimap::fail "the run meant for KLU used $klu_solver; the header carries no KLU option" }
         show "klu, $step steps" $klu $klu_cpu
         bench::figure ${step}_klu_cpu_per_cycle_s $klu_cpu
@@ -155,7 +170,7 @@ proc solver::compare {} {
         # benches' steps in some orderings of the extracted netlist, so such
         # a stop is printed and leaves that comparison without a figure.
         if {[catch {run $settings $spec $ports $period [dict replace $plan cards [list $bench::sparse_card]] solver_sparse_$step} outcome options]} {
-            if {$step eq "fine" || [lindex [dict get $options -errorcode] 1] ne "REFUSED"} { return -options $options $outcome }
+            if {![skippable $step $options]} { return -options $options $outcome }
             puts stdout "sparse, $step steps: no widths, [stopped $outcome]"
             continue
         }

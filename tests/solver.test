@@ -154,6 +154,16 @@ test solver-7.3 {any other refusal keeps its words but ngspice's error words} -b
     solver::stopped {cycle 2 holds 0 PWM_OUT pulses, not one; Error seen}
 } -result {the run gave no widths; cycle 2 holds 0 PWM_OUT pulses, not one; fault seen}
 
+test solver-7.4 {a refused run with the benches' steps is left out, and with the fine steps or another error it fails} -body {
+    list [solver::skippable bench {-errorcode {HEIMAP REFUSED}}] [solver::skippable fine {-errorcode {HEIMAP REFUSED}}] \
+         [solver::skippable bench {-errorcode {TCL LOOKUP}}] [solver::skippable bench {-code 1}]
+} -result {1 0 0 0}
+
+test solver-7.5 {a heimap refusal carries REFUSED where the bench looks for it} -body {
+    catch { heimap::fail "ngspice failed on x.sp: Timestep too small" } - options
+    solver::skippable bench $options
+} -result 1
+
 # DRIVER
 test solver-6.1 {the driver refuses an unknown mode in one line} -body {
     set status [catch {exec tclsh [file join $project bench solver.tcl] fast 2>@1} output]
