@@ -97,29 +97,51 @@ The picture is drawn by `bench/plot_layout.py` from build/gds/cscg.gds of commit
 
 ## Verification
 
-`signoff run signoff/cscg.toml` on commit 43b616e passed DRC, LVS and extraction of all eight cells, cscg among them, and ended SIGNOFF OPEN with only locked rows open.
+Two clean-clone CI runs give the figures before and after the compact floor plan. The run before is that of commit 5c24df0, with the four-row floor plan, held to six cores while other work ran on the other two. It ended SIGNOFF OPEN with only the area row open. The run after is that of commit 799762b on all eight cores. Its spec check passed 23 of 24 items, and the solver bench stopped at ff on a time step too small with KLU and the benches' own steps. The bench now prints such a stop and leaves that comparison out, as it did for the sparse solver (commit after 799762b). The hold step is the new case, read on the old layout by `signoff sim signoff/cscg.toml whole_cases` on a copy of 5c24df0 with the new bench.
 
-The benches ramp, supply, whole_cases and whole_release run the extracted cell at tt, ss and ff. Their plans and figures are in doc/whole_cell_benches.md. In short, from the same run, except supply_prediction, which comes from `signoff sim` of the supply bench on commit 905820c:
+| figure | before, tt / ss / ff | after, tt / ss / ff | limit |
+|---|---|---|---|
+| area (um2) | 4410.8 | 2941.8 | at most 3000 |
+| tent_precision (bits) | 7.74 / 7.87 / 8.49 | 7.92 / 7.52 / 6.66 | at least 6 |
+| uncalibrated precision, tt calibration reused (bits) | - / 2.39 / 3.36 | - / 2.00 / 3.39 | stretch, at least 6 |
+| tent_precision_mc, samples passing 5 bits | 40 / 40 / 40 | 40 / 40 / 40 | every sample |
+| least and mean precision of the samples (bits) | 6.94, 7.95 / 6.00, 7.97 / 6.68, 8.35 | 6.62, 7.69 / 6.21, 7.47 / 5.66, 7.24 | |
+| reach of the top calibration level (x) | 1.044 / 1.112 / 0.985 | 1.058 / 1.113 / 1.008 | printed |
+| update_rate (MHz) | 5 / 5 / 5 | 5 / 5 / 5 | at least 5 |
+| pedestal from the ramp bench (ns) | 22.76 / 29.59 / 17.62 | 19.72 / 27.91 / 12.28 | |
+| ramp_prediction (%) | 6.16 / 9.06 / 0.66 | 2.01 / 5.60 / 2.56 | at most 10 |
+| pedestal_prediction, worst (%) | 1.02 | 4.32 | at most 10 |
+| restart_margin (ns) | 21.25 / 26.88 / 17.86 | 19.39 / 25.48 / 15.15 | at least 0 |
+| hold_step (LSB) | 0.003 / 0.024 / 0.005 | 0.054 / 0.071 / 0.065 | at most 0.25 |
+| auto-zero step, printed (LSB) | -0.23 / -0.22 / -0.25 | -0.21 / -0.20 / -0.23 | |
+| supply at the corner's VDD (uA) | 40.14 / 30.84 / 67.01 | 39.97 / 30.77 / 66.97 | |
+| supply_prediction, worst (%) | 3.90 | 3.14 | at most 10 |
+| comparator_noise_prediction, worst (%) | 3.04 | 7.21 | at most 10 |
+| wiring of the whole cell (fF) | 340.2 | 363.9 | |
 
-| row | tt | ss | ff | limit |
-|---|---|---|---|---|
-| supply at the corner's own VDD (uA) | 40.6 | 31.1 | 68.4 | |
-| supply_current at 1.2 V (uA) | 40.6 | 35.4 | 50.9 | at most 100 |
-| supply_prediction (%) | 3.3 | 3.9 | 3.9 | at most 10 |
-| ramp_prediction (%) | 5.15 | 1.13 | 0.01 | at most 10 |
-| one_pulse, extra pulses | 0 | 0 | 0 | 0 |
-| restart_margin (ns) | 20.7 | 26.3 | 17.3 | at least 0 |
-| injection_own (LSB) | not measured | not measured | not measured | at most 1, stretch |
-
-Tests cscg-1 to cscg-8 hold the netlist's connections, the writer's and the assembly's refusals, the one-piece check and the keep-out over the plates.
+- The area row is met, and every row met before is met again.
+- The pedestal fell by 3 ns to 5 ns, since PWM_OUT no longer runs beside PR. The tool's prediction follows it within 4.3%.
+- The comparator's noise prediction moved from 3.0% to 7.2% of the bench. The tool now takes PR's and PM's wiring from the whole cell, which slows the ramp at PR by 12%, while the noise bench runs the comparator alone on that slope.
+- The hold step grew from under 0.03 LSB to 0.07 LSB, a quarter of its limit. The auto-zero moves the held sample by about 0.2 LSB on either layout.
+- The tent precision at ff fell from 8.49 to 6.66 bits. One update of that orbit sat at x = 0.962, whose tent value 0.075 lies below the lowest calibration level, which the run measured at x = 0.123. That pair alone erred by 0.051 of full scale. The lowest level reads x = 0.10 to 0.12 at every corner, against the 0.04 it is placed at, so any orbit that visits x above about 0.94 loses precision there. The earlier run's orbit at ff did not go there.
 
 ## CPU time and the budget of the map runs
 
-With the KLU solver one update cycle of the extracted cell costs 2.9 s to 3.3 s of CPU in these benches, with reltol 1e-4, a longest step of 1 ns and gear integration. ngspice's own sparse solver took 10.6 s to 11.7 s, against the 0.35 s of the plan's probe. The map runs of CI, 4,421 cycles by the plan's counts, would take some 13,800 s of CPU at that cost, 115 minutes on two cores. doc/solver.md gives the solver's figures before and after, the step study, the budget and the levers that are left.
+With the KLU solver one update cycle of the extracted cell cost 2.9 s to 3.3 s of CPU in the first benches, with reltol 1e-4, a longest step of 1 ns and gear integration. doc/solver.md gives the solver's figures, the step study, the budget and the levers that are left.
+
+The compact layout does not change the cost of a cycle. On the restart deck of the whole-cell cases at tt, run once on each layout with `.options acct`, the new extraction took 10,711 iterations over 2,853 time points, against 10,423 over 2,858 on the old one, in 22.1 s and 23.5 s of load and factor time. The extractions hold 683 and 682 nodes.
+
+The CPU per cycle that CI reads depends on the machine's load. The map runs took 3.8 s per cycle in the run of commit 1cfe838 on six cores, 5.3 s in the run before and 5.9 s in the run after, whose 152 map runs simulated 4,198 cycles in 24,844 s of CPU. The whole run of commit 799762b took 5,242 s on eight cores.
 
 ## Known weaknesses
 
-- The area is 4410.8 um2 against 3000 um2. The logic's column layout puts each two-input gate in three columns.
-- S2 waits one delay stage after the crossing, 4.7 ns at tt and 7.1 ns at ss in the tool's figures. At ss a pulse at the top of the range then ends its PPM pulse after SW_INV rises.
-- The extracted pedestal is about twice the tool's, 22.5 ns against 11.9 ns at tt.
-- The wiring figures that the ramp, the comparator and the PPM generator take from their own extractions are not yet read from the whole cell. PR carries 7.24 fF of wiring in the whole cell against the 2.8 fF of the comparator's prediction.
+- The logic is still one row of columns, 68.8 um long, which sets the die's width. The logic's column layout puts each two-input gate in three columns.
+- The lowest calibration level reads x = 0.10 to 0.12 against 0.04, as above.
+- S2 waits one delay stage after the crossing, 4.7 ns at tt and 7.1 ns at ss in the tool's figures.
+- The sampler, the PPM generator and the comparator's P1 keep the wiring of their own extractions in the tool, since their benches run on their own layouts. PL carries 18.0 fF in the whole cell against the sampler's 8 fF.
+- The new extraction stops ngspice on a time step too small more often, at a piece of VDD beside a PMOS capacitor of the PPM generator. The whole-cell benches run such a deck again with the map bench's fallbacks.
+- CI on eight cores took 87 minutes, over its 60-minute limit, and held to two cores it took 162 minutes on commit fd923c5.
+
+## Tests
+
+Tests cscg-1 to cscg-13 hold the netlist's connections, the writer's and the assembly's refusals, the one-piece check, the keep-out over the plates, the shields and their ties, a plate over another cell's Metal4, a floor plan's garbled entry or misplaced x, and the area under 3000 um2. Tests wiring-10.1 to 10.3 hold a net's summed wiring, and PM's wiring to VSS against the shields' area capacitance worked by hand. Tests cycles-7.6 to 7.9 hold the hold step on hand-made records.
