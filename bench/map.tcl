@@ -124,12 +124,16 @@ proc map::predicted_x {figures spec width level} {
 }
 
 # Gate levels spread evenly in predicted x, each found by bisection, and
-# held at the top of the gate range where the prediction falls short
+# held at the top of the gate range where the prediction falls short.
+# A level at the bottom of the gate range comes first. With the source off
+# the extracted cell still samples x = 0.06 at tt, from the steering gate's
+# charge, and without that level every goal under the lowest level was
+# clipped to it, which erred by up to 0.06 of full scale.
 proc map::levels {figures spec width count} {
     variable lowest
     variable highest
     lassign [dict get $spec gate_range] bottom top
-    set found {}
+    set found [list [format %.5f $bottom]]
     for {set index 0} {$index < $count} {incr index} {
         set goal [expr {$lowest + ($highest - $lowest) * $index / double($count - 1)}]
         set low $bottom
@@ -144,7 +148,7 @@ proc map::levels {figures spec width count} {
         }
         lappend found [format %.5f [expr {($low + $high) / 2.0}]]
     }
-    return $found
+    lsort -unique -real $found
 }
 
 # PLANS
@@ -420,7 +424,7 @@ proc map::run {} {
     set levels [expr {$kind eq "long" ? $long_levels : [dict get $spec calibration_levels]}]
     set period [cycles::period $rate]
     set count [expr {$settling + $measured}]
-    puts stdout "run: $kind, $map map, $bits bits, $rate MHz, $levels calibration levels, $settling settling and $measured measured updates"
+    puts stdout "run: $kind, $map map, $bits bits, $rate MHz, $levels calibration levels and one at the bottom of the gate range, $settling settling and $measured measured updates"
 
     # A run of the reused calibration alone
     if {[flag reused]} {
@@ -456,7 +460,7 @@ proc map::run {} {
     bench::figure pedestal_ns [dict get $record pedestal_ns]
     bench::figure window_ns [dict get $record window_ns]
     bench::figure delay_ns [dict get $record delay_ns]
-    bench::figure calibration_cycles [expr {$levels + 2}]
+    bench::figure calibration_cycles [expr {[llength [dict get $record levels]] + 2}]
     bench::figure settling_updates $settling
     bench::figure measured_updates $measured
 

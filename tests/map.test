@@ -164,17 +164,24 @@ test map-6.3 {a step of the quantized waveform keeps its edge} -body {
 # CALIBRATION LEVELS
 set map_figures [dict get [bench::read_prediction [file join $project tests cases map_predicted.json]] corners tt]
 
-test map-7.1 {the levels rise and span the predicted x from 0.04 to 1.10} -body {
+test map-7.1 {a level at the bottom of the gate range, then levels that rise and span the predicted x from 0.04 to 1.10} -body {
     set levels [map::levels $map_figures $spec 1.24 8]
-    set xs [lmap level $levels { map::predicted_x $map_figures $spec 1.24 $level }]
-    list [expr {[lsort -real $levels] eq $levels}] [format %.3f [lindex $xs 0]] [format %.3f [lindex $xs end]] \
+    set xs [lmap level [lrange $levels 1 end] { map::predicted_x $map_figures $spec 1.24 $level }]
+    list [llength $levels] [lindex $levels 0] [expr {[lsort -real $levels] eq $levels}] [format %.3f [lindex $xs 0]] [format %.3f [lindex $xs end]] \
         [format %.3f [expr {[lindex $xs 1] - [lindex $xs 0]}]] [format %.3f [expr {[lindex $xs end] - [lindex $xs end-1]}]]
-} -result {1 0.040 1.100 0.151 0.151}
+} -result {9 0.15000 1 0.040 1.100 0.151 0.151}
 
-test map-7.2 {a source too narrow for x = 1.10 holds the top levels at the top of the gate range} -body {
+test map-7.2 {a source too narrow for x = 1.10 holds its top level once at the top of the gate range} -body {
     set levels [map::levels $map_figures $spec 0.3 8]
-    list [lindex $levels end] [expr {[map::predicted_x $map_figures $spec 0.3 0.70] < 1.10}]
-} -result {0.70000 1}
+    list [lindex $levels end] [lsearch -all $levels 0.70000] [expr {[llength [lsort -unique $levels]] == [llength $levels]}] \
+        [expr {[map::predicted_x $map_figures $spec 0.3 0.70] < 1.10}]
+} -result [list 0.70000 [expr {[llength [map::levels $map_figures $spec 0.3 8]] - 1}] 1 1]
+
+test map-7.2.1 {a source so wide that x = 0.04 lies at the bottom of the gate range measures that level once} -body {
+    set wide 1e4
+    set levels [map::levels $map_figures $spec $wide 8]
+    list [lindex $levels 0] [expr {[map::predicted_x $map_figures $spec $wide 0.15] > 0.04}] [llength [lsearch -all $levels 0.15000]]
+} -result {0.15000 1 1}
 
 test map-7.3 {the predicted x follows the source current: half the width, half the x} -body {
     format %.4f [expr {[map::predicted_x $map_figures $spec 0.62 0.5] / [map::predicted_x $map_figures $spec 1.24 0.5]}]
@@ -248,7 +255,7 @@ test map-10.1 {a die whose top level reaches x = 1.04 prints that reach and a pr
     list $code [format %.3f [dict get $figures reach]] [expr {[dict get $figures precision_bits] > 0}] \
         [dict get $figures update_rate_mhz] [dict get $figures pairs] [dict get $figures calibration_cycles] \
         [regexp {reaches x = 1.040, short of 1.05} $text] [regexp {uncalibrated} $text]
-} -result {0 1.040 1 5 32 10 1 0}
+} -result {0 1.040 1 5 32 11 1 0}
 
 test map-10.1.1 {a run of the reused tt calibration prints its precision alone, from 32 measured updates} -body {
     lassign [behaviour_bench $corner_header "" "" {REUSED 1.0}] code text

@@ -132,11 +132,30 @@ test waveform-clipping {the waveform is clipped at both ends of the gate range} 
         [format %.6f [pwl_at $points [window_centre 0.5]]] [format %.6f [pwl_at $points [window_centre 0.25]]]
 } -result {0.220000 0.500000 0.220000 0.500000 0.363333}
 
+# At x = 0 the logistic's mean over the window of 0.05 is -3.92 * 0.05^2 / 12,
+# so the sharpened goal is 8.1667e-4 and the gate 0.2 + 0.081667 / 300 V.
 test waveform-holds {the waveform holds its end values outside the reach of x} -body {
     set points [heimap::waveform::build [record] logistic 0]
     list [lindex $points 0 0] [format %.6f [lindex $points 0 1]] [format %.6f [pwl_at $points 30]] \
         [lindex $points end 0] [format %.6f [pwl_at $points 180]]
-} -result {0.0 0.200000 0.200000 200 0.200000}
+} -result {0.0 0.200272 0.200272 200 0.200000}
+
+# SHARPENING
+# Over a window of 0.05 the tent's mean at its peak is 0.98 * (1 - 0.025), so
+# the sharpened peak is 1.96 - 0.9555 = 1.0045. On a straight piece the mean
+# is the value itself.
+test waveform-sharpened {the tent is sharpened at its peak and left alone on its straight pieces} -body {
+    list [format %.6f [heimap::waveform::sharpened tent 0.5 0.05]] [format %.6f [heimap::waveform::sharpened tent 0.25 0.05]] \
+        [format %.6f [heimap::waveform::sharpened tent 0.8 0.05]] [format %.6f [heimap::waveform::sharpened tent 0.5 0]]
+} -result {1.004500 0.490000 0.392000 0.980000}
+
+# The straight record asks 12 + 100.45 ns at the peak for a window of 5 ns,
+# and 12 + 102.9 ns for one of 10 ns, whose centre falls 2.5 ns later.
+test waveform-sharpened-window {the peak is sharpened by the record's own window} -body {
+    set narrow [heimap::waveform::build [record] tent 0]
+    set wide [heimap::waveform::build [record window_ns 10] tent 0]
+    list [format %.6f [pwl_at $narrow [window_centre 0.5]]] [format %.6f [pwl_at $wide [expr {[window_centre 0.5] + 2.5}]]]
+} -result {0.534833 0.543000}
 
 test waveform-times-rise {every waveform's times rise from 0 to the period} -body {
     set bad {}
@@ -227,6 +246,23 @@ test waveform-quantized-span {the quantized span runs from the level for x = 0 t
     list [expr {[lindex $codes 0] >= -1e-6}] [expr {[lindex $codes end] <= 31 + 1e-6}] \
         [expr {[llength [lmap code $codes {expr {abs($code - round($code)) < 1e-6 ? 1 : [continue]}}]] == [llength $codes]}]
 } -result {1 1 1}
+
+# A first level at the bottom of the gate range reads the cell's floor. With
+# T0 at 11.5 ns, between the floor's 11 ns and the next level's 12 ns, the
+# quantized codes still start at 0.2 V, the first level that conducts, and
+# end at 0.2 + (11.5 + 105 - 12) / 300 V for x = 1.05. The ideal waveform goes
+# under 0.2 V for a goal between 11 ns and 12 ns.
+test waveform-quantized-floor {a floor level keeps the quantized span above it and lowers the ideal waveform} -body {
+    set floor [record pedestal_ns 11.5 levels [linsert [straight_levels] 0 {0.15 11}]]
+    set lsb [expr {(11.5 + 105 - 12) / 300.0 / 31}]
+    set on_grid 1
+    foreach level [distinct [heimap::waveform::build $floor tent 5]] {
+        set code [expr {($level - 0.2) / $lsb}]
+        if {abs($code - round($code)) > 1e-6 || $code < -1e-6 || $code > 31 + 1e-6} { set on_grid 0 }
+    }
+    set curve [heimap::waveform::inverse $floor]
+    list $on_grid [expr {[lindex [heimap::waveform::gate $curve 11.5] 0] < 0.2}] [format %.2f [lindex [heimap::waveform::gate $curve 11] 0]]
+} -result {1 1 0.15}
 
 # REFUSALS
 foreach key {corner period_ns full_scale_ns pedestal_ns pwm_rise_ns delay_ns window_ns gate_range levels} {

@@ -20,6 +20,12 @@ namespace eval heimap::waveform {
     variable closest 1e-3
     variable edge_ns 0.1
     variable maps {tent logistic neuron}
+    # The source integrates VNON over the whole window, which at ss spans
+    # 0.077 of full scale and cut the tent's peak by 0.038. The waveform is
+    # therefore sharpened once against the window's mean, to 2 f(x) - A f(x),
+    # with A f(x) the mean of f over the window around x, taken at this many
+    # points. At the peak this leaves two thirds of the loss.
+    variable mean_points 32
     variable tent_height 0.98
     variable logistic_a 0.98
     # Chaotic neuron map with the CSCG parameters of Section 5 of "A
@@ -45,6 +51,16 @@ proc heimap::waveform::map {name x} {
         }
         default { heimap::fail "unknown map '$name', not one of [join $maps {, }]" }
     }
+}
+
+# The map sharpened against the mean over a window of span in x
+proc heimap::waveform::sharpened {name x span} {
+    variable mean_points
+    set sum 0.0
+    for {set k 0} {$k < $mean_points} {incr k} {
+        set sum [expr {$sum + [map $name [expr {$x + $span * (($k + 0.5) / $mean_points - 0.5)}]]}]
+    }
+    expr {2.0 * [map $name $x] - $sum / $mean_points}
 }
 
 # The branch of a piecewise map, so that its kinks get points of their own
@@ -222,7 +238,8 @@ proc heimap::waveform::ideal {record curve name t} {
     variable x_top
     dict with record {}
     set x [expr {min($x_top, max(0.0, double($t - [centre $record 0.0]) / $full_scale_ns))}]
-    lassign [gate $curve [expr {$pedestal_ns + $full_scale_ns * [map $name $x]}]] value regime
+    set goal [sharpened $name $x [expr {double($window_ns) / $full_scale_ns}]]
+    lassign [gate $curve [expr {$pedestal_ns + $full_scale_ns * $goal}]] value regime
     list $value "[branch $name $x] $regime"
 }
 
@@ -325,7 +342,7 @@ proc heimap::waveform::quantized {record curve name bits} {
     if {$width <= $edge_ns} {
         heimap::fail "full_scale_ns $full_scale_ns gives steps of [format %.3f $width] ns at $bits bits, too short for edges of $edge_ns ns"
     }
-    set low [lindex [gate $curve $pedestal_ns] 0]
+    set low [lindex [gate [conducting $record $curve] $pedestal_ns] 0]
     set high [lindex [gate $curve [expr {$pedestal_ns + $span_top * $full_scale_ns}]] 0]
     set lsb [expr {double($high - $low) / ($count - 1)}]
 
@@ -347,6 +364,15 @@ proc heimap::waveform::quantized {record curve name bits} {
     }
     lappend points [list $period_ns [lindex $values end]]
     return $points
+}
+
+# The curve without a first level at the bottom of the gate range. That
+# level reads the cell's floor with the source off, and a quantized span that
+# started there would spend its lowest codes where the source is off.
+proc heimap::waveform::conducting {record curve} {
+    set levels [dict get $record levels]
+    if {[llength $levels] <= 3 || [lindex $levels 0 0] > [lindex [dict get $record gate_range] 0]} { return $curve }
+    inverse [dict replace $record levels [lrange $levels 1 end]]
 }
 
 # OUTPUT
