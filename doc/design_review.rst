@@ -198,8 +198,8 @@ These findings come from the plan's review of the map bench's calibration and bu
      - State
    * - R11
      - Levels spread evenly in gate voltage fell where the source is off, and the inversion error exceeded its share.
-     - The levels are spread evenly in the x that the tables predict, from 0.04 to 1.10. The quantized waveforms span the levels for x = 0 and x = 1.05.
-     - *Covered.* Tests map-7.1 to map-7.3 hold the spread, the waveform tests hold the inversion on a straight line, a cubic and a dead zone, and the tent rows are met at tt, ss and ff with 7.6 to 8.5 bits.
+     - The levels are spread evenly in the x that the tables predict, from 0.04 to 1.10. One more level at the bottom of the gate range reads the cell's floor with the source off. The quantized waveforms span the levels for x = 0 and x = 1.05 above that floor.
+     - *Covered.* Tests map-7.1 to map-7.3 hold the spread and the floor level, the waveform tests hold the inversion on a straight line, a cubic and a dead zone and the span above a floor level, and the tent rows are met at tt, ss and ff.
    * - R12
      - A halved source or a dropped PPM stage would stop the calibration, a crash and no catch.
      - The bench prints the reach, clips the waveform to the gate range, runs the map and prints its precision, and exits non-zero only when a simulation fails or its input is garbled.

@@ -124,7 +124,7 @@ The tool's commands are these.
 | `bin/heimap netlist` | sizes | build/cells/CELL.spice |
 | `bin/heimap layout` | sizes | build/layout/CELL.tcl, build/gds/CELL.gds, the whole cell after its sub-cells |
 | `bin/heimap wiring CELL EXTRACTED` | an extracted netlist of the cell | tables/wiring/CELL.tsv, the wiring capacitance per pair of nets |
-| `bin/heimap waveform RECORD MAP BITS ?-into FILE?` | a calibration record of the map bench | the gate waveform VNON(t) of one cycle for tent, logistic or neuron, ideal (0) or quantized to 7 or 5 bits |
+| `bin/heimap waveform RECORD MAP BITS ?-into FILE?` | a calibration record of the map bench | the gate waveform VNON(t) of one cycle for tent, logistic or neuron, ideal (0) or quantized to 7 or 5 bits, sharpened against the sampling window |
 
 A bad specification stops the tool with one line before anything is written. It is refused for a missing or unknown key, a garbled dict, a value of the wrong kind, a gate range outside the tables, a window that the delay stages cannot give, a kit other than ihp-sg13g2, a timing budget that does not fit one cycle, or a VREF and swing that put PM less than 100 mV under the lowest supply or PL at or below VSS. Auto-zero with the start of the ramp takes 12.5% of the cycle and the hold 6.5%, and the remaining 81% must hold a ramp window of 1.4 times full_scale_ns followed by the sampling window window_ns. After sizing, the timing invariant holds a pulse of x = 1.10 inside the ramp window and its sample before SW_INV at every corner, with the pedestal predicted from a transient of the drawn whole cell with the wiring of its extraction.
 

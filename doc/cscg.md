@@ -97,7 +97,7 @@ The picture is drawn by `bench/plot_layout.py` from build/gds/cscg.gds of commit
 
 ## Verification
 
-Two clean-clone CI runs give the figures before and after the compact floor plan. The run before is that of commit 5c24df0, with the four-row floor plan, held to six cores while other work ran on the other two. It ended SIGNOFF OPEN with only the area row open. The run after is that of commit 799762b on all eight cores. Its spec check passed 23 of 24 items, and the solver bench stopped at ff on a time step too small with KLU and the benches' own steps. The bench now prints such a stop and leaves that comparison out, as it did for the sparse solver (commit after 799762b). The hold step is the new case, read on the old layout by `signoff sim signoff/cscg.toml whole_cases` on a copy of 5c24df0 with the new bench.
+Two clean-clone CI runs give the figures before and after the compact floor plan. The run before is that of commit 5c24df0, with the four-row floor plan, held to six cores while other work ran on the other two. It ended SIGNOFF OPEN with only the area row open. The run after is that of commit 799762b on all eight cores. Its spec check passed 23 of 24 items, and the solver bench stopped at ff on a time step too small with KLU and the benches' own steps. The bench now prints such a stop and leaves that comparison out, as it did for the sparse solver (commit 17bfff5). The hold step is the new case, read on the old layout by `signoff sim signoff/cscg.toml whole_cases` on a copy of 5c24df0 with the new bench.
 
 | figure | before, tt / ss / ff | after, tt / ss / ff | limit |
 |---|---|---|---|
@@ -123,7 +123,7 @@ Two clean-clone CI runs give the figures before and after the compact floor plan
 - The pedestal fell by 3 ns to 5 ns, since PWM_OUT no longer runs beside PR. The tool's prediction follows it within 4.3%.
 - The comparator's noise prediction moved from 3.0% to 7.2% of the bench. The tool now takes PR's and PM's wiring from the whole cell, which slows the ramp at PR by 12%, while the noise bench runs the comparator alone on that slope.
 - The hold step grew from under 0.03 LSB to 0.07 LSB, a quarter of its limit. The auto-zero moves the held sample by about 0.2 LSB on either layout.
-- The tent precision at ff fell from 8.49 to 6.66 bits. One update of that orbit sat at x = 0.962, whose tent value 0.075 lies below the lowest calibration level, which the run measured at x = 0.123. That pair alone erred by 0.051 of full scale. The lowest level reads x = 0.10 to 0.12 at every corner, against the 0.04 it is placed at, so any orbit that visits x above about 0.94 loses precision there. The earlier run's orbit at ff did not go there.
+- The tent precision at ff fell from 8.49 to 6.66 bits. One update of that orbit sat at x = 0.962, whose tent value 0.075 lies below the lowest calibration level, which the run measured at x = 0.123. That pair alone erred by 0.051 of full scale. The lowest level read x = 0.10 to 0.12 at every corner, against the 0.04 it is placed at, since the cell samples x = 0.06 to 0.08 with the source off. The earlier run's orbit at ff did not go there. The calibration now measures that floor with a level at the bottom of the gate range, as the precision note describes (Precision of the map, Calibration).
 
 ## CPU time and the budget of the map runs
 
@@ -136,7 +136,7 @@ The CPU per cycle that CI reads depends on the machine's load. The map runs took
 ## Known weaknesses
 
 - The logic is still one row of columns, 68.8 um long, which sets the die's width. The logic's column layout puts each two-input gate in three columns.
-- The lowest calibration level reads x = 0.10 to 0.12 against 0.04, as above.
+- The cell samples x = 0.06 to 0.08 with the source off, so the tent's least values are out of reach.
 - S2 waits one delay stage after the crossing, 4.7 ns at tt and 7.1 ns at ss in the tool's figures.
 - The sampler, the PPM generator and the comparator's P1 keep the wiring of their own extractions in the tool, since their benches run on their own layouts. PL carries 18.0 fF in the whole cell against the sampler's 8 fF.
 - The new extraction stops ngspice on a time step too small more often, at a piece of VDD beside a PMOS capacitor of the PPM generator. The whole-cell benches run such a deck again with the map bench's fallbacks.

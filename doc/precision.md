@@ -6,21 +6,38 @@ The map bench measures the return map of the extracted cscg, the figure that the
 
 ### Calibration
 
-A calibration takes two pedestal cycles and one cycle per calibration level, 10 cycles with the default 8 levels.
+A calibration takes two pedestal cycles, one cycle for the floor and one cycle per calibration level, 11 cycles with the default 8 levels.
 
 | cycles | drive | gives |
 |---|---|---|
 | 1 and 2 | SW_INIT at VREF - 0.2 and VREF - 0.1 swing | T0 as the intercept of the two widths, and the width per swing |
-| 2 to 9 | VNON held at level k through cycle k + 1 | G(V), the width in the next cycle |
+| 2 | VNON at the bottom of the gate range, read in cycle 3 | the floor, the width with the source off |
+| 3 to 10 | VNON at level k, read in the next cycle | G(V) |
 | all | | dt, the PWM_OUT rise within the cycle and the delay from the PWM_OUT fall to the PPM_OUT rise, read at the pins |
 
 The levels are spread evenly in the x that the tables predict at the corner, from 0.04 to 1.10. The prediction is the source current of the tables at VREF - swing / 2, over the predicted dt, C2, Cpl and Iramp. Every one of these, the source's width too, is read from the predictions that `heimap size` writes, as a waveform table's calibration codes would be set at design time. The width that the netlist was drawn with is never read, so a drawn source that departs from the sizing shows in the reach. A level that the prediction cannot reach is held at the top of the gate range. The record is written as calibration.tcl in the run's folder.
+
+The floor level is there because the extracted cell never samples x = 0. With VNON at 0.15 V the cell still samples x = 0.063 at tt, 0.060 at ss and 0.084 at ff, in the calibrations of the runs below. A probe of PL at tt, on a calibration deck of the CI run of commit 61c3457 with VNON held at 0.15 V, shows PL falling by 3.6 mV as the steering gate opens and by 3.4 mV as it closes, and rising by 1.3 mV as S2 opens. Without the floor level the lowest level read x = 0.10 to 0.12 at every corner, and every goal under it was clipped to it. In the CI run of commit 799762b one update at ff asked for x = 0.075, erred by 0.051 and set the run's precision to 6.66 bits. With the floor level the inversion reaches down to the floor, and only goals under it are clipped. The tent asks for 0.039 at least.
 
 The state is x = (T - T0) / Tfs with Tfs the specification's full_scale_ns at every corner. A pulse of x = 1.10 therefore ends 110 ns after T0 at every corner, and the corner's own ramp slope sets only the voltage on C2.
 
 ### Waveform
 
-`heimap waveform` inverts G by monotone cubic interpolation of V against width. Levels whose widths rise by 0.05 ns or less are merged, with the highest kept, so a dead zone below the threshold gives a function. The waveform of one cycle is VNON(t_c) = G^-1(T0 + Tfs f(x)), evaluated at the window's centre t_c = rise + T + delay + dt / 2 and clipped to the gate range. The quantized forms hold it in 2^b steps over Tfs and round it to 2^b levels between the gate levels for x = 0 and x = 1.05.
+`heimap waveform` inverts G by monotone cubic interpolation of V against width. Levels whose widths rise by 0.05 ns or less are merged, with the highest kept, so a dead zone below the threshold gives a function. The waveform of one cycle is VNON(t_c) = G^-1(T0 + Tfs g(x)), evaluated at the window's centre t_c = rise + T + delay + dt / 2 and clipped to the gate range. The quantized forms hold it in 2^b steps over Tfs and round it to 2^b levels between the gate levels for x = 0 and x = 1.05. A floor level is left out of that span, so that no code is spent where the source is off.
+
+The source integrates VNON over the whole window, so the sample follows the mean of the waveform over x ± w / 2, with w = dt / Tfs. At the tent's peak that mean lies h w / 2 under the peak, 0.038 of full scale at ss, where w is 0.078. The waveform is therefore sharpened once against the window, g(x) = 2 f(x) - A f(x), with A f(x) the mean of f over x ± w / 2 at 32 points and w from the record's own dt. On a straight piece g equals f. A first-order correction leaves two thirds of the loss at the peak, since a window's mean cannot be undone exactly, and the source cannot give more than the reach.
+
+We held the tent's peak at ss against the sharpening in a second set of simulations. Each started from SW_INIT at the width of an x near 0.5 and ran two cycles on the map deck of a binding run at ss, the deck of the CI run of commit 61c3457 without sharpening and the deck of `signoff sim signoff/cscg.toml map --corner tt,ss,ff --samples 0 --at map=tent --at bits=0 --at rate_mhz=5 --at reused=0` on commit 455091a with it.
+
+| x of the first cycle | error of the next, unsharpened | error of the next, sharpened |
+|---|---|---|
+| 0.457 | -0.0062 | -0.0024 |
+| 0.486 | -0.0191 | -0.0059 |
+| 0.496 | -0.0337 | -0.0202 |
+| 0.505 | -0.0302 | -0.0147 |
+| 0.535 | +0.0002 | +0.0102 |
+
+The RMS over these five starts fell from 0.022 to 0.012 of full scale. The hand figure for an unsharpened window at the peak is h w / 2 = 0.038, near the -0.034 at x = 0.496.
 
 The bench keeps a point of the waveform only where dropping it would move the gate by more than 0.2 mV, about 38 points per cycle for the ideal tent. A PWL source makes each point a breakpoint of the transient, and ngspice cuts its step after every breakpoint. The map runs therefore drive VNON from a behavioural source, `bvnon vnon 0 v=pwl(time, ...)`, which takes the same points and sets no breakpoints, so the step control alone follows the waveform. We ran the map decks of the tt binding run and the tt 7-bit tent run from the CI run of commit 69bf872 both ways. The behavioural source took 17% fewer time points for the ideal tent and 2.5 times fewer for the 7-bit tent, whose 256 step edges had each cut the step. Over the first four map cycles of the ideal tent its widths kept within 0.19 ns of the PWL source's. Both sources lay up to 0.8 ns from the same deck at reltol 1e-5 and steps of 0.2 ns at most, since the orbit doubles every difference. The calibration holds its levels a whole cycle and keeps its PWL source. Test cycles-1.4.4 holds the behavioural source to the PWL source's level within 2 mV in one ngspice run.
 
@@ -43,11 +60,11 @@ The first map cycle starts from SW_INIT at the width of x = 0.3, and the wavefor
 
 | run | settling updates | measured updates | cycles |
 |---|---|---|---|
-| binding rows and the faults on them | 3 | 32 | 45 |
-| the reused tt calibration at ss and ff | 3 | 32 | 45 |
-| a mismatch sample | 2 | 12 | 24 |
-| a stretch row | 2 | 16 | 28 |
-| `make long`, 12 levels | 3 | 512 | 529 |
+| binding rows and the faults on them | 3 | 32 | 46 |
+| the reused tt calibration at ss and ff | 3 | 32 | 46 |
+| a mismatch sample | 2 | 12 | 25 |
+| a stretch row | 2 | 16 | 29 |
+| `make long`, 12 levels | 3 | 512 | 530 |
 
 A mismatch sample is told apart by the header that signoff gives it. Its .lib sections end in _mismatch and SIGNOFF_SEED is set. A header with one and not the other stops the bench. The binding run is the tent map, ideal, at the specification's rate. At another rate IBIAS scales with the rate, so the full scale keeps its share of the cycle.
 
@@ -61,21 +78,31 @@ signoff writes each parameter of the row into the header, the map's name too, an
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit fd923c5, held to six cores (taskset) while a two-core run of the same commit took the other two. At that commit each binding run at ss and ff also ran the reused calibration, with 12 measured pairs. It now runs under its own row.
-
 ### Binding rows
+
+The binding rows were measured on the compact whole cell in two runs. The first is the clean-clone `.ci/run` of commit 61c3457 on all eight cores, before the floor level and the sharpening. The second is `signoff sim signoff/cscg.toml map --corner tt,ss,ff --samples 0 --at map=tent --at bits=0 --at rate_mhz=5 --at reused=0` on commit 455091a, with both. The uncalibrated figures come from the first run alone.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| precision_bits | 7.61 | 7.45 | 8.49 |
-| uncalibrated_precision_bits | 7.61 | 2.23 | 3.27 |
-| update_rate_mhz | 5 | 5 | 5 |
-| reach | 1.045 | 1.112 | 0.986 |
-| pedestal_ns | 22.30 | 29.03 | 16.91 |
-| window_ns | 5.02 | 7.70 | 3.47 |
-| cpu_per_cycle_s | 4.63 | 4.32 | 5.19 |
+| precision_bits, 61c3457 | 7.66 | 6.47 | 8.04 |
+| precision_bits, 455091a | 7.68 | 7.68 | 7.86 |
+| uncalibrated_precision_bits, 61c3457 | 7.66 | 1.98 | 3.24 |
+| update_rate_mhz, both | 5 | 5 | 5 |
+| reach, 455091a | 1.058 | 1.112 | 1.008 |
+| floor (x), 455091a | 0.063 | 0.060 | 0.084 |
+| pedestal_ns, 455091a | 18.30 | 27.24 | 10.51 |
+| window_ns, 61c3457 | 5.06 | 7.77 | 3.49 |
+| cpu_seconds, 455091a | 206 | 179 | 309 |
+| cycles, 455091a | 50 | 46 | 65 |
 
-The rows update_rate and tent_precision are met at tt, ss and ff. Without its own calibration a die at ss or ff loses 4 to 5 bits. The reach falls short of 1.05 at tt and ff, since the tables predict a little more current than the extracted source gives, and the bench runs on the clipped waveform. The tent needs x = 0.98 at most.
+The rows update_rate and tent_precision are met at tt, ss and ff in both runs. Without its own calibration a die at ss or ff loses 4 to 6 bits.
+
+- At ss in the first run six of the 32 pairs lay within 0.02 of the tent's peak, where the window's mean took 0.012 to 0.039 off the next x. Without those six the run held 7.7 bits. The sharpened waveform of the second run kept every pair near the peak within 0.009.
+- At tt and ff two pairs of the second run asked for x under 0.10, and erred by 0.007 to 0.013. At ff the floor of 0.084 lies above the tent's least value of 0.039.
+- The cycles above 46 are runs made again after ngspice gave up on a small time step, one at tt and two at ff.
+- The reach falls short of 1.05 at ff, since the tables predict a little more current than the extracted source gives, and the bench runs on the clipped waveform. The tent needs x = 0.98 at most, and 1.00 with the sharpened peak at ss.
+
+The remaining sections come from the clean-clone `.ci/run` of commit fd923c5, on the first floor plan, held to six cores (taskset) while a two-core run of the same commit took the other two.
 
 ### Return map
 
@@ -97,15 +124,17 @@ The plot is drawn by `python3 bench/plot_map.py --map tent --out doc/precision/t
 
 The budget is that of the heimap architecture (Budgets, Precision at 6 bits). The measured total lies under it at every corner. Part of the rest is a constant offset, the map's mean falling 0.14% to 0.34% under f. The peak is worst at tt, where one pair at x = 0.50 lay 1.8% under the tent's 0.98.
 
+The peak's share depends on how near x = 0.5 the orbit's pairs fall. In the CI run of commit 61c3457 the six ss pairs within 0.02 of the peak gave an RMS of 2.4%, four times the budget, which is why the waveform is now sharpened against the window.
+
 ### Mismatch
 
 | corner | samples with a figure | passing 5 bits | least precision (bits) | mean (bits) |
 |---|---|---|---|---|
-| tt | 40 of 40 | 40 | 7.00 | 7.99 |
-| ss | 40 of 40 | 40 | 5.93 | 8.08 |
-| ff | 40 of 40 | 40 | 7.38 | 8.48 |
+| tt | 40 of 40 | 40 | 6.44 | 7.72 |
+| ss | 40 of 40 | 40 | 6.13 | 7.33 |
+| ff | 40 of 40 | 40 | 5.56 | 7.40 |
 
-These are from the CI run of commit fd923c5. Of its 150 map runs, 4 were run once more and 3 twice after ngspice gave up on a small time step, and all gave a figure.
+These are from the CI run of commit 61c3457, on the compact floor plan and before the floor level and the sharpening. In the CI run of commit fd923c5, on the first floor plan, every sample passed as well, with 7.00, 5.93 and 7.38 bits least. Of that run's 150 map runs, 4 were run once more and 3 twice after ngspice gave up on a small time step, and all gave a figure.
 
 ### Faults
 
@@ -119,17 +148,17 @@ The halved source of half_source_width_precision was at first planted where the 
 
 | map | bits | tt | ss | ff |
 |---|---|---|---|---|
-| tent | 0 at 10 MHz | 7.05, 10 MHz | 4.74, 9.44 MHz | 7.98, 10 MHz |
-| tent | 7 | 7.14 | 8.72 | 8.46 |
-| tent | 5 | 6.59 | 7.37 | 6.64 |
-| logistic | 0 | 7.48 | 8.13 | 8.76 |
-| logistic | 7 | 8.29 | 6.87 | 8.23 |
-| logistic | 5 | 5.74 | 5.49 | 6.40 |
-| neuron | 0 | 7.69 | 7.38 | 8.36 |
-| neuron | 7 | 7.96 | 7.24 | 8.14 |
-| neuron | 5 | 6.43 | 6.55 | 7.08 |
+| tent | 0 at 10 MHz | 7.15, 10 MHz | 5.17, 8.89 MHz | 8.20, 10 MHz |
+| tent | 7 | 8.14 | 7.85 | 7.99 |
+| tent | 5 | 6.70 | 6.59 | 6.40 |
+| logistic | 0 | 7.14 | 6.74 | 8.38 |
+| logistic | 7 | 6.45 | 6.39 | 6.41 |
+| logistic | 5 | 6.33 | 5.37 | 6.90 |
+| neuron | 0 | 8.42 | 7.51 | 8.20 |
+| neuron | 7 | 8.42 | 8.08 | 8.13 |
+| neuron | 5 | 7.12 | 7.49 | 6.52 |
 
-The table is from the CI run of commit fd923c5. Every stretch row but the two at 10 MHz is met. At 10 MHz and ss, 1 of 18 map cycles was not valid and the precision fell to 4.7 bits. The window of 7.7 ns is 0.15 of the 50 ns full scale there, and the sample after the longest pulses leaves little of the shorter hold. The Lyapunov exponent of the 5-bit logistic map is not built, and its row stays listed.
+The table is from `signoff sim signoff/cscg.toml map --corner tt,ss,ff --samples 0 -j 8` on commit 455091a, with the floor level and the sharpened waveform. The same run gave 7.72, 7.33 and 7.58 bits on the binding rows, on an extraction of its own, and 2.44 and 3.33 bits with the tt calibration reused at ss and ff. Every stretch row but the two at 10 MHz is met. At 10 MHz and ss, 2 of 18 map cycles were not valid and the precision fell to 5.2 bits, against 4.9 bits in the CI run of commit 61c3457. The window of 7.7 ns is 0.15 of the 50 ns full scale there, and the sample after the longest pulses leaves little of the shorter hold. The Lyapunov exponent of the 5-bit logistic map is not built, and its row stays listed.
 
 ### One point against a second simulation
 
@@ -148,10 +177,13 @@ The held gate lands 0.25 ns from the map's next width, and the straight line bet
 
 ## CPU
 
-In the CI run of commit fd923c5 the 150 map runs simulated 3,896 cycles in 15,211 s of CPU, from 3.06 s to 5.81 s per cycle with all eight cores busy. The 7-bit waveforms took 3.3 s to 4.1 s per cycle there, where the PWL source had cost 5.7 s to 6.3 s in the CI run of commit 69bf872. Held to two cores, the map runs alone need over two hours, far over the 100 minutes allowed, and the per-cycle cost of the extracted cell is what must come down.
+In the CI run of commit fd923c5 the 150 map runs simulated 3,896 cycles in 15,211 s of CPU, from 3.06 s to 5.81 s per cycle with all eight cores busy. The 7-bit waveforms took 3.3 s to 4.1 s per cycle there, where the PWL source had cost 5.7 s to 6.3 s in the CI run of commit 69bf872. In the CI run of commit 61c3457 on the compact floor plan, the 152 map runs simulated 4,254 cycles in 19,610 s of CPU, 4.6 s per cycle. The floor level adds one cycle to each calibration, about 4% more cycles. Held to two cores, the map runs alone need over two hours, far over the 100 minutes allowed, and the per-cycle cost of the extracted cell is what must come down.
 
 ## Known weaknesses
 
 - Each extraction of the whole cell names and splits its nets a little differently, and the chaotic orbit doubles every difference. Two CI runs of the same netlist therefore give different orbits and precision figures, 7.61 and 7.74 bits at tt in the runs of commits fd923c5 and 56c0f38. A figure near its limit can pass in one run and fail in the next.
+- Within one run too, a near-periodic orbit can sit at one feature of the map. At ss in the CI run of commit 61c3457, 6 of 32 pairs lay at the tent's peak and took the run to 6.47 bits.
+- The cell samples x = 0.06 to 0.08 with the source off, so the tent's values under that floor are out of reach at every corner.
+- The sharpened waveform leaves two thirds of the window's loss at the tent's peak, up to 0.02 of full scale at ss.
 - The tables predict the top level's x about 5% high at tt, so the top level reached 1.045 where 1.10 was asked.
 - The tent precision at 10 MHz and ss misses, as finding M4 of the design review expected.

@@ -126,7 +126,7 @@ Against the sparse run of f44478d made at the start of this work, the CI run on 
 
 ## Budget of the map runs
 
-The table below was drawn up before the map bench was built. Its runs in CI follow the table of the plan's section on continuous integration, and the cost per cycle at each corner is taken from the supply bench of the KLU run above. The bench as built adds 45 cycles of the reused tt calibration to each binding run at ss and ff, and to the precision fault runs there. Its measured cost is given in the precision note (Precision of the map, section CPU): 4.0 s to 5.5 s per cycle beside other runs, 5.7 s to 7.1 s with the 7-bit waveforms, whose step edges are breakpoints of the transient.
+The table below was drawn up before the map bench was built. Its runs in CI follow the table of the plan's section on continuous integration, and the cost per cycle at each corner is taken from the supply bench of the KLU run above. The bench as built adds 46 cycles of the reused tt calibration to each binding run at ss and ff, and to the precision fault runs there. Its measured cost is given in the precision note (Precision of the map, section CPU): 4.0 s to 5.5 s per cycle beside other runs, 5.7 s to 7.1 s with the 7-bit waveforms, whose step edges are breakpoints of the transient.
 
 | runs | count | cycles each | cycles at tt, ss, ff | CPU (s) |
 |---|---|---|---|---|
