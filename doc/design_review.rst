@@ -182,6 +182,10 @@ These cases were found by running the whole-cell benches by hand on a stand-in s
      - The extraction numbers the RC pieces in a new order in each run. With the benches' steps that order alone moves a PWM_OUT width by up to 0.2 ns over three cycles, and the sparse solver stopped at ff with some orders.
      - The binding solver row compares the solvers with fine steps. The scatter is counted in the benches' accuracy.
      - Open. The stretch row solver_agreement_bench prints it.
+   * - W7
+     - The notes started PPM_OUT at the PWM_OUT fall, claimed the SW_INIT settling of an ideal PM for the cell, and left out the cold crossing and a calibration's drift.
+     - The notes were corrected.
+     - Documents only. The crossing stays listed.
 
 Map bench
 ---------

@@ -62,7 +62,8 @@ The cell's note is doc/comparator.md.
 
 - The logic's gates have fixed sizes: 0.5/0.5 um gates, 1/2 um drivers of S1 and S2, and 0.5/1 um drivers of PWM and SAMPLE, all 0.13 um long. Its supply current is a charge per cycle measured on the schematic at tt, scaled with the supply.
 - S2 opens one delay stage after S1 closes at the crossing. The stage's PMOS capacitor takes the least width whose delay covers the settling of PM and PL through S1 and S2 at tt, ss and ff.
-- The SW_INIT switch takes the least width, equal in its halves, that settles PL on C2 and Cpl from a step of one swing to a quarter LSB within a quarter of auto-zero at tt, ss and ff, for VINIT anywhere from VREF - swing to VREF. The settling is exponential through the gate's on-resistance at the worst VINIT.
+- The SW_INIT switch takes the least width, equal in its halves, that settles PL on C2 and Cpl from a step of one swing to a quarter LSB within a quarter of auto-zero at tt, ss and ff, for VINIT anywhere from VREF - swing to VREF. The check holds PM at VREF with an ideal source, and the settling is exponential through the gate's on-resistance at the worst VINIT.
+- In the cell S1 holds PM during auto-zero, and its on-resistance lies in series with the switch, since a step on PL moves PM through C2. PL then does not settle to a quarter LSB within a quarter of auto-zero at ss, so SW_INIT must stay high for the whole of auto-zero, as the phase table of the whole cell's note has it. Held so, it sets PL to VINIT from VREF - swing to VREF at tt, ss and ff. At ss, -40 C and 1.08 V it does not set PL to VINIT at the bottom of the range before SW_INIT falls, and the switch was not run at the other crossings of the ranges.
 - The bias mirror copies the ramp's diode, as the ramp sized it, onto a PMOS mirror of 2/4 um devices, which feeds the comparator's diode of the same size. The predicted NBIAS and the mirror's current come from the tables.
 
 The cells' note is doc/logic.md.
@@ -98,7 +99,7 @@ The cell's note is doc/cscg.md.
 | injection | the release of S1, S2 and the steering switch onto C2, in a transient of the sampler as drawn with its extracted wiring, which the tool runs at every corner, raised by a tenth and under one LSB at 6 bits |
 | restart | the comparator reads no crossing when the ramp starts, and a zero sample gives a pulse of at least 1.25 times the sampling window at every corner |
 | window_fraction | dt at the slowest corner of the tables times the update rate, under 0.1 |
-| settling | the SW_INIT switch settles PL to a quarter LSB within a quarter of auto-zero at tt, ss and ff |
+| settling | the SW_INIT switch settles PL to a quarter LSB within a quarter of auto-zero at tt, ss and ff, with PM held at VREF by an ideal source |
 
 ## Use
 
@@ -134,7 +135,7 @@ The project is signed off by `signoff`, the machine's sign-off command, which mu
 
 The benches ramp, supply, whole_cases and whole_release run the extracted whole cell through its own phase logic. Their plans and figures are in doc/whole_cell_benches.md, and the whole cell's note is doc/cscg.md.
 
-The bench map calibrates each die and runs the tent, logistic or neuron map on the gate waveform that `heimap waveform` builds from the calibration. Its precision is taken against the numpy maps of bench/maps.py, written apart from the tool's own map code. doc/precision.md gives its design and figures, and `python3 bench/plot_map.py` draws a return map from the pairs that a run leaves in its folder.
+The bench map calibrates each die and runs the tent, logistic or neuron map on the gate waveform that `heimap waveform` builds from the calibration. A calibration holds only at the supply and temperature at which it was taken, and the die must be calibrated again when either moves. Its precision is taken against the numpy maps of bench/maps.py, written apart from the tool's own map code. doc/precision.md gives its design and figures, and `python3 bench/plot_map.py` draws a return map from the pairs that a run leaves in its folder.
 
 Every simulation runs on ngspice's KLU solver except the noise analyses, which ngspice 45 runs only on its sparse solver, and the comparator noise bench, which keeps the sparse solver throughout. KLU is set for signoff's runs under [spice] in signoff/cscg.toml and for the tool's runs in the start-up file that it writes beside each deck. The bench solver holds KLU against the sparse solver on the extracted whole cell in every signoff run. Two more benches have no row and run only through `signoff sim`: steps compares step controls against a fine reference, and levers measures what the wiring's RC nodes and the logic's devices cost. `tclsh bench/figures.tcl BEFORE AFTER` lists every figure of two signoff runs side by side. doc/solver.md gives the figures and the CPU budget of the map runs.
 

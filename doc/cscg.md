@@ -13,8 +13,8 @@ The whole cell cscg joins the sampler, the ramp, the comparator, the PPM generat
 | VINIT | input | left | initial level of PL |
 | VNON | input | left | gate of the sampling source |
 | SW_RST, SW_INIT, SW_STT, SW_COMP, SW_INV | input | left | phase controls |
-| PWM_OUT | output | right | PWM latch, also the ramp's enable and the PPM generator's input |
-| PPM_OUT | output | right | sampling window, also the sampler's steering input |
+| PWM_OUT | output | right | PWM latch, also the ramp's enable |
+| PPM_OUT | output | right | sampling window, also the sampler's steering input, rises one delay stage after PWM_OUT falls |
 
 ## Phases
 

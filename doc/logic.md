@@ -129,7 +129,7 @@ The tool predicts the logic's mean current from a charge per cycle of 281.0 fC a
 
 ### Design
 
-A transmission gate from VINIT to PL is closed while SW_INIT is high, with its own control inverter for the PMOS gate. SW_INIT is raised during auto-zero, while PM is held at VREF, so the switch charges C2 and the parasitics of PL.
+A transmission gate from VINIT to PL is closed while SW_INIT is high, with its own control inverter for the PMOS gate. SW_INIT is raised during auto-zero, while S1 holds PM at VREF, so the switch charges C2 and the parasitics of PL. It must stay high for the whole of auto-zero, for the reason given under Against the transient.
 
 | port | direction | use |
 |---|---|---|
@@ -149,6 +149,7 @@ The layout is two columns and measures 37.6 um2. Its extraction holds 10.4 fF of
 ### Sizing
 
 - The switch must settle PL from a step of one swing to a quarter LSB, swing / 256, within a quarter of the auto-zero phase. Auto-zero keeps its share of the cycle at any rate, 20 ns at 5 MHz, so the limit is 5 ns.
+- The check holds PM at VREF with an ideal source, so only the switch's own resistance sets the settling.
 - The settling is modelled as exponential through the gate's on-resistance, with C2 and Cpl from the sampler's figures as the load. The time is (C2 + Cpl) / G times ln 256, where G is the least conductance of the gate from the tables over VINIT from VREF - swing to VREF in 5 mV steps.
 - Both halves take the same width. The widths are tried in 10 nm steps, each rounded up to whole fingers of at most 2 um, and the first that meets the limit at tt, ss and ff is taken.
 - Where no width up to 40 um settles, the sizing stops there and the invariant settling reports the corner.
@@ -173,6 +174,8 @@ The prototype found that 9.7 um settles at ss and 9.6 um does not, at VINIT 0.55
 | 10.20 | 0.642 | 0.699 | 0.565, from 0.765 |
 
 The limit is 0.781 mV. 9.7 um therefore settles only at the levels the prototype tried, and fails from 0.56 V to 0.58 V. Over the whole range the transient needs between 9.80 um and 9.85 um. The rule's 10.19 um lies 4% above that, and 1.3% above the 9.65 um that the transient needs at 0.55 V alone. The rule reads wide because the PMOS conducts harder early in the step, where its source is at the higher end, and that outweighs the control inverter's delay and the switch's own junctions, which the model leaves out. At the tool's width the transient leaves 0.699 mV at ss, and under 0.001 mV at tt and ff.
+
+These transients, like the sizing check and test init-1.3, hold PM at VREF with an ideal source. In the cell S1 holds PM through its on-resistance, and a step on PL moves PM through C2, so S1's resistance lies in series with the switch. PL then does not settle to a quarter LSB within 5 ns at ss, and the 5 ns limit holds for the switch alone, not for the cell. SW_INIT must therefore stay high for the whole of auto-zero, as the phase table of the whole cell has it. A testbench or sequencer that shortens SW_INIT to the check's 5 ns leaves a wrong initial state at ss.
 
 ## Bias mirror
 

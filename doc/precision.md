@@ -17,6 +17,8 @@ A calibration takes two pedestal cycles, one cycle for the floor and one cycle p
 
 The levels are spread evenly in the x that the tables predict at the corner, from 0.04 to 1.10. The prediction is the source current of the tables at VREF - swing / 2, over the predicted dt, C2, Cpl and Iramp. Every one of these, the source's width too, is read from the predictions that `heimap size` writes, as a waveform table's calibration codes would be set at design time. The width that the netlist was drawn with is never read, so a drawn source that departs from the sizing shows in the reach. A level that the prediction cannot reach is held at the top of the gate range. The record is written as calibration.tcl in the run's folder.
 
+A calibration holds only at the supply and temperature at which it was taken, and the die must be calibrated again when either moves.
+
 The floor level is there because the extracted cell never samples x = 0. With VNON at 0.15 V the cell still samples x = 0.063 at tt, 0.060 at ss and 0.084 at ff, in the calibrations of the runs below. A probe of PL at tt, on a calibration deck of the CI run of commit 61c3457 with VNON held at 0.15 V, shows PL falling by 3.6 mV as the steering gate opens and by 3.4 mV as it closes, and rising by 1.3 mV as S2 opens. Without the floor level the lowest level read x = 0.10 to 0.12 at every corner, and every goal under it was clipped to it. In the CI run of commit 799762b one update at ff asked for x = 0.075, erred by 0.051 and set the run's precision to 6.66 bits. With the floor level the inversion reaches down to the floor, and only goals under it are clipped. The tent asks for 0.039 at least.
 
 The state is x = (T - T0) / Tfs with Tfs the specification's full_scale_ns at every corner. A pulse of x = 1.10 therefore ends 110 ns after T0 at every corner, and the corner's own ramp slope sets only the voltage on C2.
