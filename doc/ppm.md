@@ -2,7 +2,15 @@
 
 The PPM generator turns the falling edge of PWM into the sampling window. PPM rises with the PWM fall and falls dt later, and while it is high the sampler steers its source current into C2. dt sets the sampled charge, so its value at each corner and its prediction matter as much as the source current.
 
-In cscg the input PWM is driven by the logic's SAMPLE and not by PWM_OUT. SAMPLE falls once S2 has opened, one delay stage after the crossing, so the window starts one delay stage after PWM_OUT falls. In the logic's schematic testbench at tt that delay is 4.39 ns, the difference between the delays from the crossing to the PPM rise and to the PWM fall in the Delays table of the note on the PWM logic, init switch and bias mirror. A gate waveform must place its window from the PPM_OUT rise, or from the PWM_OUT fall with that delay added.
+In cscg the input PWM is driven by the logic's SAMPLE and not by PWM_OUT. SAMPLE falls once S2 has opened, one delay stage after the crossing, so the window starts one delay stage after PWM_OUT falls. A gate waveform must place its window from the PPM_OUT rise, or from the PWM_OUT fall with that delay added. The map bench's calibration reads the delay at the pins of the extracted cell as the mean over its cycles. In the clean-clone CI run of commit 45cc0a1 it read these figures.
+
+| corner | PWM_OUT fall to PPM_OUT rise (ns) | over 40 mismatch samples (ns) |
+|---|---|---|
+| tt | 4.92 | 4.72 to 5.12 |
+| ss | 7.52 | 7.04 to 7.87 |
+| ff | 3.42 | 3.28 to 3.54 |
+
+The logic's schematic testbench gives 4.39 ns at tt, the difference between the delays from the crossing to the PPM rise and to the PWM fall in the Delays table of the note on the PWM logic, init switch and bias mirror.
 
 The generator is two non-inverting delay stages, an inverter and a NOR, all drawn by the project. PWM feeds the first stage and one input of the NOR. The inverter turns the delayed PWM into the late edge, which feeds the other NOR input.
 
